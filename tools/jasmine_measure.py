@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Waveform measurement of the jasmine-stim channel benches.
+
+The channel decks write one file with ngspice's wrdata under
+`set wr_singlescale` and `set wr_vecnames`: a first line of vector names, then
+one row of numbers a time point. Columns are found by name, so their order and
+any extra column do not matter; a name written twice (ngspice repeats the
+scale when `time` is listed) must hold the same numbers both times. Leading
+lines that start with '#' are comments. SI units throughout:
+
+    time        s
+    ie          A, electrode current from E1 to E2 (negative when cathodic)
+    e1 e2       V, electrode terminals
+    n1 n2 p1 p2 V, the sequencer's bridge controls (1.2 V logic)
+    idd iddl    A, current drawn from VDD and from VDDL
+    inom        A, nominal delivered current ISET * R1/R2 (constant)
+
+Phases come from the controls: cathodic while n1 is high, anodic while n2 is
+high, and the short starts when p2 falls after the anodic start. Means and
+charges are trapezoid integrals over the time steps, with window ends
+interpolated.
+
+    python3 tools/jasmine_measure.py channel FILE
+
+prints one `name = number` line a figure, or on any error a message on stderr,
+no figure and a non-zero exit.
+"""
+import sys
+
+import numpy as np
+
+CHANNEL_COLUMNS = ("time", "ie", "e1", "e2", "n1", "n2", "p1", "p2",
+                   "idd", "iddl", "inom")
+SETTLED_FROM = 10e-6  # error window and start-up charge: 10 us from phase start
+FINAL_SPAN = 1e-6     # phase-end current: mean over the last 1 us
+SETTLE_BAND = 0.01    # settling band: 1% of the phase-end current
+IDLE_SPAN = 5e-6      # idle supply: the last 5 us before the cathodic start
+
+
+class MeasureError(Exception):
+    """An input that cannot give a figure."""
+
+
+def is_number(word):
+    try:
+        float(word)
+        return True
+    except ValueError:
+        return False
+
+
+def read_wrdata(path, required=CHANNEL_COLUMNS):
+    """Columns of a wrdata file as {name: array}, checked."""
+    try:
+        with open(path) as f:
+            lines = [ln.split() for ln in f]
+    except OSError as e:
+        raise MeasureError(f"cannot read: {e.strerror}") from None
+    rows = [(n, ln) for n, ln in enumerate(lines, 1) if ln]
+    while rows and rows[0][1][0].startswith("#"):
+        rows.pop(0)
+    if not rows:
+        raise MeasureError("empty file: no header of vector names")
+    (hline, header), rows = rows[0], rows[1:]
+    names = [h[2:-1] if h.startswith("v(") and h.endswith(")") else h
+             for h in (h.lower() for h in header)]
+    if is_number(names[0]):
+        raise MeasureError(f"line {hline}: a number where the header of "
+                           "vector names should be (set wr_vecnames)")
+    if not rows:
+        raise MeasureError("no data rows after the header")
+    data = np.empty((len(rows), len(names)))
+    for i, (n, fields) in enumerate(rows):
+        if len(fields) != len(names):
+            raise MeasureError(f"line {n}: {len(fields)} fields, header has "
+                               f"{len(names)} (truncated or garbled row)")
+        try:
+            data[i] = [float(x) for x in fields]
+        except ValueError:
+            raise MeasureError(f"line {n}: non-numeric field in "
+                               f"{' '.join(fields)!r}") from None
+        if not np.all(np.isfinite(data[i])):
+            raise MeasureError(f"line {n}: NaN or infinite value")
+    cols = {}
+    for k, name in enumerate(names):
+        if name in cols and not np.array_equal(cols[name], data[:, k]):
+            raise MeasureError(f"column {name!r} appears twice with "
+                               "different values")
+        cols.setdefault(name, data[:, k])
+    missing = [c for c in required if c not in cols]
+    if missing:
+        raise MeasureError(f"missing column(s) {', '.join(missing)}; "
+                           f"header: {' '.join(header)}")
+    if len(rows) < 2:
+        raise MeasureError("fewer than two time points")
+    back = np.flatnonzero(np.diff(cols["time"]) < 0)
+    if back.size:
+        raise MeasureError(f"time goes backwards at line {rows[back[0] + 1][0]}")
+    return cols
+
+
+def integral(t, y, t0, t1):
+    """Trapezoid integral of y(t) from t0 to t1, ends interpolated."""
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window {t0 * 1e6:.3f}-{t1 * 1e6:.3f} us is not "
+                           f"inside the file's {t[0] * 1e6:.3f}-"
+                           f"{t[-1] * 1e6:.3f} us")
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    yw = np.concatenate(([np.interp(t0, t, y)], y[inside],
+                         [np.interp(t1, t, y)]))
+    return np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)), tw, yw
+
+
+def mean(t, y, t0, t1):
+    """Time-weighted mean of y(t) from t0 to t1."""
+    return integral(t, y, t0, t1)[0] / (t1 - t0)
+
+
+def edges(t, x, level):
+    """Rising and falling crossing times of x through level, interpolated."""
+    high = x > level
+    k = np.flatnonzero(high[1:] != high[:-1])
+    tc = t[k] + (level - x[k]) * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
+    return tc[high[k + 1]], tc[~high[k + 1]]
+
+
+def first_after(times, after, what):
+    later = times[times > after]
+    if not later.size:
+        raise MeasureError(f"no {what}")
+    return later[0]
+
+
+def phases(w):
+    """(cathodic start, end), (anodic start, end) and the short's start."""
+    t = w["time"]
+    level = 0.5 * max(w[c].max() for c in ("n1", "n2", "p1", "p2"))
+    if level <= 0:
+        raise MeasureError("the bridge controls n1 n2 p1 p2 never go high")
+    n1_up, n1_down = edges(t, w["n1"], level)
+    n2_up, n2_down = edges(t, w["n2"], level)
+    p2_down = edges(t, w["p2"], level)[1]
+    c0 = first_after(n1_up, -np.inf, "cathodic phase: n1 never rises")
+    c1 = first_after(n1_down, c0, "cathodic end: n1 never falls")
+    a0 = first_after(n2_up, c1, "anodic phase: n2 never rises after n1")
+    a1 = first_after(n2_down, a0, "anodic end: n2 never falls")
+    s0 = first_after(p2_down, a0, "short: p2 never falls after the anodic "
+                     "start")
+    for name, (p0, p1) in (("cathodic", (c0, c1)), ("anodic", (a0, a1))):
+        if p1 - p0 <= SETTLED_FROM:
+            raise MeasureError(f"{name} phase lasts {(p1 - p0) * 1e6:.3f} us,"
+                               f" not more than {SETTLED_FROM * 1e6:g} us")
+    return (c0, c1), (a0, a1), s0
+
+
+def settle_time(t, a, t0, t1, final):
+    """Time from t0 of the last exit of a from final +- 1%, within [t0, t1]."""
+    tw, aw = integral(t, a, t0, t1)[1:]
+    dev = np.abs(aw - final)
+    tol = SETTLE_BAND * final
+    out = np.flatnonzero(dev > tol)
+    if not out.size:
+        return 0.0
+    k = out[-1]
+    if k == len(tw) - 1:
+        return t1 - t0
+    return tw[k] + (dev[k] - tol) / (dev[k] - dev[k + 1]) \
+        * (tw[k + 1] - tw[k]) - t0
+
+
+def channel(w):
+    """The channel bench's figures from its columns, as {name: value}."""
+    t, ie = w["time"], w["ie"]
+    a = np.abs(ie)
+    inom = w["inom"][0]
+    if not inom > 0 or np.any(w["inom"] != inom):
+        raise MeasureError("inom is not one positive constant")
+    cath, anod, short = phases(w)
+    err, settle, qstart = [], [], []
+    for name, (t0, t1), sign in (("cathodic", cath, -1), ("anodic", anod, 1)):
+        if sign * mean(t, ie, t0 + SETTLED_FROM, t1) <= 0:
+            raise MeasureError(f"the {name} current has the wrong sign "
+                               "(ie is negative when cathodic)")
+        i = mean(t, a, t0 + SETTLED_FROM, t1)
+        err.append(abs(i - inom) / inom * 100)
+        final = mean(t, a, t1 - FINAL_SPAN, t1)
+        settle.append(settle_time(t, a, t0, t1, final) * 1e6)
+        drawn = integral(t, a, t0, t0 + SETTLED_FROM)[0]
+        qstart.append((inom * SETTLED_FROM - drawn) * 1e9)
+    qc = integral(t, a, *cath)[0]
+    net = integral(t, ie, cath[0], short)[0]
+    supply = w["idd"] + w["iddl"]
+    iq_idle = mean(t, supply, cath[0] - IDLE_SPAN, cath[0])
+    iq_phase = mean(t, supply - a, 0.5 * (cath[0] + cath[1]), cath[1])
+    e = np.concatenate((w["e1"], w["e2"]))
+    figures = {
+        "err_pct": max(err),
+        "settle_us": max(settle),
+        "imbalance_pct": abs(net) / qc * 100,
+        "iq_ua": max(iq_idle, iq_phase) * 1e6,
+        "e_min_v": e.min(),
+        "e_max_v": e.max(),
+        "qstart_cath_nc": qstart[0],
+        "qstart_anod_nc": qstart[1],
+    }
+    bad = [k for k, v in figures.items() if not np.isfinite(v)]
+    if bad:
+        raise MeasureError(f"no finite value for {', '.join(bad)}")
+    return figures
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] != "channel":
+        print("usage: jasmine_measure.py channel FILE", file=sys.stderr)
+        return 2
+    try:
+        figures = channel(read_wrdata(argv[2]))
+    except MeasureError as e:
+        print(f"jasmine_measure: {argv[2]}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
