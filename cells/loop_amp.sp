@@ -10,7 +10,16 @@
 * azs falls first (hold), then azi (inputs back to the loop).
 * Supply current: Gm1 10 uA, Gm2 2 uA, load 8 uA, 2nd stage 20 uA, vref 5 uA.
 * Polarity: out rises when inp rises above inn (the driver is a follower).
+* Two parts, so that the nulling loop can be opened at `out` for its
+* loop-gain bench: loop_amp_gm (both stages, Gm2's reference) and
+* loop_amp_hold (the azs switches and Ch).
 .subckt loop_amp vdd vss inp inn out azs azsb azi azib pb pbc nb nbc
+Xgm vdd vss inp inn out g2a g2b vref azi azib pb pbc nb nbc loop_amp_gm
+Xh vdd vss out vref g2a g2b azs azsb loop_amp_hold
+.ends loop_amp
+
+* loop_amp_gm: Gm1, Gm2, folded cascode, Miller second stage, Gm2's vref.
+.subckt loop_amp_gm vdd vss inp inn out g2a g2b vref azi azib pb pbc nb nbc
 * --- Gm1 tail: 10 uA PMOS unit copy, cascoded so the tail tracks nothing
 XMPT1 t1c pb vdd vdd sg13_hv_pmos w=20u l=2u ng=4
 XMPT1C tail1 pbc t1c t1c sg13_hv_pmos w=10u l=1u ng=2
@@ -44,15 +53,6 @@ XM2B fb g2b tail2 tail2 sg13_hv_pmos w=2u l=10u
 * voltages of the low (~0.6 V) and high (~1.2 V) range
 XMPR vref pb vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 XMNR vref vref vss vss sg13_hv_nmos w=2u l=2u
-* --- hold switches (azs): matched transmission gates, minimum size
-XSHN1 out azs g2a vss sg13_hv_nmos w=0.5u l=0.45u
-XSHP1 out azsb g2a vdd sg13_hv_pmos w=1u l=0.4u
-XSHN2 vref azs g2b vss sg13_hv_nmos w=0.5u l=0.45u
-XSHP2 vref azsb g2b vdd sg13_hv_pmos w=1u l=0.4u
-* --- holding capacitors: 2 pF each (36.5 um square cap_cmim): kT/C 45 uV,
-* /26 at the input; leakage droop shared by both plates
-XCH1 g2a vss cap_cmim w=36.5u l=36.5u
-XCH2 g2b vss cap_cmim w=36.5u l=36.5u
 * --- second stage: 20 uA, gm ~190 uS puts its pole far above 3 MHz with the
 * driver gate as load; PMOS source from the unit (swing to vdd - 0.25 V)
 XM6 out o1 vss vss sg13_hv_nmos w=10u l=1u ng=2
@@ -63,7 +63,20 @@ XRZ o1 ccz vss rppd w=1u l=30u
 * --- estimated wire loads
 C_o1 o1 vss 20f
 C_out out vss 40f
+C_g1n g1n vss 15f
+.ends loop_amp_gm
+
+* loop_amp_hold: samples out onto g2a and vref onto g2b while azs = 1.
+.subckt loop_amp_hold vdd vss out vref g2a g2b azs azsb
+* --- hold switches (azs): matched transmission gates, minimum size
+XSHN1 out azs g2a vss sg13_hv_nmos w=0.5u l=0.45u
+XSHP1 out azsb g2a vdd sg13_hv_pmos w=1u l=0.4u
+XSHN2 vref azs g2b vss sg13_hv_nmos w=0.5u l=0.45u
+XSHP2 vref azsb g2b vdd sg13_hv_pmos w=1u l=0.4u
+* --- holding capacitors: 2 pF each (36.5 um square cap_cmim): kT/C 45 uV,
+* /26 at the input; leakage droop shared by both plates
+XCH1 g2a vss cap_cmim w=36.5u l=36.5u
+XCH2 g2b vss cap_cmim w=36.5u l=36.5u
 C_g2a g2a vss 10f
 C_g2b g2b vss 10f
-C_g1n g1n vss 15f
-.ends loop_amp
+.ends loop_amp_hold

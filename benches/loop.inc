@@ -1,0 +1,124 @@
+* loop.inc: the current loop's gain, opened at the driver gate, held state.
+* Included by loop_hi.sp and loop_lo.sp, which set the parameter rhi
+* (1: high range, R2 = 200 Ohm; 0: low range, R2 = 2 kOhm).
+* The blocks of the core are placed one by one (input_mirror, res_array and
+* the two parts of loop_amp) so that the held nodes g2a, g2b are reachable.
+* Opening: a voltage injection VINJ in series between the amplifier output
+* (amp, low impedance: the Miller-compensated second stage) and the
+* driver's series switch (ampd, a gate: high impedance), so the operating
+* point is the closed loop's and T = -v(amp)/v(ampd).
+* Held nodes (DR-6, and held correction): each sequence first solves the
+* auto-zero state (azi = azs = 1, gate parked), reads g2a and g2b, sets the
+* sources VTA and VTB to those voltages, and only then solves the held
+* state (azi = azs = 0, drv = 1). VTA and VTB tie the held nodes through
+* 10 MOhm, which .nodeset could not do (it releases the nodes after a first
+* pass, leaving them where leakage puts them). The held voltages and the
+* delivered current are printed before each margin is taken.
+* Loads: the electrode's capacitor is open at DC, so resistive loads of
+* 1 kOhm and 2.2 kOhm from vdd to the sink, at ISET 1 uA and 10 uA; the
+* figure pm_deg is the worst of the four, ugf_hz its crossover.
+.include cells/input_mirror.sp
+.include cells/res_array.sp
+.include cells/loop_amp.sp
+.include cells/out_driver.sp
+.include cells/bias_gen.sp
+VDD vdd 0 {vdd}
+IB vdd ibias 10u
+RBSH vdd ibias 100Meg
+IS iset 0 10u
+RSSH iset 0 1G
+Xb vdd 0 ibias pb pbc nb nbc bias_gen
+Xmir vdd iset vset pbc input_mirror
+Xres vset r2hi r2lo 0 res_array
+Xgm vdd 0 vset sense amp g2a g2b vref azi azib pb pbc nb nbc loop_amp_gm
+Xh vdd 0 amp vref g2a g2b azs azsb loop_amp_hold
+VINJ ampd amp DC 0 AC 1
+Xd vdd 0 ampd sink r2hi r2lo sense drv drvb rng rngb out_driver
+* electrode at DC (bench model, its capacitor open) plus the bridge's
+* two closed switches, ~250 Ohm in all at 1 mA (a bench resistor)
+RL vdd sink 1k
+* ties of the held nodes (10 MOhm against Ch's 2 pF: 20 us, far below the
+* loop's frequencies, so the ties are open in the AC run)
+VTA ta 0 0.9
+VTB tb 0 0.9
+RTA ta g2a 10Meg
+RTB tb g2b 10Meg
+* controls at the level shifters' output levels, behind 1 kOhm
+VAZS azs_s 0 {vdd}
+VAZSB azsb_s 0 0
+VAZI azi_s 0 {vdd}
+VAZIB azib_s 0 0
+VDRV drv_s 0 0
+VDRVB drvb_s 0 {vdd}
+VRNG rng_s 0 {vdd*rhi}
+VRNGB rngb_s 0 {vdd*(1-rhi)}
+RAZS azs_s azs 1k
+RAZSB azsb_s azsb 1k
+RAZI azi_s azi 1k
+RAZIB azib_s azib 1k
+RDRV drv_s drv 1k
+RDRVB drvb_s drvb 1k
+RRNG rng_s rng 1k
+RRNGB rngb_s rngb 1k
+* R2's nominal value for the delivered-current check, by range
+RR2 r2n 0 {200*rhi + 2000*(1-rhi)}
+.control
+set num_threads=1
+setplot const
+let vh = @vdd[dc]
+let r2 = @rr2[resistance]
+let pmw = 1000
+let ugfw = 0
+let k = 0
+foreach iset 1e-6 10e-6
+  foreach rl 1000 2200
+    alter is dc = $iset
+    alter rl resistance = $rl
+    * auto-zero state
+    alter vazs dc = vh
+    alter vazsb dc = 0
+    alter vazi dc = vh
+    alter vazib dc = 0
+    alter vdrv dc = 0
+    alter vdrvb dc = vh
+    op
+    let ga = v(g2a)
+    let gb = v(g2b)
+    set ga = "$&ga"
+    set gb = "$&gb"
+    alter vta dc = $ga
+    alter vtb dc = $gb
+    * held state, loop closed through the driver
+    alter vazs dc = 0
+    alter vazsb dc = vh
+    alter vazi dc = 0
+    alter vazib dc = vh
+    alter vdrv dc = vh
+    alter vdrvb dc = 0
+    op
+    let dga_mv = 1000*(v(g2a) - $ga)
+    let dgb_mv = 1000*(v(g2b) - $gb)
+    let inom = $iset*20000/const.r2
+    let iout_err_pct = 100*((const.vh - v(sink))/$rl - inom)/inom
+    let vgate = v(xd.gate)
+    echo "case iset=$iset rl=$rl held: g2a $ga V moved $&dga_mv mV, g2b $gb V moved $&dgb_mv mV; gate $&vgate V; delivered current error $&iout_err_pct %"
+    ac dec 40 10 1G
+    let tl = -v(amp)/v(ampd)
+    let tdb = db(tl)
+    let tph = 180/pi*cph(tl)
+    meas ac ugf when tdb=0 fall=1
+    meas ac phu find tph at=ugf
+    let pm = 180 + phu
+    echo "case iset=$iset rl=$rl: ugf $&ugf Hz, pm $&pm deg"
+    if pm < const.pmw
+      let const.pmw = pm
+      let const.ugfw = ugf
+    end
+    setplot const
+  end
+end
+setplot const
+let pm_deg = pmw
+let ugf_hz = ugfw
+print pm_deg ugf_hz
+.endc
