@@ -15,10 +15,37 @@ lines that start with '#' are comments. SI units throughout:
     idd iddl    A, current drawn from VDD and from VDDL
     inom        A, nominal delivered current ISET * R1/R2 (constant)
 
-Phases come from the controls: cathodic while n1 is high, anodic while n2 is
-high, and the short starts when p2 falls after the anodic start. Means and
-charges are trapezoid integrals over the time steps, with window ends
-interpolated.
+Phases come from the controls, thresholded at half their highest level, in
+the order of the sequencer's states:
+
+    pc0  pre-cathodic start   n1 rises
+    c0   cathodic start       first p1 rise after pc0 (the hand-over)
+    c1   cathodic end         first n1 fall after c0
+    pa0  pre-anodic start     first n2 rise after c1
+    a0   anodic start         first p2 rise after pa0
+    a1   anodic end           first n2 fall after a0
+    s0   short start          first p2 fall after a0
+
+A missing edge, a hand-over after its bottom switch has opened again, a
+pre-phase shorter than one clock period (1 us) or a phase not longer than
+10 us is an error. Means and charges are trapezoid integrals over the time
+steps, with window ends interpolated. The figures:
+
+    err_pct         |mean |ie| from phase start + 10 us to phase end - inom|
+                    / inom * 100, the worse phase
+    i_cath_ua       those mean currents, uA
+    i_anod_ua
+    settle_us       last time |ie| is outside 1% of its phase-end value (mean
+                    of the last 1 us), from phase start, the worse phase
+    imbalance_pct   |integral of ie over pc0..s0| / integral of |ie| over
+                    c0..c1 * 100
+    iq_ua           the larger of mean idd + iddl over the last 5 us before
+                    pc0 and mean idd + iddl - |ie| over the second half of
+                    the cathodic phase, uA
+    e_min_v         extremes of e1 and e2 over the file
+    e_max_v
+    qstart_cath_nc  integral of inom - |ie| over the first 10 us from each
+    qstart_anod_nc  phase start, nC
 
     python3 tools/jasmine_measure.py channel FILE
 
@@ -34,7 +61,8 @@ CHANNEL_COLUMNS = ("time", "ie", "e1", "e2", "n1", "n2", "p1", "p2",
 SETTLED_FROM = 10e-6  # error window and start-up charge: 10 us from phase start
 FINAL_SPAN = 1e-6     # phase-end current: mean over the last 1 us
 SETTLE_BAND = 0.01    # settling band: 1% of the phase-end current
-IDLE_SPAN = 5e-6      # idle supply: the last 5 us before the cathodic start
+IDLE_SPAN = 5e-6      # idle supply: the last 5 us before pc0
+MIN_PRE = 1e-6        # a pre-phase lasts at least one 1 MHz clock period
 
 
 class MeasureError(Exception):
@@ -133,25 +161,48 @@ def first_after(times, after, what):
 
 
 def phases(w):
-    """(cathodic start, end), (anodic start, end) and the short's start."""
+    """The pulse's edges pc0 c0 c1 pa0 a0 a1 s0 as {name: time}."""
     t = w["time"]
     level = 0.5 * max(w[c].max() for c in ("n1", "n2", "p1", "p2"))
     if level <= 0:
         raise MeasureError("the bridge controls n1 n2 p1 p2 never go high")
     n1_up, n1_down = edges(t, w["n1"], level)
     n2_up, n2_down = edges(t, w["n2"], level)
-    p2_down = edges(t, w["p2"], level)[1]
-    c0 = first_after(n1_up, -np.inf, "cathodic phase: n1 never rises")
-    c1 = first_after(n1_down, c0, "cathodic end: n1 never falls")
-    a0 = first_after(n2_up, c1, "anodic phase: n2 never rises after n1")
-    a1 = first_after(n2_down, a0, "anodic end: n2 never falls")
-    s0 = first_after(p2_down, a0, "short: p2 never falls after the anodic "
-                     "start")
-    for name, (p0, p1) in (("cathodic", (c0, c1)), ("anodic", (a0, a1))):
+    p1_up = edges(t, w["p1"], level)[0]
+    p2_up, p2_down = edges(t, w["p2"], level)
+    e = {}
+    e["pc0"] = first_after(n1_up, -np.inf,
+                           "pre-cathodic phase: n1 never rises")
+    e["c0"] = first_after(p1_up, e["pc0"],
+                          "cathodic start: p1 never rises after n1 rises")
+    e["c1"] = first_after(n1_down, e["c0"],
+                          "cathodic end: n1 never falls after p1 rises")
+    e["pa0"] = first_after(n2_up, e["c1"], "pre-anodic phase: n2 never "
+                           "rises after the cathodic end")
+    e["a0"] = first_after(p2_up, e["pa0"],
+                          "anodic start: p2 never rises after n2 rises")
+    e["a1"] = first_after(n2_down, e["a0"],
+                          "anodic end: n2 never falls after p2 rises")
+    e["s0"] = first_after(p2_down, e["a0"], "short: p2 never falls after "
+                          "the anodic start")
+    for name, (bottom, down, p0, p1) in (
+            ("cathodic", ("n1", n1_down, e["pc0"], e["c0"])),
+            ("anodic", ("n2", n2_down, e["pa0"], e["a0"]))):
+        opened = down[(down > p0) & (down < p1)]
+        if opened.size:
+            raise MeasureError(f"{bottom} falls at {opened[0] * 1e6:.3f} us, "
+                               f"before the {name} hand-over at "
+                               f"{p1 * 1e6:.3f} us")
+        if p1 - p0 < MIN_PRE:
+            raise MeasureError(f"pre-{name} phase lasts {(p1 - p0) * 1e6:.3f}"
+                               f" us, less than {MIN_PRE * 1e6:g} us: no "
+                               "hand-over edge of its own")
+    for name, (p0, p1) in (("cathodic", (e["c0"], e["c1"])),
+                           ("anodic", (e["a0"], e["a1"]))):
         if p1 - p0 <= SETTLED_FROM:
             raise MeasureError(f"{name} phase lasts {(p1 - p0) * 1e6:.3f} us,"
                                f" not more than {SETTLED_FROM * 1e6:g} us")
-    return (c0, c1), (a0, a1), s0
+    return e
 
 
 def settle_time(t, a, t0, t1, final):
@@ -176,31 +227,35 @@ def channel(w):
     inom = w["inom"][0]
     if not inom > 0 or np.any(w["inom"] != inom):
         raise MeasureError("inom is not one positive constant")
-    cath, anod, short = phases(w)
-    err, settle, qstart = [], [], []
+    e = phases(w)
+    cath, anod = (e["c0"], e["c1"]), (e["a0"], e["a1"])
+    current, err, settle, qstart = [], [], [], []
     for name, (t0, t1), sign in (("cathodic", cath, -1), ("anodic", anod, 1)):
         if sign * mean(t, ie, t0 + SETTLED_FROM, t1) <= 0:
             raise MeasureError(f"the {name} current has the wrong sign "
                                "(ie is negative when cathodic)")
         i = mean(t, a, t0 + SETTLED_FROM, t1)
+        current.append(i * 1e6)
         err.append(abs(i - inom) / inom * 100)
         final = mean(t, a, t1 - FINAL_SPAN, t1)
         settle.append(settle_time(t, a, t0, t1, final) * 1e6)
         drawn = integral(t, a, t0, t0 + SETTLED_FROM)[0]
         qstart.append((inom * SETTLED_FROM - drawn) * 1e9)
     qc = integral(t, a, *cath)[0]
-    net = integral(t, ie, cath[0], short)[0]
+    net = integral(t, ie, e["pc0"], e["s0"])[0]
     supply = w["idd"] + w["iddl"]
-    iq_idle = mean(t, supply, cath[0] - IDLE_SPAN, cath[0])
+    iq_idle = mean(t, supply, e["pc0"] - IDLE_SPAN, e["pc0"])
     iq_phase = mean(t, supply - a, 0.5 * (cath[0] + cath[1]), cath[1])
-    e = np.concatenate((w["e1"], w["e2"]))
+    el = np.concatenate((w["e1"], w["e2"]))
     figures = {
         "err_pct": max(err),
+        "i_cath_ua": current[0],
+        "i_anod_ua": current[1],
         "settle_us": max(settle),
         "imbalance_pct": abs(net) / qc * 100,
         "iq_ua": max(iq_idle, iq_phase) * 1e6,
-        "e_min_v": e.min(),
-        "e_max_v": e.max(),
+        "e_min_v": el.min(),
+        "e_max_v": el.max(),
         "qstart_cath_nc": qstart[0],
         "qstart_anod_nc": qstart[1],
     }

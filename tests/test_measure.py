@@ -1,0 +1,258 @@
+"""Tests of tools/jasmine_measure.py on the files in tests/cases/.
+
+    python3 -m pytest -q tests/test_measure.py
+
+pulse_a.dat and pulse_b.dat are piecewise linear with a sample at every
+corner (tests/cases/make_cases.py), so their answers below are exact sums of
+trapezoids, written out from the cases' parameters; they are checked to
+1e-5, tight enough to catch a factor of 2, a swapped edge or a swapped sign in
+any figure. ngspice_pulse.dat is ngspice's own output of an RC-filtered pulse,
+checked against the RC's closed forms with a tolerance for ngspice's time
+steps. Every malformed file must give a MeasureError in the module and, run
+as a command, a non-zero exit, no figure and a message on stderr.
+
+Units in the formulas: us, mA, nC (mA * us); uA for supply currents.
+"""
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+TOOL = os.path.join(ROOT, "tools", "jasmine_measure.py")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import jasmine_measure as jm  # noqa: E402
+
+FIGURES = ["err_pct", "i_cath_ua", "i_anod_ua", "settle_us",
+           "imbalance_pct", "iq_ua", "e_min_v", "e_max_v",
+           "qstart_cath_nc", "qstart_anod_nc"]
+EDGE = 0.01      # us, the cases' 10 ns edges
+INOM = 1.0       # mA
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, TOOL, *args], capture_output=True,
+                          text=True, timeout=60)
+
+
+def phase(tr, peak, tf, i0, i1, length=100.0):
+    """Hand figures of one phase whose |ie| is 0 at its start, peak after tr,
+    i0 after tf more, then a straight line to i1 at its end (mA, us)."""
+    ts = tr + tf
+    drift = (i1 - i0) / (length - ts)
+
+    def at(x):                      # |ie| x us into the droop
+        return i0 + drift * (x - ts)
+    rise = peak * tr / 2 + (peak + i0) / 2 * tf
+    mean = (at(10) + i1) / 2        # mean from start + 10 us to the end
+    final = (at(length - 1) + i1) / 2   # mean of the last 1 us
+    return {
+        "mean": mean,
+        "err": abs(mean - INOM) / INOM * 100,
+        # last exit from final +- 1%: on the way down from the peak
+        "settle": tr + tf * (peak - 1.01 * final) / (peak - i0),
+        "qstart": INOM * 10 - (rise + (i0 + at(10)) / 2 * (10 - ts)),
+        "charge": rise + (i0 + i1) / 2 * (length - ts),
+        "end": i1,
+    }
+
+
+def net_charge(cath, anod, i_pc, i_pa, after_a1=0.0):
+    """Integral of ie from pc0 to s0 (nC): the pre-phases' flat 3 us and two
+    0.5 us ramps, the phases, the cathodic current's 0.2 us ramp to zero in
+    the gap, and what flows from a1 to s0."""
+    return (i_pc * 3.5 - cath["charge"] - cath["end"] * 0.2 / 2
+            + i_pa * 3.5 + anod["charge"] + after_a1)
+
+
+# pulse_a.dat: cathodic worse, idle supply above phase supply, net negative.
+A_CATH = phase(1.0, 1.050, 1.0, 1.012, 1.008)
+A_ANOD = phase(0.5, 1.030, 0.5, 0.997, 0.995)
+A_NET = net_charge(A_CATH, A_ANOD, i_pc=0.020, i_pa=-0.010)
+PULSE_A = {
+    "err_pct": max(A_CATH["err"], A_ANOD["err"]),        # cathodic, 0.984
+    "i_cath_ua": A_CATH["mean"] * 1e3,
+    "i_anod_ua": A_ANOD["mean"] * 1e3,
+    "settle_us": max(A_CATH["settle"], A_ANOD["settle"]),  # cathodic, 1.839
+    "imbalance_pct": abs(A_NET) / A_CATH["charge"] * 100,  # net < 0
+    # idle 155 uA with 50 uA more over 1 of the last 5 us before pc0;
+    # the cathodic second half has 135 uA above |ie|
+    "iq_ua": max(155 + 50 * 1 / 5, 135),                  # idle, 165
+    "e_min_v": -0.12,     # e1, in the short
+    "e_max_v": 3.41,      # e2, in idle
+    "qstart_cath_nc": A_CATH["qstart"],
+    "qstart_anod_nc": A_ANOD["qstart"],
+}
+
+# pulse_b.dat: anodic worse, phase supply above idle, net positive, and the
+# short starts (p2 falls) 1 us after n2 falls: ie jumps from 1.012 mA to
+# -0.3 mA over 10 ns at a1, then ramps to 0 in 4 us.
+B_CATH = phase(0.5, 1.020, 0.5, 0.997, 0.995)
+B_ANOD = phase(1.5, 1.060, 1.5, 1.015, 1.012)
+B_SHORT_AT_S0 = -0.3 * (1 - (1 - EDGE) / 4)
+B_AFTER_A1 = ((1.012 - 0.3) / 2 * EDGE
+              + (-0.3 + B_SHORT_AT_S0) / 2 * (1 - EDGE))
+B_NET = net_charge(B_CATH, B_ANOD, i_pc=-0.015, i_pa=0.025,
+                   after_a1=B_AFTER_A1)
+PULSE_B = {
+    "err_pct": max(B_CATH["err"], B_ANOD["err"]),        # anodic, 1.339
+    "i_cath_ua": B_CATH["mean"] * 1e3,
+    "i_anod_ua": B_ANOD["mean"] * 1e3,
+    "settle_us": max(B_CATH["settle"], B_ANOD["settle"]),  # anodic, 2.762
+    "imbalance_pct": abs(B_NET) / B_CATH["charge"] * 100,  # net > 0
+    "iq_ua": max(105, 175),                               # phase, 175
+    "e_min_v": -0.2,      # e2, in the short
+    "e_max_v": 3.52,      # e1, in the anodic phase
+    "qstart_cath_nc": B_CATH["qstart"],
+    "qstart_anod_nc": B_ANOD["qstart"],
+}
+
+# ngspice_pulse.dat: a source x through tau = 0.5 us; x steps to -0.985 mA
+# (cathodic) and 1.005 mA (anodic) 0.5 ns after each hand-over's control
+# midpoint (1 ns source edges), for 20 us each; pc0 = 6, c0 = 8, c1 = 28,
+# pa0 = 30, a0 = 32, a1 = s0 = 52 us. The filter keeps charge: the integral
+# of its output is that of x less tau times its output at the window's end.
+TAU = 0.5
+ON = 20 - 0.0005                    # us of x inside each phase window
+NG_QC = 0.985 * (ON - TAU * (1 - math.exp(-ON / TAU)))
+NG_NET = -0.985 * 20 + 1.005 * ON - TAU * 1.005
+NGSPICE = {
+    "err_pct": max(abs(0.985 - 1), abs(1.005 - 1)) * 100,   # cathodic, low
+    "i_cath_ua": 985.0,
+    "i_anod_ua": 1005.0,
+    "settle_us": TAU * math.log(100) + 0.0005,
+    "imbalance_pct": abs(NG_NET) / NG_QC * 100,
+    # idle 125 + 5 uA; phase: 20 uA more while n1 is high, 125 + 20 + 5
+    "iq_ua": max(130, 150),
+    "e_min_v": 1.65 - 1.005,
+    "e_max_v": 1.65 + 1.005,
+    "qstart_cath_nc": INOM * 10 - 0.985 * (10 - 0.0005 - TAU),
+    "qstart_anod_nc": INOM * 10 - 1.005 * (10 - 0.0005 - TAU),
+}
+# ngspice's own integration at its 0.1 us steps moves the settling time by
+# about 0.2%; the cathodic tail left at a0 (-0.33 uA) adds 0.17 pC to the
+# anodic start-up charge; the window ends halfway through n1's edge take
+# 2.5 nA off the phase supply.
+NGSPICE_REL = {"settle_us": 5e-3, "imbalance_pct": 1e-3,
+               "qstart_anod_nc": 1e-3, "iq_ua": 1e-4}
+
+KNOWN = [("pulse_a.dat", PULSE_A), ("pulse_b.dat", PULSE_B),
+         ("ngspice_pulse.dat", NGSPICE)]
+
+
+def tolerance(name, figure):
+    if name == "ngspice_pulse.dat":
+        return NGSPICE_REL.get(figure, 1e-4)
+    return 1e-5
+
+
+@pytest.mark.parametrize("name,expected", KNOWN, ids=[k[0] for k in KNOWN])
+def test_known_answers(name, expected):
+    got = jm.channel(jm.read_wrdata(case(name)))
+    assert list(got) == FIGURES
+    for figure in FIGURES:
+        assert got[figure] == pytest.approx(
+            expected[figure], rel=tolerance(name, figure)), figure
+
+
+@pytest.mark.parametrize("name,expected", KNOWN, ids=[k[0] for k in KNOWN])
+def test_known_answers_command(name, expected):
+    run = run_cli("channel", case(name))
+    assert run.returncode == 0, run.stderr
+    assert run.stderr == ""
+    lines = [ln.split(" = ") for ln in run.stdout.splitlines()]
+    assert [ln[0] for ln in lines] == FIGURES
+    for figure, value in lines:
+        assert float(value) == pytest.approx(
+            expected[figure], rel=max(tolerance(name, figure), 1e-5)), figure
+
+
+def test_the_cases_pick_each_worst_both_ways():
+    """The known answers must exercise both orders of each worst."""
+    assert A_CATH["err"] > A_ANOD["err"] and B_ANOD["err"] > B_CATH["err"]
+    assert A_CATH["settle"] > A_ANOD["settle"]
+    assert B_ANOD["settle"] > B_CATH["settle"]
+    assert A_NET < 0 < B_NET
+    assert NGSPICE["err_pct"] == pytest.approx(1.5)   # the worse is below
+    # both phases' figures differ, so a swap of phases shows
+    for a, b in ((A_CATH, A_ANOD), (B_CATH, B_ANOD)):
+        for key in ("mean", "qstart"):
+            assert abs(a[key] - b[key]) > 1e-3
+
+
+def test_edges_of_pulse_a():
+    w = jm.read_wrdata(case("pulse_a.dat"))
+    e = jm.phases(w)
+    us = {k: round(v * 1e6, 6) for k, v in e.items()}
+    assert us == {"pc0": 20, "c0": 24, "c1": 124, "pa0": 134, "a0": 138,
+                  "a1": 238, "s0": 238}
+
+
+def test_edges_of_pulse_b():
+    """p2 rises 2 ns after n1 falls and falls 2 ns after n2 rises: neither
+    may be taken for the anodic start or the short."""
+    e = jm.phases(jm.read_wrdata(case("pulse_b.dat")))
+    us = {k: round(v * 1e6, 6) for k, v in e.items()}
+    assert us == {"pc0": 20, "c0": 24, "c1": 124, "pa0": 134, "a0": 138,
+                  "a1": 238, "s0": 239}
+
+
+def test_unsettled_phase_counts_whole():
+    """unsettled.dat is pulse_a with a cathodic |ie| of 0 -> 1.0 mA in 1 us,
+    flat to 0.2 us before the end, then up to 1.1 mA: its phase-end mean is
+    1.0 + 0.1 * 0.2 / 2 = 1.01 mA, the end is 9% above it, so it never
+    settles and counts the whole 100 us."""
+    got = jm.channel(jm.read_wrdata(case("unsettled.dat")))
+    assert got["settle_us"] == pytest.approx(100, rel=1e-9)
+    assert got["qstart_cath_nc"] == pytest.approx(INOM * 10 - (1.0 / 2 + 9),
+                                                  rel=1e-5)
+
+
+BAD = [
+    ("does_not_exist.dat", "cannot read"),
+    ("empty.dat", "empty file"),
+    ("header_only.dat", "no data rows"),
+    ("missing_column.dat", "missing column(s) inom"),
+    ("truncated.dat", "truncated"),
+    ("garbled.dat", "non-numeric"),
+    ("nan.dat", "NaN"),
+    ("time_backwards.dat", "time goes backwards"),
+    ("no_anodic.dat", "n2 never rises"),
+    ("swapped_sign.dat", "wrong sign"),
+    ("no_prephase.dat", "p1 never rises"),
+    ("skewed_no_prephase.dat", "pre-cathodic phase lasts 0.002 us"),
+    ("n1_drop.dat", "n1 falls at 21.000 us, before the cathodic hand-over"),
+    ("short_phase.dat", "not more than 10 us"),
+    ("no_short.dat", "p2 never falls"),
+]
+
+
+@pytest.mark.parametrize("name,message", BAD, ids=[b[0] for b in BAD])
+def test_bad_input_raises(name, message):
+    with pytest.raises(jm.MeasureError) as err:
+        jm.channel(jm.read_wrdata(case(name)))
+    assert message in str(err.value)
+
+
+@pytest.mark.parametrize("name,message", BAD, ids=[b[0] for b in BAD])
+def test_bad_input_fails_the_command(name, message):
+    run = run_cli("channel", case(name))
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert message in run.stderr
+
+
+@pytest.mark.parametrize("args", [[], ["channel"], ["offset", "x.dat"],
+                                  ["channel", "a.dat", "b.dat"]])
+def test_usage(args):
+    run = run_cli(*args)
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert "usage" in run.stderr
