@@ -1,10 +1,4 @@
-* try
-X1 a 0 0 0 res_array
-I1 0 a 10u
-.control
-op
-let r = v(a)/10u
-print r
-echo "err_pct = 1.0"
-.endc
+* channel_hi: one 1 mA biphasic pulse of the whole channel, high range
+.param rhi=1 iset=10u rser=1k cel=100n
+.include benches/channel.inc
 .end

@@ -1,0 +1,57 @@
+* channel.inc: one biphasic pulse of the whole channel, the sequencer in the
+* loop through d_cosim (Icarus) and kit buffers (benches/seq_drive.inc).
+* Included by channel_hi.sp, channel_lo.sp and compliance.sp, which set:
+*   rhi        1: high range (range_in high), 0: low range
+*   iset       the set current (make channel ISET=.. overrides it)
+*   rser cel   the electrode's series resistor and capacitor (1 MOhm shunt)
+* Timeline (1 MHz clock): reset released at 2 us; the bench build of the
+* sequencer shortens the post-reset short to 20 us (the electrode starts
+* discharged); start at 30 us for 3 us; then auto-zero 20 us, pre-cathodic
+* 4 us, cathodic 100 us, gap 10 us, pre-anodic 4 us, anodic 100 us, and
+* the run ends 10 us into the short (282 us).
+* Sources: IBIAS with a 100 MOhm shunt, ISET with 1 GOhm (DR-5: the driving
+* DAC's output impedance), logic inputs from 1.2 V sources with 1 ns edges
+* through 1 kOhm. The waveform file channel.dat (wrdata) holds what
+* tools/jasmine_measure.py needs; the bench's post step measures it.
+.include cells/channel.sp
+.include benches/seq_drive.inc
+.option method=gear reltol=1e-4
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vddl}
+IB vdd ibias 10u
+RBSH vdd ibias 100Meg
+IS iset 0 {iset}
+RSSH iset 0 1G
+Xch vdd vddl 0 ibias iset e1 e2 azs azi drv p1 p2 n1 n2 rng channel
+* electrode (bench model): rser in series with cel, shunted by 1 MOhm;
+* VIE measures the current from E1 into it
+VIE e1 e1m 0
+RE e1m ec {rser}
+CE ec e2 {cel}
+RES e1m e2 1Meg
+* sequencer and its kit buffers
+Xseq vddl 0 clk rst_n start range_in azs azi drv p1 p2 n1 n2 rng busy seq_drive
+VCLK clk_s 0 PULSE(0 {vddl} 0.5u 1n 1n 499n 1u)
+VRST rst_s 0 PWL(0 0 2u 0 2.001u {vddl})
+VSTA start_s 0 PWL(0 0 30u 0 30.001u {vddl} 33u {vddl} 33.001u 0)
+VRIN range_s 0 {vddl*rhi}
+RCLK clk_s clk 1k
+RRST rst_s rst_n 1k
+RSTA start_s start 1k
+RRIN range_s range_in 1k
+* nominal current, for the measurement
+RNOM nom 0 {20000/(200*rhi + 2000*(1-rhi))}
+.save v(e1) v(e2) v(n1) v(n2) v(p1) v(p2) i(vie) i(vdd) i(vddl)
+.control
+set num_threads=1
+let inomv = @is[dc]*@rnom[resistance]
+set inom = "$&inomv"
+tran 10n 282u 0 20n
+let idd = -i(vdd)
+let iddl = -i(vddl)
+let ie = i(vie)
+let inom = $inom + 0*time
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat time ie v(e1) v(e2) v(n1) v(n2) v(p1) v(p2) idd iddl inom
+.endc
