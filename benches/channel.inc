@@ -11,10 +11,14 @@
 * the run ends 10 us into the short (282 us).
 * Sources: IBIAS with a 100 MOhm shunt, ISET with 1 GOhm (DR-5: the driving
 * DAC's output impedance), logic inputs from 1.2 V sources with 1 ns edges
-* through 1 kOhm. The waveform file channel.dat (wrdata) holds what
+* through 1 kOhm. The run starts from all nodes at 0 V (uic), a power-up:
+* until the sequencer's first clock edge under reset its outputs are
+* unknown (mid-rail), which gives no operating point; the post-reset short
+* leaves 20 us for bias and loop to settle before the pulse. The waveform file channel.dat (wrdata) holds what
 * tools/jasmine_measure.py needs; the bench's post step measures it.
 .include cells/channel.sp
 .include benches/seq_drive.inc
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jasmine_seq_bench.vvp"]
 .option method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vddl}
@@ -46,7 +50,7 @@ RNOM nom 0 {20000/(200*rhi + 2000*(1-rhi))}
 set num_threads=1
 let inomv = @is[dc]*@rnom[resistance]
 set inom = "$&inomv"
-tran 10n 282u 0 20n
+tran 10n 282u 0 20n uic
 let idd = -i(vdd)
 let iddl = -i(vddl)
 let ie = i(vie)
