@@ -4,6 +4,7 @@
 *   rhi        1: high range (range_in high), 0: low range
 *   iset       the set current (make channel ISET=.. overrides it)
 *   rser cel   the electrode's series resistor and capacitor (1 MOhm shunt)
+*   rcel       a resistor across cel (1 TOhm: none; 1 mOhm: a resistive load)
 * Timeline (1 MHz clock): reset released at 2 us; the bench build of the
 * sequencer shortens the post-reset short to 20 us (the electrode starts
 * discharged); start at 30 us for 3 us; then auto-zero 20 us, pre-cathodic
@@ -20,11 +21,12 @@
 .include benches/seq_drive.inc
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jasmine_seq_bench.vvp"]
 .option method=gear reltol=1e-4
-VDD vdd 0 {vdd}
-VDDL vddl 0 {vddl}
-IB vdd ibias 10u
+* supplies and bias currents ramp up over the first 1 us (from uic's 0 V)
+VDD vdd 0 PWL(0 0 1u {vdd})
+VDDL vddl 0 PWL(0 0 1u {vddl})
+IB vdd ibias PWL(0 0 1u 10u)
 RBSH vdd ibias 100Meg
-IS iset 0 {iset}
+IS iset 0 PWL(0 0 1u {iset})
 RSSH iset 0 1G
 Xch vdd vddl 0 ibias iset e1 e2 azs azi drv p1 p2 n1 n2 rng channel
 * electrode (bench model): rser in series with cel, shunted by 1 MOhm;
@@ -32,6 +34,7 @@ Xch vdd vddl 0 ibias iset e1 e2 azs azi drv p1 p2 n1 n2 rng channel
 VIE e1 e1m 0
 RE e1m ec {rser}
 CE ec e2 {cel}
+RCE ec e2 {rcel}
 RES e1m e2 1Meg
 * sequencer and its kit buffers
 Xseq vddl 0 clk rst_n start range_in azs azi drv p1 p2 n1 n2 rng busy seq_drive
@@ -45,10 +48,11 @@ RSTA start_s start 1k
 RRIN range_s range_in 1k
 * nominal current, for the measurement
 RNOM nom 0 {20000/(200*rhi + 2000*(1-rhi))}
+RSETV setv 0 {iset}
 .save v(e1) v(e2) v(n1) v(n2) v(p1) v(p2) i(vie) i(vdd) i(vddl)
 .control
 set num_threads=1
-let inomv = @is[dc]*@rnom[resistance]
+let inomv = @rnom[resistance]*@rsetv[resistance]
 set inom = "$&inomv"
 tran 10n 282u 0 20n uic
 let idd = -i(vdd)
