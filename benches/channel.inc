@@ -49,6 +49,8 @@ RRIN range_s range_in 1k
 * nominal current, for the measurement
 RNOM nom 0 {20000/(200*rhi + 2000*(1-rhi))}
 RSETV setv 0 {iset}
+* the supply's value, for the electrode's margins to the rails
+RVP vp 0 {vdd}
 .save v(e1) v(e2) v(n1) v(n2) v(p1) v(p2) i(vie) i(vdd) i(vddl)
 .control
 set num_threads=1
@@ -61,5 +63,10 @@ let ie = i(vie)
 let inom = $inom + 0*time
 set wr_singlescale
 set wr_vecnames
+* electrode terminals against the rails (DR-1, DR-4): margins to
+* vdd + 0.3 V and to vss - 0.3 V, positive when inside
+let e_hi_margin_v = @rvp[resistance] + 0.3 - max(vecmax(v(e1)), vecmax(v(e2)))
+let e_lo_margin_v = min(vecmin(v(e1)), vecmin(v(e2))) + 0.3
+print e_hi_margin_v e_lo_margin_v
 wrdata channel.dat time ie v(e1) v(e2) v(n1) v(n2) v(p1) v(p2) idd iddl inom
 .endc

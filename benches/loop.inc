@@ -13,7 +13,8 @@
 * state (azi = azs = 0, drv = 1). VTA and VTB tie the held nodes through
 * 10 MOhm, which .nodeset could not do (it releases the nodes after a first
 * pass, leaving them where leakage puts them). The held voltages and the
-* delivered current are printed before each margin is taken.
+* delivered current are printed before each margin is taken, and
+* held_shift_mv, the largest move of a held node from its auto-zero value.
 * Loads: the electrode's capacitor is open at DC, so resistive loads of
 * 1 kOhm and 2.2 kOhm from vdd to the sink, at ISET 1 uA and 10 uA; the
 * figure pm_deg is the worst of the four, ugf_hz its crossover.
@@ -68,6 +69,7 @@ setplot const
 let vh = @vdd[dc]
 let r2 = @rr2[resistance]
 let pmw = 1000
+let shiftw = 0
 let ugfw = 0
 let k = 0
 foreach iset 1e-6 10e-6
@@ -101,6 +103,10 @@ foreach iset 1e-6 10e-6
     let inom = $iset*20000/const.r2
     let iout_err_pct = 100*((const.vh - v(sink))/$rl - inom)/inom
     let vgate = v(xd.gate)
+    let shift = max(abs(dga_mv), abs(dgb_mv))
+    if shift > const.shiftw
+      let const.shiftw = shift
+    end
     echo "case iset=$iset rl=$rl held: g2a $ga V moved $&dga_mv mV, g2b $gb V moved $&dgb_mv mV; gate $&vgate V; delivered current error $&iout_err_pct %"
     ac dec 40 10 1G
     let tl = -v(amp)/v(ampd)
@@ -120,5 +126,6 @@ end
 setplot const
 let pm_deg = pmw
 let ugf_hz = ugfw
-print pm_deg ugf_hz
+let held_shift_mv = shiftw
+print pm_deg ugf_hz held_shift_mv
 .endc
