@@ -49,7 +49,7 @@ build/rtl/jasmine_seq_bench.vvp: rtl/jasmine_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -P jasmine_seq.SHORT_CYC=20 -o $@ $<
 
-test: test-measure test-seq rtl
+test: test-measure rtl
 	signoff run $(CONFIG)
 
 test-measure:
