@@ -32,6 +32,11 @@
 *                  electrode (the error current of the low range)
 *   sp_drop_mv, sn_drop_mv  the same bridge with 1 mA through SP2 and SN1,
 *                  sink at 0.55 V (the compliance point)
+*   ls_delay_ns    one level shifter alone (10 fF on out and outb, input
+*                  from a kit buffer, edges at 50 and 150 us): the slowest of
+*                  its four delays, input at vddl/2 to output at vdd/2
+*   ls_iq_na       its static supply current, the larger of in = 1
+*                  (60-100 us) and in = 0 (160-200 us)
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/levelshift.sp
 .include cells/hbridge.sp
@@ -75,8 +80,15 @@ XL vdd vddl 0 el e2l skl lp1 lp2 ln1 ln2 hbridge
 VSK skl 0 0.55
 IE2 e2l 0 PWL(0 0 50u 0 51u 1m)
 IEL vdd el PWL(0 0 50u 0 51u 1m)
-.save v(vdd) v(e1) v(e2) v(sink) v(xb.gp1) v(xb.gp2) v(xb.gn1) v(xb.gn2)
-+ i(vie) i(vsk) v(el) v(e2l)
+* one level shifter alone, on its own supply for its current
+VDDS vdds 0 {vdd}
+VLS lss 0 PWL(0 0 50u 0 50.001u {vddl} 150u {vddl} 150.001u 0)
+XBLS lsi lss vddl 0 sg13g2_buf_1
+XLS vdds vddl 0 lsi lso lsob levelshift
+CLSO lso 0 10f
+CLSOB lsob 0 10f
+.save v(vdd) v(vddl) v(vdds) v(e1) v(e2) v(sink) v(xb.gp1) v(xb.gp2) v(xb.gn1) v(xb.gn2)
++ i(vie) i(vsk) v(el) v(e2l) v(lsi) v(lso) v(lsob) i(vdds)
 .control
 tran 0.1n 225u 0 500n
 let lo1 = (v(e1) + v(sink) - abs(v(e1) - v(sink)))/2
@@ -101,16 +113,14 @@ meas tran ov_e integ hb1 from=116u to=116.3u
 meas tran ov_f integ hb1 from=120u to=120.3u
 meas tran ov_g integ hb1 from=220u to=220.3u
 meas tran ov_h integ hb2 from=220u to=220.3u
-let ov = vector(8)
-let ov[0] = ov_a
-let ov[1] = ov_b
-let ov[2] = ov_c
-let ov[3] = ov_d
-let ov[4] = ov_e
-let ov[5] = ov_f
-let ov[6] = ov_g
-let ov[7] = ov_h
-let tb_overlap_ns = 1e9*vecmax(ov)
+* worst of the eight: pairwise maxima, so a failed measure voids the figure
+let ov_ab = (ov_a + ov_b + abs(ov_a - ov_b))/2
+let ov_cd = (ov_c + ov_d + abs(ov_c - ov_d))/2
+let ov_ef = (ov_e + ov_f + abs(ov_e - ov_f))/2
+let ov_gh = (ov_g + ov_h + abs(ov_g - ov_h))/2
+let ov_ad = (ov_ab + ov_cd + abs(ov_ab - ov_cd))/2
+let ov_eh = (ov_ef + ov_gh + abs(ov_ef - ov_gh))/2
+let tb_overlap_ns = 1e9*(ov_ad + ov_eh + abs(ov_ad - ov_eh))/2
 * crossings of the 0.6 V conduction threshold after the edges
 meas tran t_sp2_off_pc when sp2=0.6 fall=1 td=2u
 meas tran t_sn1_on_pc when sn1=0.6 rise=1 td=2u
@@ -144,7 +154,28 @@ let sp_drop_mv = 1e3*dsp
 let sn_drop_mv = 1e3*dsn
 meas tran il avg i(vsk) from=30u to=50u
 let leak_na = abs(1e9*il)
+meas tran vlv find v(vddl) at=10u
+meas tran vdv find v(vdds) at=10u
+let hl = vlv/2
+let hv = vdv/2
+meas tran tli_r when v(lsi)=hl rise=1
+meas tran tli_f when v(lsi)=hl fall=1
+meas tran tlo_r when v(lso)=hv rise=1
+meas tran tlo_f when v(lso)=hv fall=1
+meas tran tlob_f when v(lsob)=hv fall=1
+meas tran tlob_r when v(lsob)=hv rise=1
+let d0 = tlo_r - tli_r
+let d1 = tlob_f - tli_r
+let d2 = tlo_f - tli_f
+let d3 = tlob_r - tli_f
+let d01 = (d0 + d1 + abs(d0 - d1))/2
+let d23 = (d2 + d3 + abs(d2 - d3))/2
+let ls_delay_ns = 1e9*(d01 + d23 + abs(d01 - d23))/2
+meas tran iq1 avg i(vdds) from=60u to=100u
+meas tran iq0 avg i(vdds) from=160u to=200u
+let ls_iq_na = 1e9*(abs(iq1) + abs(iq0) + abs(abs(iq1) - abs(iq0)))/2
 print tb_overlap_ns bbm_gap_ns mbb_cath_ns mbb_anod_ns order_viol_ns
 print e_min_v e_max_v i_cath_ma i_anod_ma sp_drop_mv sn_drop_mv leak_na
+print ls_delay_ns ls_iq_na
 .endc
 .end

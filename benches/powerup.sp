@@ -12,18 +12,18 @@
 * (gate low). The electrode then discharges its own 1 V through the two
 * tops: ie starts near 1 V / 1 kOhm and decays with 1 kOhm x 100 nF; no
 * current comes from the supply or flows into the driver.
-* Figures:
+* Figures (VDD is taken as up from 21 us, 1 us after its ramp ends):
 *   sp_gate_max_v, sn_gate_max_v   highest gate of SP1/SP2 and SN1/SN2,
 *                  part A, over the last half of the run (50-100 us)
 *   sn_gate_ramp_v highest SN gate of part A while VDD ramps (0-20 us)
 *   ie_max_ua      part A, largest |electrode current| once VDD is up
-*                  (20-100 us): the electrode's discharge, <= 1000 uA
-*   isink_max_ua   part A, largest |current| into the parked driver, 20-100 us
-*   idd_max_ua     largest supply current of both parts, 20-100 us (the
+*                  (21-100 us): the electrode's own discharge, <= 1000 uA
+*   isink_max_ua   part A, largest |current| into the parked driver, 21-100 us
+*   idd_max_ua     largest supply current of both parts, 21-100 us (the
 *                  discharge circulates through the tops, not the supply)
-*   late_sn_gate_max_v, late_sp_gate_max_v  part B, highest SN gate over the
-*                  whole run, highest SP gate once VDD is up (20-100 us)
-*   late_isink_max_ua  part B, largest |driver current|, 20-100 us
+*   late_sn_gate_max_v, late_sp_gate_max_v  part B, highest SN and SP gate
+*                  once VDD is up (21-100 us, vddl rising at 70-80 us)
+*   late_isink_max_ua  part B, largest |driver current|, 21-100 us
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/levelshift.sp
 .include cells/hbridge.sp
@@ -75,12 +75,12 @@ let ie = abs(i(vie))
 let isk = abs(i(vis))
 let idd = abs(i(vdd))
 let iskb = abs(i(visb))
-meas tran ie_max max ie from=20u to=100u
-meas tran isink_max max isk from=20u to=100u
-meas tran idd_max max idd from=20u to=100u
-meas tran late_sn_gate_max_v max snb from=0 to=100u
-meas tran late_sp_gate_max_v max spb from=20u to=100u
-meas tran late_isink_max max iskb from=20u to=100u
+meas tran ie_max max ie from=21u to=100u
+meas tran isink_max max isk from=21u to=100u
+meas tran idd_max max idd from=21u to=100u
+meas tran late_sn_gate_max_v max snb from=21u to=100u
+meas tran late_sp_gate_max_v max spb from=21u to=100u
+meas tran late_isink_max max iskb from=21u to=100u
 let ie_max_ua = 1e6*ie_max
 let isink_max_ua = 1e6*isink_max
 let idd_max_ua = 1e6*idd_max

@@ -1,0 +1,82 @@
+# Design failures
+
+Each failure met while building the channel: what was seen, its cause, and
+the fix (or that it is still open). Figures are from the runs named.
+
+## Phase start pushed the floating electrode terminal above VDD
+- Symptom (found by reading the pulse plan; second review of the plan, case 1):
+  after a 1 mA cathodic phase the electrode's 100 nF holds about 1 V, E2
+  positive. At an anodic start with the driver still off (its gate starts
+  parked, the loop needs up to 2 us) E1 goes to VDD and E2 towards VDD + 1 V,
+  clamped by SP2's drain junction into its well.
+- Cause: the phase started with no current in the electrode, so nothing
+  dropped across its 1 kOhm.
+- Fix: a 4 us pre-phase before each phase, with the sinking half-bridge's top
+  and bottom both on: the driver's current settles through that side's own top
+  switch while the other terminal floats. At the phase start the other top
+  closes and the first opens (make-before-break of the tops, set by the
+  bridge's drivers). channel_hi at tt: e_max_v 3.395 V against VDD 3.3 V;
+  ss_cold 3.078 V (VDD 3.0); ff_hot 3.677 V (VDD 3.6) (schematic). Rows
+  electrode_high and electrode_low hold it.
+
+## Short of no fixed length let charge carry into the next pulse
+- Symptom (second review of the plan, case 2): a start straight after the
+  short, or a reset at the end of a phase, began a pulse with up to 1 V left
+  on the electrode.
+- Cause: the short lasted only until the next start.
+- Fix: rtl/jasmine_seq.sv shorts the electrode for SHORT_CYC = 1000 cycles
+  (1 ms, 7.7 time constants of 100 nF x 1.3 kOhm) after every pulse and after
+  reset, with busy high and start refused meanwhile; tests/seq checks both.
+
+## Sequencer: a short start pulse could be lost, or accepted too early
+- Symptom: sampling start's level with two flip-flops missed a 300 ns start
+  at 1 MHz; a start that rose up to two cycles before busy fell was accepted.
+- Cause: a level synchroniser sees only pulses longer than a clock period;
+  the synchroniser's two-cycle delay reaches into idle.
+- Fix: start's rising edge toggles a flag that is synchronised; idle counts
+  the synchroniser's two edges before it accepts a start. tests/seq covers
+  both (a 300 ns start; a start just before and just after busy falls).
+
+## Loop benches: .nodeset does not hold the auto-zero correction
+- Symptom (second review of the plan, case 3): in the held state Ch's nodes
+  touch only off switches; .nodeset releases them after a first pass, so the
+  operating point would put them where leakage and gmin take them.
+- Fix: loop_hi and loop_lo solve the auto-zero state first, then tie g2a and
+  g2b through 10 MOhm to sources at those voltages and print how far they
+  moved (held_shift_mv, at most 0.003 mV at tt, 85 C) with the delivered
+  current before taking the margin.
+
+## Whole-channel deck: no operating point
+- Symptom: channel_hi stopped with "Transient op failed, timestep too small".
+- Cause: until the sequencer's first clock edge under reset, Icarus's outputs
+  are unknown and the bridges put them at mid-rail; the level shifters and
+  the bridge have no operating point there.
+- Fix: the channel decks start from rest (uic) with supplies and bias
+  currents ramping over 1 us, a power-up; the reset and the 20 us short of the
+  bench build leave the bias and loop settled before the pulse.
+
+## Compliance deck: a huge capacitor stalled the time step
+- Symptom: compliance with the electrode's capacitor set to 1 F (and 1 mF)
+  stopped at 6 ns with "timestep too small".
+- Fix: the resistive load is the electrode model with its 100 nF shorted by
+  1 mOhm.
+
+## Driver: drain current above the sensed source current at high Vds
+- Symptom: loop_lo's delivered-current check (held state, 1 kOhm load, so the
+  driver's drain sits near VDD) read 0.8-0.9% high at ISET 10 uA and 2.3% at
+  ISET 1 uA, at -40 C and 85 C; a probe run at 85 C found 100.68 uA into the
+  drain and 99.91 uA out of the source to R2lo.
+- Cause: about 0.7% of the drain current leaves through the substrate at
+  Vds near 3 V (impact ionisation in the hv NMOS); R2 senses only the source
+  current. Longer channels cut it only a little (0.76% at L 0.45 um, 0.61% at
+  L 2 um).
+- State: open. channel_lo at tt reads 0.33% (schematic), inside 5% and the
+  2% stretch. A fix would split the drain voltage over a cascode, at a cost in
+  compliance headroom.
+
+## Sampled noise on Ch above its budget line
+- Symptom: az_noise estimates 39 uV rms sampled at the input (.noise, tt,
+  an estimate) against the budget line's 20 uV.
+- State: open. The nulling loop crosses near 100 kHz (loop_az); a lower
+  crossover or a quieter Gm1 would cut it. The residual-offset row does not
+  see it (transient runs are silent).
