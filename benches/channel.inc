@@ -56,7 +56,8 @@ RVP vp 0 {vdd}
 set num_threads=1
 let inomv = @rnom[resistance]*@rsetv[resistance]
 set inom = "$&inomv"
-tran 10n 282u 0 20n uic
+* largest step 50 ns: the current loop crosses at 0.3-1 MHz (loop_hi)
+tran 10n 282u 0 50n uic
 let idd = -i(vdd)
 let iddl = -i(vddl)
 let ie = i(vie)

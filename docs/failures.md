@@ -15,9 +15,9 @@ the fix (or that it is still open). Figures are from the runs named.
   and bottom both on: the driver's current settles through that side's own top
   switch while the other terminal floats. At the phase start the other top
   closes and the first opens (make-before-break of the tops, set by the
-  bridge's drivers). channel_hi at tt: e_max_v 3.395 V against VDD 3.3 V;
-  ss_cold 3.078 V (VDD 3.0); ff_hot 3.677 V (VDD 3.6) (schematic). Rows
-  electrode_high and electrode_low hold it.
+  bridge's drivers). channel_hi in `signoff run signoff/jasmine.toml`
+  (schematic): e_max_v 3.379 V at tt (VDD 3.3 V), 3.078 V at ss_cold (3.0 V),
+  3.677 V at ff_hot (3.6 V). Rows electrode_high and electrode_low hold it.
 
 ## Short of no fixed length let charge carry into the next pulse
 - Symptom (second review of the plan, case 2): a start straight after the

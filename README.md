@@ -1,0 +1,111 @@
+# jasmine-stim
+
+A constant-current biphasic stimulator channel for a wearable
+neurostimulator, on IHP SG13G2 (sg13_hv MOS, rppd, cap_cmim; VDD 3.0-3.6 V,
+logic VDDL 1.08-1.32 V, -40 to 85 C). It delivers 1 mA or 100 uA full scale,
+set by a 1-10 uA input current, within 2% untrimmed:
+
+    I = ISET * R1/R2 + Vos/R2      R1 = 20 kOhm; R2 = 200 Ohm (hi) or 2 kOhm (lo)
+
+No reference voltage enters: accuracy rests on a 1:1 mirror, a resistor ratio
+of 24 equal rppd units, and the residual offset of an auto-zeroed loop
+amplifier (main pair Gm1, folded-cascode nulling pair Gm2 holding its
+correction differentially on two cap_cmim, Miller second stage). A
+SystemVerilog sequencer runs each pulse: auto-zero 20 us, pre-cathodic 4 us,
+cathodic 100 us, gap 10 us, pre-anodic 4 us, anodic 100 us, then a fixed
+1 ms short.
+
+## Block diagram
+
+```
+ IBIAS 10u --> bias_gen --(pb pbc nb nbc)--> every block
+ ISET 1-10u -> input_mirror --imir--> res_array R1 --vset (20-200 mV)--+
+                                                                      | inp
+ azs azi ----> levelshift --> loop_amp: Gm1 + Gm2 (held on Ch) + 2nd  |
+                              stage <--inn-- sense (Kelvin tap of R2)  |
+                                     |out                             |
+ drv rng ----> levelshift --> out_driver: series switch -> gate, gate park,
+                              hv NMOS driver, force/sense switches per range
+                                     | sink          --> R2hi / R2lo (res_array)
+ VDD --- hbridge: SP1 SP2 (PMOS tops), SN1 SN2 (NMOS bottoms), own shifters
+                 E1 o---[ electrode: 1 kOhm + 100 nF, || 1 MOhm ]---o E2
+ rtl/jasmine_seq.sv (1 MHz, VDDL) -> kit buffers -> azs azi drv p1 p2 n1 n2 rng
+ core = loop_amp + input_mirror + res_array (cells/core.sp); channel = all (cells/channel.sp)
+```
+
+## Results
+
+Every locked row, from `signoff run signoff/jasmine.toml` on 2026-12-24, all
+on the **schematic** (no layout is drawn yet), with estimated wire loads.
+Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ff_hot (ff, 3.6 V,
+85 C); rows with `at` also run at -40 C and 85 C within each corner. Mismatch
+rows: 10 fixed-seed samples a corner, the worst shown.
+
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| main_tt: hi error at 1 mA, tt | <= 2 % | 0.025 % | - | - | met |
+| main: hi error at 1 mA | <= 2 % | 0.025 % | 0.021 % | 0.033 % | met |
+| hi_error: under mismatch (worst of 10) | <= 2 % | 0.363 % | 0.387 % | 0.351 % | met |
+| offset_residual: under mismatch (worst of 10) | <= 300 uV | 7.4 uV | 5.0 uV | 11.9 uV | met |
+| lo_error: at 10 uA | <= 5 % | 0.333 % | 0.226 % | 0.665 % | met |
+| charge_imbalance | <= 1 % | 0.011 % | 0.009 % | 0.017 % | met |
+| compliance: 2.2 V on the load, VDD 3.0 V (worst of -40/85 C) | <= 1 % | 0.023 % | 0.022 % | 0.024 % | met |
+| pm_hi (worst of 4 loads/ISET, -40/85 C) | >= 50 deg | 90.1 | 90.6 | 89.5 | met |
+| pm_lo (same) | >= 50 deg | 90.1 | 90.7 | 89.2 | met |
+| settle_hi | <= 10 us | 0.015 us | 0.014 us | 0.017 us | met |
+| settle_lo | <= 10 us | 0.022 us | 0.021 us | 0.023 us | met |
+| quiescent (tt only) | <= 200 uA | 97.8 uA | - | - | met |
+| pm_autozero (-40/85 C) | >= 50 deg | 89.5 | 89.6 | 89.5 | met |
+| model_agreement | <= 0.5 % | not built | | | pending |
+| seq_bench, seq_reset | 0 | not built | | | pending |
+| flow_setup, flow_hold, flow_violations | >= 0 ns, 0 | not built | | | pending |
+| lo_error_stretch (stretch) | <= 2 % | 0.333 % | 0.226 % | 0.665 % | met |
+| offset_stretch (stretch, worst of 10) | <= 100 uV | 7.4 uV | 5.0 uV | 11.9 uV | met |
+
+Settling reads a few ns because the pre-phase settles the driver's current
+before the phase starts (the electrode sees a settled current). The
+project's own rows (electrode margins to the rails, held nodes in the loop
+benches, the bridge's switch order, power-up with VDDL off, the sequencer's
+RTL bench) are in signoff/jasmine.toml; their figures and the review table
+are in [docs/review.md](docs/review.md). What is not met or not built stands
+in [signoff/pending](signoff/pending), which CI prints.
+
+## Requirements
+
+- `signoff`, the project's sign-off command (installed under /opt/signoff,
+  `signoff help`). **Only its last line SIGNOFF PASS is signed off**; OPEN
+  means that everything failing is on the pending list.
+- ngspice 45 with d_cosim and Icarus Verilog (ivlng), the IHP SG13G2 kit
+  0.3.0 under `$PDK_ROOT`, Python 3 with numpy; pytest for the tests.
+
+## Set up a fresh machine and run
+
+    .ci/run                                # installs what is missing, then `make test`
+    make channel RANGE=hi ISET=10u CORNER=tt
+
+`make test` is the test command: the measurement's pytest tests, then
+`signoff run signoff/jasmine.toml` (which also runs the sequencer's Icarus
+bench). `make channel RANGE=hi|lo ISET=1u..10u CORNER=tt|ss|ff` runs one pulse
+of the whole channel (`signoff sim`, ss and ff naming ss_cold and ff_hot) and
+prints the delivered current of each phase (i_cath_ua, i_anod_ua), error,
+settling and imbalance; `make mismatch RANGE=hi|lo` runs the fixed-seed
+mismatch set at the three corners. `make layout extract post model seq flow
+datasheet` stop with 'not built yet'.
+
+## Files
+
+- cells/: one block a file (bias_gen, input_mirror, res_array, loop_amp,
+  out_driver, levelshift, hbridge) and the parents core.sp, channel.sp.
+- rtl/jasmine_seq.sv: the sequencer; tests/seq: its self-checking bench.
+- benches/: ngspice decks named as the rows name them, plus offset_raw,
+  az_noise, budget_hi, hbridge_order, powerup and seq_cosim.
+- tools/jasmine_measure.py: the channel's waveform measurement (numpy);
+  tests in tests/, their inputs in tests/cases/.
+- docs/failures.md: design failures, cause and fix; docs/review.md: the
+  review table.
+
+## Bench run times (DR-8)
+
+BENCH_TIMES
+
+CI wall time: CI_TIME
