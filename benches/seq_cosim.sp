@@ -6,7 +6,7 @@ seq_cosim: the sequencer in co-simulation, measured at its buffered outputs
 * must be ignored.
 * Figures (us): reset_short_us 21.3, start_lat_us 2.4 (third rising edge after start),
 * az_us 20, azs_lead_us 1, prec_us 4, cath_us 100, gap_us 10, prea_us 4, anod_us 100;
-* rng_taken 1, rng_moved 0, az_count 1 (one auto-zero: the start during the pulse is dropped),
+* rng_taken 1, rng_moved 0, pulse_count 1 (the start during the pulse is dropped),
 * mid_ns: time any output spends between 10% and 90% of vddl after the first clock edge (edges only:
 * a few ns); early_v: busy before the first clock edge (0: Icarus has reported nothing yet).
 
@@ -62,7 +62,6 @@ meas tran t_rst when v(rst_n)=th rise=1
 meas tran t_idle when v(busy)=th fall=1
 meas tran t_start when v(start)=th rise=1
 meas tran t_busy when v(busy)=th rise=1 td=10u
-meas tran t_azi_on when v(azi)=th rise=1
 meas tran t_azi_off when v(azi)=th fall=1
 meas tran t_azs_off when v(azs)=th fall=1
 meas tran t_prec_on when prec=0.5 rise=1
@@ -80,9 +79,9 @@ meas tran early_v max v(busy) from=0 to=0.45u
 meas tran rng_hi max v(rng) from=34u to=281u
 meas tran rng_lo min v(rng) from=34u to=281u
 meas tran rng_mid find v(rng) at=100u
-* Auto-zero starts: rises of azi with azs high (the gap raises azi with azs low).
-let az_on = (v(azi) gt th) * (v(azs) gt th)
-meas tran az_n integ az_on from=30u to=281u
+* Pulses run: time spent in pre-cathodic over its 4 us (azi and azs are high in the short and
+* idle too, where the nulling loop runs, so auto-zero is counted from acceptance).
+meas tran prec_n integ prec from=30u to=281u
 * Time that any output spends between 10% and 90% of vddl.
 let mid = ((v(azs) gt lo) * (v(azs) lt hi)) + ((v(azi) gt lo) * (v(azi) lt hi))
 let mid = mid + ((v(drv) gt lo) * (v(drv) lt hi)) + ((v(p1) gt lo) * (v(p1) lt hi))
@@ -92,7 +91,7 @@ let mid = mid + ((v(busy) gt lo) * (v(busy) lt hi))
 meas tran mid_s integ mid from=0.6u to=281u
 let reset_short_us = (t_idle - t_rst) * 1e6
 let start_lat_us = (t_busy - t_start) * 1e6
-let az_us = (t_azi_off - t_azi_on) * 1e6
+let az_us = (t_azi_off - t_busy) * 1e6
 let azs_lead_us = (t_azi_off - t_azs_off) * 1e6
 let prec_us = (t_prec_off - t_prec_on) * 1e6
 let cath_us = (t_cath_off - t_cath_on) * 1e6
@@ -101,9 +100,9 @@ let prea_us = (t_prea_off - t_prea_on) * 1e6
 let anod_us = (t_anod_off - t_anod_on) * 1e6
 let rng_taken = rng_mid gt th
 let rng_moved = (rng_hi - rng_lo) gt th
-let az_count = floor(az_n / 19e-6 + 0.5)
+let pulse_count = floor(prec_n / 4e-6 + 0.5)
 let mid_ns = mid_s * 1e9
 print reset_short_us start_lat_us az_us azs_lead_us prec_us cath_us gap_us prea_us anod_us
-print rng_taken rng_moved az_count mid_ns
+print rng_taken rng_moved pulse_count mid_ns
 .endc
 .end

@@ -2,8 +2,8 @@
 //
 // One biphasic pulse per accepted start:
 //   state        cycles     azi azs  drv  p1 p2 n1 n2  busy
-//   short        SHORT_CYC   0   0    0   0  0  0  0    1   after reset and after every pulse
-//   idle         -           0   0    0   0  0  0  0    0   waits for start
+//   short        SHORT_CYC   1   1    0   0  0  0  0    1   after reset and after every pulse
+//   idle         -           1   1    0   0  0  0  0    0   waits for start
 //   auto-zero    AZ_CYC      1   1    0   0  0  0  0    1   azs low in the last cycle
 //   pre-cathodic PRE_CYC     0   0    1   0  1  1  0    1   driver settles through SP1
 //   cathodic     CATH_CYC    0   0    1   1  0  1  0    1
@@ -11,10 +11,14 @@
 //   pre-anodic   PRE_CYC     0   0    1   1  0  0  1    1   driver settles through SP2
 //   anodic       ANOD_CYC    0   0    1   0  1  0  1    1
 // p1/p2 = 1 turns the top switch off; n1/n2 = 1 turns the bottom switch on; all low is safe.
+// In the short and idle the amplifier is free (gate parked), so its nulling loop runs there too
+// (azi = azs = 1): Ch follows the offset between pulses, and the pulse's 20 us auto-zero only
+// refreshes it. The nulling loop crosses near 50 kHz (3 us time constant): from a discharged Ch
+// at power-up it needs about 25 us, which the 1 ms short after reset gives.
 //
 // Every output is a flip-flop loaded from the next state, so all bits of a state change on one
-// clock edge and none glitches. Reset (rst_n low) clears them at once, asynchronously, to the
-// safe short state with busy high; its release is synchronised to clk.
+// clock edge and none glitches. Reset (rst_n low) clears them at once, asynchronously, to all
+// low (safe) with busy high; the short state follows; its release is synchronised to clk.
 //
 // start: its rising edge toggles a flag (so a pulse shorter than a clock period is not lost);
 // the flag is synchronised by two flip-flops, and a change of the synchronised flag is a start.
@@ -153,8 +157,8 @@ module jasmine_seq #(
     {azs_d, azi_d, drv_d, p1_d, p2_d, n1_d, n2_d} = 7'b0;
     busy_d = 1'b1;
     case (state_d)
-      S_SHORT: ;
-      S_IDLE:  busy_d = 1'b0;
+      S_SHORT: begin azi_d = 1'b1; azs_d = 1'b1; end
+      S_IDLE:  begin azi_d = 1'b1; azs_d = 1'b1; busy_d = 1'b0; end
       S_AZ:    begin azi_d = 1'b1; azs_d = (cnt_d != '0); end
       S_PREC:  begin drv_d = 1'b1; p2_d = 1'b1; n1_d = 1'b1; end
       S_CATH:  begin drv_d = 1'b1; p1_d = 1'b1; n1_d = 1'b1; end

@@ -21,7 +21,8 @@ module jasmine_seq_tb;
   localparam int AZ = 20, PRE = 4, CATH = 100, GAP = 10, ANOD = 100;
 
   // {azi, azs, drv, p1, p2, n1, n2}
-  localparam logic [6:0] C_SAFE  = 7'b00_0_0000;
+  localparam logic [6:0] C_SAFE  = 7'b00_0_0000;  // reset: everything low
+  localparam logic [6:0] C_IDLE  = 7'b11_0_0000;  // short and idle: tops on, nulling loop running
   localparam logic [6:0] C_AZ    = 7'b11_0_0000;
   localparam logic [6:0] C_AZEND = 7'b10_0_0000;
   localparam logic [6:0] C_PREC  = 7'b00_1_0110;
@@ -102,7 +103,7 @@ module jasmine_seq_tb;
     int k = 0;
     while (busy !== 1'b1 && k < 6) begin
       checks++;
-      if (ctl !== C_SAFE || rng !== r_old) fail($sformatf("idle before acceptance: ctl=%b rng=%b", ctl, rng));
+      if (ctl !== C_IDLE || rng !== r_old) fail($sformatf("idle before acceptance: ctl=%b rng=%b", ctl, rng));
       k++;
       @(negedge clk);
     end
@@ -128,7 +129,7 @@ module jasmine_seq_tb;
     expect_seg("gap", C_GAP, 1'b1, r, GAP);
     expect_seg("pre-anodic", C_PREA, 1'b1, r, PRE);
     expect_seg("anodic", C_ANOD, 1'b1, r, ANOD);
-    expect_seg("short", C_SAFE, 1'b1, r, SHORT_CYC);
+    expect_seg("short", C_IDLE, 1'b1, r, SHORT_CYC);
   endtask
 
   task automatic pulse_start(input time width);
@@ -137,12 +138,16 @@ module jasmine_seq_tb;
     start = 1'b0;
   endtask
 
-  // Busy after a release of rst_n: SHORT_CYC + 2 rising edges (two to release reset), outputs safe.
+  // Busy after a release of rst_n: SHORT_CYC + 2 rising edges (two to release reset, with the
+  // outputs at reset's levels), then the short's levels.
   task automatic expect_reset_short();
     int k = 0;
     while (busy === 1'b1 && k < SHORT_CYC + 10) begin
       checks++;
-      if (ctl !== C_SAFE || rng !== 1'b0) fail($sformatf("short after reset: ctl=%b rng=%b", ctl, rng));
+      // two edges release reset (outputs still at reset's levels), then the short's
+      if (ctl !== (k < 2 ? C_SAFE : C_IDLE) || rng !== 1'b0) begin
+        fail($sformatf("short after reset, cycle %0d: ctl=%b rng=%b", k + 1, ctl, rng));
+      end
       k++;
       @(negedge clk);
     end
@@ -173,7 +178,7 @@ module jasmine_seq_tb;
     #(T / 5) rst_n = 1'b1;
     @(negedge clk);
     expect_reset_short();
-    expect_seg("idle after reset", C_SAFE, 1'b0, 1'b0, 10);
+    expect_seg("idle after reset", C_IDLE, 1'b0, 1'b0, 10);
   endtask
 
   initial begin
@@ -198,7 +203,7 @@ module jasmine_seq_tb;
         #(t_end - 300 - $time) pulse_start(200);
       end
     join
-    expect_seg("idle after the short after reset", C_SAFE, 1'b0, 1'b0, 10);
+    expect_seg("idle after the short after reset", C_IDLE, 1'b0, 1'b0, 10);
 
     // Case 2: range_in = 1, a 300 ns start that no clock edge sees while high.
     range_in = 1'b1;
@@ -217,17 +222,17 @@ module jasmine_seq_tb;
         wait (ctl === C_ANOD);
         #20_300 range_in = 1'b0;
         #10_000 pulse_start(300);  // during the anodic phase
-        wait (ctl === C_SAFE);
+        wait (ctl === C_IDLE);
         #(SHORT_CYC / 2 * T + 300) pulse_start(300);  // mid-short
       end
       begin
         // 300 ns before busy falls at the end of the short.
         wait (ctl === C_ANOD);
-        wait (ctl === C_SAFE);
+        wait (ctl === C_IDLE);
         #(SHORT_CYC * T - 300) pulse_start(200);
       end
     join
-    expect_seg("idle after pulse 1 (range_in now 0)", C_SAFE, 1'b0, 1'b1, 20);
+    expect_seg("idle after pulse 1 (range_in now 0)", C_IDLE, 1'b0, 1'b1, 20);
 
     // Case 3: a long start takes range_in = 0, then a second pulse back to back with range_in = 1.
     @(posedge clk);
@@ -243,10 +248,10 @@ module jasmine_seq_tb;
         #300 pulse_start(300);
       end
     join
-    expect_seg("idle between back-to-back pulses", C_SAFE, 1'b0, 1'b0, 3);
+    expect_seg("idle between back-to-back pulses", C_IDLE, 1'b0, 1'b0, 3);
     expect_accept(1'b0);
     expect_pulse(1'b1);
-    expect_seg("idle after pulse 3", C_SAFE, 1'b0, 1'b1, 10);
+    expect_seg("idle after pulse 3", C_IDLE, 1'b0, 1'b1, 10);
 
     // Case 4: reset mid-cathodic and mid-gap.
     range_in = 1'b1;

@@ -11,9 +11,26 @@ No reference voltage enters: accuracy rests on a 1:1 mirror, a resistor ratio
 of 24 equal rppd units, and the residual offset of an auto-zeroed loop
 amplifier (main pair Gm1, folded-cascode nulling pair Gm2 holding its
 correction differentially on two cap_cmim, Miller second stage). A
-SystemVerilog sequencer runs each pulse: auto-zero 20 us, pre-cathodic 4 us,
-cathodic 100 us, gap 10 us, pre-anodic 4 us, anodic 100 us, then a fixed
-1 ms short.
+SystemVerilog sequencer runs each pulse (1 MHz clock):
+
+| state | length | azi azs | drv | p1 p2 n1 n2 | electrode |
+|---|---|---|---|---|---|
+| short | 1 ms, after reset and after every pulse; busy | 1 1 | 0 | 0 0 0 0 | shorted through both tops |
+| idle | until start | 1 1 | 0 | 0 0 0 0 | shorted |
+| auto-zero | 20 us, azs falls 1 us before azi | 1 1 | 0 | 0 0 0 0 | shorted |
+| pre-cathodic | 4 us | 0 0 | 1 | 0 1 1 0 | driver settles through SP1; E2 floats |
+| cathodic | 100 us | 0 0 | 1 | 1 0 1 0 | VDD-SP2-E2-electrode-E1-SN1-driver |
+| gap | 10 us | 1 0 | 0 | 1 1 0 0 | floats; gate parked; correction held |
+| pre-anodic | 4 us | 0 0 | 1 | 1 0 0 1 | driver settles through SP2; E1 floats |
+| anodic | 100 us | 0 0 | 1 | 0 1 0 1 | VDD-SP1-E1-electrode-E2-SN2-driver |
+
+p = 1 turns a top switch off, n = 1 a bottom switch on; all low (and every
+level shifter's output with VDDL off) is safe. The pre-phases start each
+phase with the driver's current already flowing, so neither terminal is
+pushed past a rail and both phases start alike; the bridge's drivers hand
+over between the tops make-before-break within a few ns. The nulling loop
+runs whenever the amplifier is free (short, idle, auto-zero); range_in is
+latched at start.
 
 ## Block diagram
 

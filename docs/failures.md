@@ -75,8 +75,28 @@ the fix (or that it is still open). Figures are from the runs named.
   compliance headroom.
 
 ## Sampled noise on Ch above its budget line
-- Symptom: az_noise estimates 39 uV rms sampled at the input (.noise, tt,
-  an estimate) against the budget line's 20 uV.
-- State: open. The nulling loop crosses near 100 kHz (loop_az); a lower
-  crossover or a quieter Gm1 would cut it. The residual-offset row does not
-  see it (transient runs are silent).
+- Symptom: az_noise estimated 38.8 / 32.9 / 42.9 uV rms sampled at the input
+  (tt / ss_cold / ff_hot; .noise, an estimate) against the budget line's
+  20 uV (row sampled_noise).
+- Cause: the held difference's spectrum was 1/f down to 10 kHz and beyond;
+  the folding sinks (8u/2u, 16 um2 each) were its largest source, then the
+  PMOS load and Gm1's pair; the nulling loop near 100 kHz integrated it.
+- Fix: sinks and loads at 16x their area (32u/8u, same W/L), Gm1's pair at 4x
+  (80u/4u), Gm2's tail 2 -> 1 uA and its pair 2u/10u -> 2u/20u (nulling
+  crossover 47-61 kHz at tt, loop_az). az_noise (`signoff sim
+  signoff/jasmine.toml az_noise`, schematic): 15.4 / 12.7 / 17.6 uV rms. The
+  current loop's margin fell from about 90 to 79 deg at ff_hot (loop_hi),
+  the folding nodes being heavier.
+
+## First pulse from rest read 0.26% low after the nulling loop was slowed
+- Symptom: channel_hi at tt read err_pct 0.257% (997.4 uA) once the nulling
+  loop crossed near 50 kHz, while offset (which starts from an operating
+  point) read 5 uV.
+- Cause: the channel deck starts from rest, Ch at 0 V; the nulling loop held
+  in the short and idle, then had only the pulse's 19 us of auto-zero to bring
+  g2a up by about 0.9 V: six of its 3 us time constants, 19 mV short on Ch,
+  about 0.5 mV at the input. The product's first pulse after power-up would
+  do the same.
+- Fix: the sequencer runs the nulling loop (azi = azs = 1) in the short and in
+  idle, where the amplifier is free; the pulse's auto-zero refreshes it.
+  channel_hi at tt: 0.026%.

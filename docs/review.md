@@ -15,7 +15,7 @@ line names another run; all on the schematic.
 | DR-6 loop benches had no operating point with the phase current | resistive loads 1 k and 2.2 k, ISET 1 and 10 uA, worst margin | loop_hi, loop_lo (each prints the delivered-current error and held voltages of every case) | met: pm_hi >= 89.5 deg, pm_lo >= 89.2 deg |
 | DR-7 R2lo as one unit | R2lo 2 x 2 units | cells/res_array.sp; lo_error; budget_hi ratio term | met on the nominal lo_error; `make mismatch RANGE=lo` not run yet |
 | DR-8 CI time had no budget | bench times on one core in the README; decks end 10 us into the short | README's bench time table; CI wall time | met: channel decks 44-65 s, offset 4.7 s, loop runs 0.8-2.8 s each (one core, tt) |
-| DR-9 noise sampled onto Ch | nulling loop near 100 kHz; noise from .noise, labelled an estimate | az_noise (`signoff sim signoff/jasmine.toml az_noise`) | open: estimate 38.8 / 32.9 / 42.9 uV rms at the input (tt / ss_cold / ff_hot) against the 20 uV budget line; 3 sigma still inside the 300 uV row |
+| DR-9 noise sampled onto Ch | nulling loop near 100 kHz; noise from .noise, labelled an estimate | az_noise (`signoff sim signoff/jasmine.toml az_noise`) | open, in signoff/pending (row sampled_noise): estimate 38.8 / 32.9 / 42.9 uV rms at the input (tt / ss_cold / ff_hot) against the 20 uV budget line; 3 sigma still inside the 300 uV row |
 | DR-10 range select bypassed the sequencer | range_in latched at start | tests/seq (range_in toggled mid-pulse), seq_rtl rows; seq_cosim (range_in toggled at 100, 160, 220 us) | met: 0 failures of 6805 checks (1000-cycle short) and 925 (20-cycle); seq_cosim rng stays 1.2 V at every probe |
 | DR-11 losing VDDL leaves the bridge undefined | every shifter low with VDDL off; low is safe | powerup (VDDL off; VDDL 50 us late), rows powerup_* | met: SN and SP gates below 33 nV, no driver current (<= 4e-5 uA); the electrode's own 1 V discharges through the tops (ie_max 756-778 uA); the missing-clock watchdog is not built |
 | R2-1 anodic start pushes E2 towards VDD + 1 V | start each phase with the sinking half-bridge's switches both on; a row on e_max_v and e_min_v | pre-phases (rtl/jasmine_seq.sv, cells/hbridge.sp); rows electrode_high, electrode_low on channel_hi | fixed: see DR-1's figures |
