@@ -9,15 +9,10 @@
 *                   auto-zero operating point (as loop_hi): (vset - sense)/vset
 *  gain_err_pct     100/T0, T0 the current loop's gain at 10 Hz
 *  sum_pct          the sum of the four, to set beside channel_hi.err_pct
-.include cells/input_mirror.sp
-.include cells/res_array.sp
-.include cells/loop_amp.sp
-.include cells/out_driver.sp
-.include cells/bias_gen.sp
-VDD vdd 0 {vdd}
-IB vdd ibias 10u
-RBSH vdd ibias 100Meg
-Xb vdd 0 ibias pb pbc nb nbc bias_gen
+.param rhi=1 az=1 rtie=10Meg
+.include benches/loop_parts.inc
+VINJ ampd amp DC 0 AC 1
+VWH outh amp 0
 * --- mirror alone, its copy into a 200 mV bench source
 ISM isetm 0 10u
 RSSM isetm 0 1G
@@ -27,36 +22,6 @@ VIM imirm 0 0.2
 XresR r1r r2hir r2lor 0 res_array
 IR1 0 r1r 10u
 IR2 0 r2hir 1m
-* --- the current loop (as loop_hi), 1 kOhm load
-IS iset 0 10u
-RSSH iset 0 1G
-Xmir vdd iset vset pbc input_mirror
-Xres vset r2hi r2lo 0 res_array
-Xgm vdd 0 vset sense amp g2a g2b vref azi azib pb pbc nb nbc loop_amp_gm
-Xh vdd 0 amp vref g2a g2b azs azsb loop_amp_hold
-VINJ ampd amp DC 0 AC 1
-Xd vdd 0 ampd sink r2hi r2lo sense drv drvb rng rngb out_driver
-RL vdd sink 1k
-VTA ta 0 0.9
-VTB tb 0 0.9
-RTA ta g2a 10Meg
-RTB tb g2b 10Meg
-VAZS azs_s 0 {vdd}
-VAZSB azsb_s 0 0
-VAZI azi_s 0 {vdd}
-VAZIB azib_s 0 0
-VDRV drv_s 0 0
-VDRVB drvb_s 0 {vdd}
-VRNG rng_s 0 {vdd}
-VRNGB rngb_s 0 0
-RAZS azs_s azs 1k
-RAZSB azsb_s azsb 1k
-RAZI azi_s azi 1k
-RAZIB azib_s azib 1k
-RDRV drv_s drv 1k
-RDRVB drvb_s drvb 1k
-RRNG rng_s rng 1k
-RRNGB rngb_s rngb 1k
 .control
 set num_threads=1
 setplot const

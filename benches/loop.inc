@@ -18,49 +18,10 @@
 * Loads: the electrode's capacitor is open at DC, so resistive loads of
 * 1 kOhm and 2.2 kOhm from vdd to the sink, at ISET 1 uA and 10 uA; the
 * figure pm_deg is the worst of the four, ugf_hz its crossover.
-.include cells/input_mirror.sp
-.include cells/res_array.sp
-.include cells/loop_amp.sp
-.include cells/out_driver.sp
-.include cells/bias_gen.sp
-VDD vdd 0 {vdd}
-IB vdd ibias 10u
-RBSH vdd ibias 100Meg
-IS iset 0 10u
-RSSH iset 0 1G
-Xb vdd 0 ibias pb pbc nb nbc bias_gen
-Xmir vdd iset vset pbc input_mirror
-Xres vset r2hi r2lo 0 res_array
-Xgm vdd 0 vset sense amp g2a g2b vref azi azib pb pbc nb nbc loop_amp_gm
-Xh vdd 0 amp vref g2a g2b azs azsb loop_amp_hold
+.param az=1 rtie=10Meg
+.include benches/loop_parts.inc
 VINJ ampd amp DC 0 AC 1
-Xd vdd 0 ampd sink r2hi r2lo sense drv drvb rng rngb out_driver
-* electrode at DC (bench model, its capacitor open) plus the bridge's
-* two closed switches, ~250 Ohm in all at 1 mA (a bench resistor)
-RL vdd sink 1k
-* ties of the held nodes (10 MOhm against Ch's 2 pF: 20 us, far below the
-* loop's frequencies, so the ties are open in the AC run)
-VTA ta 0 0.9
-VTB tb 0 0.9
-RTA ta g2a 10Meg
-RTB tb g2b 10Meg
-* controls at the level shifters' output levels, behind 1 kOhm
-VAZS azs_s 0 {vdd}
-VAZSB azsb_s 0 0
-VAZI azi_s 0 {vdd}
-VAZIB azib_s 0 0
-VDRV drv_s 0 0
-VDRVB drvb_s 0 {vdd}
-VRNG rng_s 0 {vdd*rhi}
-VRNGB rngb_s 0 {vdd*(1-rhi)}
-RAZS azs_s azs 1k
-RAZSB azsb_s azsb 1k
-RAZI azi_s azi 1k
-RAZIB azib_s azib 1k
-RDRV drv_s drv 1k
-RDRVB drvb_s drvb 1k
-RRNG rng_s rng 1k
-RRNGB rngb_s rngb 1k
+VWH outh amp 0
 * R2's nominal value for the delivered-current check, by range
 RR2 r2n 0 {200*rhi + 2000*(1-rhi)}
 .control
