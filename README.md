@@ -60,24 +60,28 @@ rows: 10 fixed-seed samples a corner, the worst shown.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| main_tt: hi error at 1 mA, tt | <= 2 % | 0.025 % | - | - | met |
-| main: hi error at 1 mA | <= 2 % | 0.025 % | 0.021 % | 0.033 % | met |
-| hi_error: under mismatch (worst of 10) | <= 2 % | 0.363 % | 0.387 % | 0.351 % | met |
-| offset_residual: under mismatch (worst of 10) | <= 300 uV | 7.4 uV | 5.0 uV | 11.9 uV | met |
-| lo_error: at 10 uA | <= 5 % | 0.333 % | 0.226 % | 0.665 % | met |
-| charge_imbalance | <= 1 % | 0.011 % | 0.009 % | 0.017 % | met |
-| compliance: 2.2 V on the load, VDD 3.0 V (worst of -40/85 C) | <= 1 % | 0.023 % | 0.022 % | 0.024 % | met |
-| pm_hi (worst of 4 loads/ISET, -40/85 C) | >= 50 deg | 90.1 | 90.6 | 89.5 | met |
-| pm_lo (same) | >= 50 deg | 90.1 | 90.7 | 89.2 | met |
+| main_tt: hi error at 1 mA, tt | <= 2 % | 0.026 % | - | - | met |
+| main: hi error at 1 mA | <= 2 % | 0.026 % | 0.022 % | 0.034 % | met |
+| hi_error: under mismatch (worst of 10) | <= 2 % | 0.364 % | 0.387 % | 0.352 % | met |
+| offset_residual: under mismatch (worst of 10) | <= 300 uV | 3.5 uV | 2.3 uV | 5.6 uV | met |
+| lo_error: at 10 uA | <= 5 % | 0.340 % | 0.229 % | 0.674 % | met |
+| charge_imbalance | <= 1 % | 0.014 % | 0.012 % | 0.020 % | met |
+| compliance: 2.2 V on the load, VDD 3.0 V (worst of -40/85 C) | <= 1 % | 0.023 % | 0.023 % | 0.024 % | met |
+| pm_hi (worst of 4 loads/ISET, -40/85 C) | >= 50 deg | 81.3 | 82.8 | 79.1 | met |
+| pm_lo (same) | >= 50 deg | 78.1 | 80.3 | 75.6 | met |
 | settle_hi | <= 10 us | 0.015 us | 0.014 us | 0.017 us | met |
 | settle_lo | <= 10 us | 0.022 us | 0.021 us | 0.023 us | met |
-| quiescent (tt only) | <= 200 uA | 97.8 uA | - | - | met |
-| pm_autozero (-40/85 C) | >= 50 deg | 89.5 | 89.6 | 89.5 | met |
+| quiescent (tt only) | <= 200 uA | 100.9 uA | - | - | met |
+| pm_autozero (-40/85 C) | >= 50 deg | 88.9 | 89.0 | 88.8 | met |
 | model_agreement | <= 0.5 % | not built | | | pending |
 | seq_bench, seq_reset | 0 | not built | | | pending |
 | flow_setup, flow_hold, flow_violations | >= 0 ns, 0 | not built | | | pending |
-| lo_error_stretch (stretch) | <= 2 % | 0.333 % | 0.226 % | 0.665 % | met |
-| offset_stretch (stretch, worst of 10) | <= 100 uV | 7.4 uV | 5.0 uV | 11.9 uV | met |
+| lo_error_stretch (stretch) | <= 2 % | 0.340 % | 0.229 % | 0.674 % | met |
+| offset_stretch (stretch, worst of 10) | <= 100 uV | 3.5 uV | 2.3 uV | 5.6 uV | met |
+
+Verdict of that run: SIGNOFF OPEN (everything failing is on the pending list:
+the model, seq and flow benches, the core's layout and the four planted
+faults are not built yet).
 
 Settling reads a few ns because the pre-phase settles the driver's current
 before the phase starts (the electrode sees a settled current). The
@@ -123,6 +127,28 @@ datasheet` stop with 'not built yet'.
 
 ## Bench run times (DR-8)
 
-BENCH_TIMES
+One ngspice run of each bench on one core (`ngspice -b` on signoff's deck of
+that run, nothing else running), 2026-12-24; the architecture's budgets are a
+whole-channel transient <= 60 s, offset <= 15 s, loop runs <= 5 s.
+
+| bench | run timed | s |
+|---|---|---|
+| channel_hi | tt | 41.9 |
+| channel_lo | tt | 47.7 |
+| compliance | tt, -40 C, 3.0 V | 58.8 |
+| offset | tt, sample 1 | 4.8 |
+| loop_hi | tt, 85 C (four cases) | 3.9 |
+| loop_lo | tt, 85 C (four cases) | 3.3 |
+| loop_az | tt, 85 C | 1.1 |
+| az_noise | tt | 1.5 |
+| hbridge_order | tt | 7.2 |
+| powerup | tt | 2.6 |
+| seq_cosim (no row) | tt | 11.4 |
+| budget_hi (no row) | ff_hot, sample 1 | 1.6 |
+| offset_raw (no row) | ff_hot, sample 1 | 1.0 |
+| seq_rtl (Icarus, both builds) | - | 0.2 |
+
+A whole `signoff run signoff/jasmine.toml` makes 105 ngspice runs (and the Icarus bench) and took
+4 min 9 s of wall time (31 min 43 s of CPU) on this machine's cores.
 
 CI wall time: CI_TIME
