@@ -8,11 +8,15 @@
 *    input-referred weight of the held difference, k = Gm2/Gm1, from two
 *    operating points with g2a's tie moved by 1 mV.
 * vn_held_uv: rms held difference; k_g2: its weight at the input;
-* vn_in_uv = k_g2 * vn_held_uv, the sampled input noise (estimate).
-* ties of the held nodes, 1 GOhm: quiet against the hold switch in
-* auto-zero, and set the held voltages in the held state. VWH's AC value
+* vn_in_uv = k_g2 * vn_held_uv, the sampled input noise (estimate);
+* held_shift_mv: how far the held nodes sit from their auto-zero values.
+* ties of the held nodes, 10 MOhm: quiet against the hold switch in
+* auto-zero (0.4 nV/rtHz through its kOhms), and they set the held voltages
+* in the held state (with 1 GOhm, 2 ms against Ch, an operating point at
+* ss_cold fell back to a transient one that left them unsettled; held_shift_mv
+* now shows where they sit). VWH's AC value
 * only names .noise's input; the output noise does not depend on it.
-.param rhi=1 az=1 rtie=1G
+.param rhi=1 az=1 rtie=10Meg
 .include benches/loop_parts.inc
 VWH outh amp DC 0 AC 1
 VWD ampd amp 0
@@ -38,6 +42,8 @@ alter vazib dc = const.vh
 alter vdrv dc = const.vh
 alter vdrvb dc = 0
 op
+let held_shift_mv = 1000*max(abs(v(g2a) - $ga), abs(v(g2b) - $gb))
+set hs = "$&held_shift_mv"
 let d0 = v(vset) - v(sense)
 set d0 = "$&d0"
 alter vta dc = $ga + 1m
@@ -45,6 +51,7 @@ op
 let k_g2 = abs(v(vset) - v(sense) - $d0)/1m
 let vn_held_uv = $vnh
 let vn_in_uv = k_g2*vn_held_uv
-print vn_held_uv k_g2 vn_in_uv
+let held_shift_mv = $hs
+print vn_held_uv k_g2 vn_in_uv held_shift_mv
 .endc
 .end

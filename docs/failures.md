@@ -84,7 +84,8 @@ the fix (or that it is still open). Figures are from the runs named.
 - Fix: sinks and loads at 16x their area (32u/8u, same W/L), Gm1's pair at 4x
   (80u/4u), Gm2's tail 2 -> 1 uA and its pair 2u/10u -> 2u/20u (nulling
   crossover 47-61 kHz at tt, loop_az). az_noise (`signoff sim
-  signoff/jasmine.toml az_noise`, schematic): 15.4 / 12.7 / 17.6 uV rms. The
+  signoff/jasmine.toml az_noise`, schematic): 15.4 / 12.7 / 17.6 uV rms
+  (17.7 at ff_hot with the later 10 MOhm ties, below). The
   current loop's margin fell from about 90 to 79 deg at ff_hot (loop_hi),
   the folding nodes being heavier.
 
@@ -100,3 +101,13 @@ the fix (or that it is still open). Figures are from the runs named.
 - Fix: the sequencer runs the nulling loop (azi = azs = 1) in the short and in
   idle, where the amplifier is free; the pulse's auto-zero refreshes it.
   channel_hi at tt: 0.026%.
+
+## Noise bench: an operating point fell back to a transient one
+- Symptom: in a CI run, az_noise at ss_cold read 77.6 uV (k_g2 0.165 against
+  0.027 at the other corners); its log showed gmin and source stepping
+  failed in the held state, and ngspice took a transient operating point.
+- Cause: the held nodes were tied through 1 GOhm, 2 ms against Ch: the
+  transient operating point ended with them far from their auto-zero values.
+- Fix: 10 MOhm ties, as in the loop benches, and the bench prints
+  held_shift_mv, held to 1 mV by the row held_noise. az_noise: 15.4 / 12.7 /
+  17.7 uV rms (tt / ss_cold / ff_hot).

@@ -15,7 +15,7 @@ state now. Figures: `signoff run signoff/jasmine.toml` of 2026-12-24, 21:47 UTC
 | DR-6 loop benches had no operating point with the phase current | resistive loads 1 k and 2.2 k, ISET 1 and 10 uA, worst margin | loop_hi, loop_lo (each prints the delivered-current error and held voltages of every case) | met: pm_hi >= 79.1 deg, pm_lo >= 75.6 deg (ff_hot, -40 C) |
 | DR-7 R2lo as one unit | R2lo 2 x 2 units | cells/res_array.sp; lo_error; budget_hi ratio term | met: `make mismatch RANGE=lo` (10 samples a corner) reads at most 0.97 / 0.95 / 1.24 % (tt / ss_cold / ff_hot) |
 | DR-8 CI time had no budget | bench times on one core in the README; decks end 10 us into the short | README's bench time table; CI wall time | see the README's table |
-| DR-9 noise sampled onto Ch | nulling loop near 100 kHz; noise from .noise, labelled an estimate | az_noise at every corner (row sampled_noise, the budget's 20 uV line) | met after a redesign (docs/failures.md): estimate 15.4 / 12.7 / 17.6 uV rms at the input, with the nulling loop at 47-61 kHz |
+| DR-9 noise sampled onto Ch | nulling loop near 100 kHz; noise from .noise, labelled an estimate | az_noise at every corner (row sampled_noise, the budget's 20 uV line) | met after a redesign (docs/failures.md): estimate 15.4 / 12.7 / 17.7 uV rms at the input (`signoff sim signoff/jasmine.toml az_noise` at each corner, after its ties were set to 10 MOhm), with the nulling loop at 47-61 kHz |
 | DR-10 range select bypassed the sequencer | range_in latched at start | tests/seq (range_in toggled mid-pulse), seq_rtl rows; seq_cosim (range_in toggled at 100, 160, 220 us) | met: 0 failures of 6805 checks (1000-cycle short) and 925 (20-cycle); seq_cosim rng stays 1.2 V at every probe |
 | DR-11 losing VDDL leaves the bridge undefined | every shifter low with VDDL off; low is safe | powerup (VDDL off; VDDL 50 us late), rows powerup_* | met: SN and SP gates below 33 nV, no driver current (<= 4e-5 uA); the electrode's own 1 V discharges through the tops (ie_max 756-778 uA); the missing-clock watchdog is not built |
 | R2-1 anodic start pushes E2 towards VDD + 1 V | start each phase with the sinking half-bridge's switches both on; a row on e_max_v and e_min_v | pre-phases (rtl/jasmine_seq.sv, cells/hbridge.sp); rows electrode_high, electrode_low on channel_hi | fixed: see DR-1's figures |
