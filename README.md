@@ -52,7 +52,8 @@ latched at start.
 
 ## Results
 
-Every locked row, from `signoff run signoff/jasmine.toml` on 2026-12-24, all
+Every locked row, from `signoff run signoff/jasmine.toml` on 2026-12-24 (21:47
+UTC; the CI run of commit 92b1f91 at 22:15 gave the same figures), all
 on the **schematic** (no layout is drawn yet), with estimated wire loads.
 Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ff_hot (ff, 3.6 V,
 85 C); rows with `at` also run at -40 C and 85 C within each corner. Mismatch
@@ -118,7 +119,8 @@ datasheet` stop with 'not built yet'.
 - cells/: one block a file (bias_gen, input_mirror, res_array, loop_amp,
   out_driver, levelshift, hbridge) and the parents core.sp, channel.sp.
 - rtl/jasmine_seq.sv: the sequencer; tests/seq: its self-checking bench.
-- benches/: ngspice decks named as the rows name them, plus offset_raw,
+- benches/: ngspice decks named as the rows name them (channel.inc and
+  loop_parts.inc hold what several share), plus offset_raw,
   az_noise, budget_hi, hbridge_order, powerup and seq_cosim.
 - tools/jasmine_measure.py: the channel's waveform measurement (numpy);
   tests in tests/, their inputs in tests/cases/.
@@ -151,4 +153,7 @@ whole-channel transient <= 60 s, offset <= 15 s, loop runs <= 5 s.
 A whole `signoff run signoff/jasmine.toml` makes 105 ngspice runs (and the Icarus bench) and took
 4 min 9 s of wall time (31 min 43 s of CPU) on this machine's cores.
 
-CI wall time: CI_TIME
+CI wall time: 265 s for `.ci/run` on a fresh clone of commit 92b1f91 with an
+empty HOME, 2026-12-24 22:15 UTC (254 s of it signoff's spec check, its
+ngspice runs spread over this machine's cores); verdict SIGNOFF OPEN, with
+the same figures as the table above.
