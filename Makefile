@@ -3,8 +3,9 @@
 #
 #   make channel RANGE=hi|lo ISET=1u..10u CORNER=tt|ss|ff
 #   make mismatch RANGE=hi|lo      fixed-seed mismatch set, three corners
-#   make test                      measurement and sequencer tests, then
-#                                  signoff run on every configuration
+#   make test                      measurement tests, then signoff run on
+#                                  signoff/jasmine.toml, the one configuration
+#                                  (it runs the sequencer's bench too)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/jasmine.toml

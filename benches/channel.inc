@@ -15,8 +15,9 @@
 * through 1 kOhm. The run starts from all nodes at 0 V (uic), a power-up:
 * until the sequencer's first clock edge under reset its outputs are
 * unknown (mid-rail), which gives no operating point; the post-reset short
-* leaves 20 us for bias and loop to settle before the pulse. The waveform file channel.dat (wrdata) holds what
-* tools/jasmine_measure.py needs; the bench's post step measures it.
+* leaves 20 us for bias and loop to settle before the pulse. The waveform
+* file channel.dat (wrdata) holds what tools/jasmine_measure.py needs; the
+* bench's post step measures it.
 .include cells/channel.sp
 .include benches/seq_drive.inc
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jasmine_seq_bench.vvp"]

@@ -32,7 +32,6 @@ let r2 = @rr2[resistance]
 let pmw = 1000
 let shiftw = 0
 let ugfw = 0
-let k = 0
 foreach iset 1e-6 10e-6
   foreach rl 1000 2200
     alter is dc = $iset
