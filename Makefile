@@ -1,41 +1,58 @@
-# jasmine-stim: the channel's runs. Every simulation goes through `signoff`,
-# the project's sign-off command; only its verdict SIGNOFF PASS is signed off.
-#
-#   make channel RANGE=hi|lo ISET=1u..10u CORNER=tt|ss|ff
-#   make mismatch RANGE=hi|lo      fixed-seed mismatch set, three corners
-#   make test                      measurement tests, then signoff run on
-#                                  signoff/jasmine.toml, the one configuration
-#                                  (it runs the sequencer's bench too)
+# jasmine-stim: the channel's runs, all through `signoff` (only SIGNOFF PASS is signed off)
 SHELL := /bin/bash
-PYTHON ?= python3
 CONFIG := signoff/jasmine.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 RANGE ?= hi
-CORNER ?= tt
+CORNER ?=
 SAMPLES ?= 10
+ISET ?=
 ISET_hi := 10u
 ISET_lo := 1u
-ISET ?= $(ISET_$(RANGE))
 CORNER_tt := tt
 CORNER_ss := ss_cold
 CORNER_ff := ff_hot
-SIM_CORNER = $(CORNER_$(CORNER))
 VVP := build/rtl/jasmine_seq.vvp build/rtl/jasmine_seq_bench.vvp
 
-.PHONY: channel mismatch test test-measure test-seq rtl check-args \
+.PHONY: channel mismatch mismatch-record test test-measure test-seq rtl venv \
         layout extract post model seq flow datasheet
 
-check-args:
-	@case "$(RANGE)" in hi|lo) ;; *) echo "error: RANGE=$(RANGE): use RANGE=hi or RANGE=lo" >&2; exit 2;; esac
-	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "error: CORNER=$(CORNER): use tt, ss (ss_cold) or ff (ff_hot)" >&2; exit 2;; esac
-	@$(PYTHON) tools/iset_arg.py "$(ISET)"
+# --- argument checks
+check_range = case "$(RANGE)" in hi|lo) ;; *) echo "error: RANGE=$(RANGE): use RANGE=hi or RANGE=lo" >&2; exit 2;; esac
+check_corner = case "$(1)" in tt|ss|ff) ;; *) echo "error: CORNER=$(1): use tt, ss (ss_cold) or ff (ff_hot)" >&2; exit 2;; esac
+check_samples = [[ "$(SAMPLES)" =~ ^[1-9][0-9]{0,2}$$ ]] || { echo "error: SAMPLES=$(SAMPLES): use a whole number from 1 to 999" >&2; exit 2; }
+iset_value = $$(python3 tools/iset_arg.py "$(or $(ISET),$(ISET_$(RANGE)))")
 
-channel: check-args rtl
-	signoff sim $(CONFIG) channel_$(RANGE) --corner $(SIM_CORNER) --samples 0 --at iset=$(ISET)
+# --- one pulse of the whole channel
+channel:
+	@$(check_range)
+	@$(call check_corner,$(or $(CORNER),tt))
+	@iset=$(iset_value) || exit 2; \
+	$(MAKE) -s rtl && \
+	signoff sim $(CONFIG) channel_$(RANGE) --corner $(CORNER_$(or $(CORNER),tt)) --samples 0 --at iset=$$iset
 
-mismatch: check-args rtl
-	set -o pipefail; for c in tt ss_cold ff_hot; do \
-	  signoff sim $(CONFIG) channel_$(RANGE) --corner $$c --samples $(SAMPLES) || exit 1; \
+# --- fixed-seed mismatch set; CORNER picks one corner, default all three
+mismatch:
+	@$(check_range)
+	@$(check_samples)
+	@$(if $(CORNER),$(call check_corner,$(CORNER)),true)
+	@iset=$(iset_value) || exit 2; \
+	$(MAKE) -s rtl && \
+	for c in $(if $(CORNER),$(CORNER_$(CORNER)),tt ss_cold ff_hot); do \
+	  signoff sim $(CONFIG) channel_$(RANGE) --corner $$c --samples $(SAMPLES) --at iset=$$iset || exit 1; \
 	done
+
+# --- recorded 100-sample runs (outside CI): high-range error and residual
+# offset at tt and at each one's worst corner of the 10-sample rows
+MISMATCH_RUNS := channel_hi:tt channel_hi:ss_cold offset:tt offset:ff_hot
+mismatch-record: rtl venv
+	@mkdir -p build/mismatch
+	set -o pipefail; for run in $(MISMATCH_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 100 | tail -n 3 || exit 1; \
+	  cp build/signoff/jasmine.sim.$$bench/spec/values.csv build/mismatch/$$bench.$$corner.csv || exit 1; \
+	done
+	$(PYTHON) tools/mismatch_stats.py build/mismatch/*.csv > doc/mismatch.md
 
 rtl: $(VVP)
 
@@ -50,10 +67,23 @@ build/rtl/jasmine_seq_bench.vvp: rtl/jasmine_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -P jasmine_seq.SHORT_CYC=20 -o $@ $<
 
-test: test-measure rtl
-	signoff run $(CONFIG)
+# --- Python environment for the tests
+venv: $(VENV)/.done
 
-test-measure:
+$(VENV)/.done: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
+# --- the test command: own tests, then every sign-off configuration
+test: test-measure rtl
+	set -o pipefail; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test-measure: venv
 	$(PYTHON) -m pytest -q tests
 
 test-seq:

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Check a set current given as ISET for `make channel`: a number with an
-optional SPICE suffix (n, u, m), between 1 uA and 10 uA. Exits 2 with a
-message otherwise.
-
-    python3 tools/iset_arg.py 4.7u
-"""
+"""Check ISET for the make targets and print it in plain SPICE form."""
 import re
 import sys
 
@@ -12,11 +7,12 @@ SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
 
 def parse(text):
-    m = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([mun]?)(?:[aA])?",
+    # SPICE suffixes are case-insensitive (10U is 10u); a trailing A is a unit
+    m = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([mMuUnN]?)[aA]?",
                      text.strip())
     if not m:
         raise ValueError(f"ISET={text!r} is not a current (e.g. 10u)")
-    value = float(m.group(1)) * SUFFIX[m.group(2)]
+    value = float(m.group(1)) * SUFFIX[m.group(2).lower()]
     if not 1e-6 * (1 - 1e-9) <= value <= 10e-6 * (1 + 1e-9):
         raise ValueError(f"ISET={text} is outside 1u to 10u")
     return value
@@ -27,10 +23,11 @@ def main(argv):
         print("usage: iset_arg.py ISET", file=sys.stderr)
         return 2
     try:
-        parse(argv[1])
+        value = parse(argv[1])
     except ValueError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
+    print(f"{value:.6g}")
     return 0
 
 

@@ -80,10 +80,15 @@ def is_number(word):
 def read_wrdata(path, required=CHANNEL_COLUMNS):
     """Columns of a wrdata file as {name: array}, checked."""
     try:
-        with open(path) as f:
+        with open(path, encoding="ascii") as f:
             lines = [ln.split() for ln in f]
     except OSError as e:
         raise MeasureError(f"cannot read: {e.strerror}") from None
+    except UnicodeDecodeError as e:
+        raise MeasureError(f"not a text file (byte {e.start}: "
+                           f"{e.object[e.start:e.start + 1]!r})") from None
+    if any("\0" in field for ln in lines for field in ln):
+        raise MeasureError("not a text file (NUL byte)")
     rows = [(n, ln) for n, ln in enumerate(lines, 1) if ln]
     while rows and rows[0][1][0].startswith("#"):
         rows.pop(0)

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Mismatch statistics of signoff's values.csv files, as a Markdown table."""
+import csv
+import math
+import sys
+
+LIMITS = {"hi_error": 2.0, "offset_residual": 300.0}
+
+
+class StatsError(Exception):
+    """A file that cannot give statistics."""
+
+
+def read_samples(path):
+    """{(row, corner): [values]} of the mismatch rows in one values.csv."""
+    try:
+        with open(path, newline="", encoding="ascii") as f:
+            rows = list(csv.DictReader(f))
+    except OSError as e:
+        raise StatsError(f"{path}: cannot read: {e.strerror}") from None
+    except (UnicodeDecodeError, csv.Error) as e:
+        raise StatsError(f"{path}: not a values.csv ({e})") from None
+    samples = {}
+    for n, row in enumerate(rows, 2):
+        if None in row or any(v is None for v in row.values()) or \
+                set(row) != {"row", "where", "value", "unit", "netlist"}:
+            raise StatsError(f"{path}: line {n}: not a values.csv row")
+        if row["row"] not in LIMITS:
+            continue
+        corner, _, sample = row["where"].partition(" sample ")
+        if not sample.isdigit():
+            raise StatsError(f"{path}: line {n}: {row['where']!r} is not "
+                             "a mismatch sample")
+        try:
+            value = float(row["value"])
+        except ValueError:
+            raise StatsError(f"{path}: line {n}: value {row['value']!r} is "
+                             "not a number") from None
+        if not math.isfinite(value):
+            raise StatsError(f"{path}: line {n}: value is not finite")
+        key = (row["row"], corner, row["unit"], row["netlist"])
+        samples.setdefault(key, []).append(value)
+    if not samples:
+        raise StatsError(f"{path}: no sample of {', '.join(LIMITS)}")
+    return samples
+
+
+def stats(values):
+    """Mean, sample sigma, worst (largest) and mean + 3 sigma."""
+    if len(values) < 2:
+        raise StatsError("fewer than two samples")
+    n = len(values)
+    mean = sum(values) / n
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (n - 1))
+    return mean, sigma, max(values), mean + 3 * sigma
+
+
+def main(paths):
+    if not paths:
+        print("usage: mismatch_stats.py VALUES.csv ...", file=sys.stderr)
+        return 2
+    lines = ["| row | corner | netlist | samples | mean | sigma | worst | "
+             "mean + 3 sigma | limit | unit |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    try:
+        for path in paths:
+            for (row, corner, unit, netlist), values in \
+                    read_samples(path).items():
+                mean, sigma, worst, three = stats(values)
+                lines.append(f"| {row} | {corner} | {netlist} | "
+                             f"{len(values)} | {mean:.4g} | {sigma:.4g} | "
+                             f"{worst:.4g} | {three:.4g} | "
+                             f"{LIMITS[row]:g} | {unit} |")
+    except StatsError as e:
+        print(f"mismatch_stats: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
