@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn (DR-1 to DR-11), a second
+time on its pulse sequence (R2-1 to R2-4), and the first cut of the whole
+channel was reviewed on the schematic (FC-1 to FC-8). Each finding is listed
+with its failing case, its severity, the fix (or the reason for none) and the
+bench, row or test that covers it. The figures themselves live in the README's
+results table and in the runs that the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR-1
+     - A 1 mA cathodic phase leaves about 1 V on the 100 nF, E2 positive. A gap
+       that holds E1 at VDD pushes E2 to about VDD + 0.85 V, and SP2's junction
+       discharges 1-3.5 % of the phase charge outside the measured windows.
+     - high
+     - The terminal that is held in the gap is the positive one (E2, through
+       SP2), and the imbalance is the net electrode charge from the
+       pre-cathodic start to the short.
+     - channel_hi at every corner: rows charge_imbalance, electrode_high,
+       electrode_low
+   * - DR-2
+     - The gate park held the amplifier output during auto-zero, so Ch stored
+       the park level instead of the null.
+     - high
+     - A series switch from the amplifier to the driver gate; only the gate is
+       parked, and the nulling loop runs from the free amplifier output.
+     - loop_az (row pm_autozero); offset (rows offset_residual, core_offset)
+   * - DR-3
+     - The cathodic phase started from a parked gate and the anodic one from a
+       settled loop: 0.3-1.5 nC of start-up charge in one phase only.
+     - medium
+     - Both phases start from a 4 us pre-phase in which the driver's current
+       already flows, so their start-up charges cancel.
+     - channel_hi figures qstart_cath_nc and qstart_anod_nc; rows
+       charge_imbalance, settle_hi, settle_lo
+   * - DR-4
+     - Hand-overs at the clock's pace: a 1 us make-before-break shorts the
+       charged electrode, a break-before-make rails the gate.
+     - high
+     - Order and overlap are set by the bridge's drivers within 50 ns; the
+       sequencer changes the bits of a state on one edge.
+     - hbridge_order at every corner: rows bridge_no_overlap, bridge_bbm,
+       bridge_mbb_cathodic, bridge_mbb_anodic, bridge_order
+   * - DR-5
+     - A 100 MOhm ISET shunt adds 20-30 nA at 1 uA, 2-3 % on the low range.
+     - medium
+     - The ISET source has a 1 GOhm shunt, stated in the datasheet as the
+       driving DAC's output impedance.
+     - Every channel deck (RSSH); row lo_error
+   * - DR-6
+     - The loop benches had no operating point carrying the phase current,
+       since the electrode's capacitor is open at DC.
+     - medium
+     - Resistive loads of 1 kOhm and 2.2 kOhm, ISET 1 and 10 uA, the held
+       state solved from the auto-zero state; the worst margin is printed.
+     - loop_hi, loop_lo: rows pm_hi, pm_lo, held_hi, held_lo
+   * - DR-7
+     - R2lo as a single unit spreads 1.05 unit sigmas against R1.
+     - low
+     - R2lo is a 2 x 2 series-parallel of units (24 units in all).
+     - cells/res_array.sp; ``make mismatch RANGE=lo``; row lo_error
+   * - DR-8
+     - About 50 whole-channel transients a CI run, 1-2.5 h.
+     - medium
+     - Bench time budgets, decks that end 10 us into the short, only the
+       needed nodes saved, faults aimed at short benches.
+     - The README's bench time table and CI's wall time
+   * - DR-9
+     - Opening azs samples about 40 uV rms of broadband noise onto Ch, which
+       a silent transient cannot show.
+     - medium
+     - The nulling loop was slowed to about 50 kHz and the amplifier's 1/f
+       sources were enlarged; the noise is estimated from .noise and labelled
+       so.
+     - az_noise: rows sampled_noise, held_noise
+   * - DR-10
+     - Changing rng between phases gives 90 % imbalance and opens the loop.
+     - high
+     - range_in is an input of the sequencer, taken at start.
+     - tests/seq (range_in toggled mid-pulse), row seq_rtl_failures;
+       seq_cosim
+   * - DR-11
+     - A stopped clock or a lost VDDL leaves the bridge undefined.
+     - high
+     - Every level shifter is low with VDDL off, and low is safe. A missing
+       clock watchdog in the VDD domain is not built; the specification does
+       not ask for it.
+     - powerup: rows powerup_bottoms_off, powerup_tops_on, powerup_late_vddl,
+       powerup_no_drive
+   * - R2-1
+     - An anodic start with the driver off pushes E2 towards VDD + 1 V.
+     - high
+     - Each phase starts with a pre-phase in which the sinking half-bridge's
+       top and bottom are both on.
+     - channel_hi: rows electrode_high, electrode_low
+   * - R2-2
+     - A short of no fixed length lets charge carry into the next pulse.
+     - medium
+     - The electrode is shorted for 1000 cycles after every pulse and after
+       reset, with busy high and start refused.
+     - tests/seq, row seq_rtl_failures
+   * - R2-3
+     - The loop benches' .nodeset does not hold Ch.
+     - medium
+     - The held nodes are tied through 10 MOhm to their auto-zero values,
+       solved first.
+     - loop_hi, loop_lo: rows held_hi, held_lo
+   * - R2-4
+     - The offset bench stops before the anodic phase.
+     - low
+     - None needed: the bench already runs both phases and the gap and
+       reports the larger phase end.
+     - offset
+   * - FC-1
+     - channel_hi at ss, 3.0 V, 85 C: the electrode's interphase interval is
+       14 us (the 4 us pre-anodic state added to a 10 us gap).
+     - high
+     - The gap lasts 6 us, so gap and pre-anodic state together give 10 us.
+     - channel_hi figure interphase_us, row interphase; its tests in
+       tests/test_measure.py
+   * - FC-2
+     - The offset bench's static load hides the ramp error: 2.2 uV in the
+       bench against 50 uV at the cathodic end in the channel (125 uV at a
+       2.2 V swing).
+     - medium
+     - The offset bench drives the electrode model through the bridge and
+       reports both phase ends; the ramp error has its own budget line.
+     - offset (rows offset_residual, core_offset); offset_comp at the
+       compliance point (stretch row offset_compliance)
+   * - FC-3
+     - At every pre-anodic entry SN2 closes about 3 ns before SP2 conducts,
+       and +410/-302 uA crosses the floating electrode for about 10 ns.
+     - medium
+     - SP2 stays on through the gap, so the pre-anodic entry only closes SN2.
+     - channel_hi figure gap_i_max_ua, row gap_current; hbridge_order
+   * - FC-4
+     - The power-up bench's no-drive row reads a bench NMOS whose gate is
+       tied low, so it cannot fail.
+     - low
+     - The power-up bench runs the real out_driver and its level shifters.
+     - powerup: row powerup_no_drive
+   * - FC-5
+     - The loop benches load the driver from VDD, at 3.57 V drain-source,
+       where the channel never runs it.
+     - low
+     - The loop benches load the driver through the closed bridge switches
+       and the electrode's resistor.
+     - loop_hi, loop_lo
+   * - FC-6
+     - ``make test`` fails on a fresh machine after ``.ci/run``: the system
+       Python has no pytest.
+     - medium
+     - The Makefile builds and uses its own venv (``make venv``), which
+       ``.ci/run`` also uses.
+     - ``.ci/run`` on a fresh clone, then ``make test``
+   * - FC-7
+     - A binary file gave a traceback; two input checks could be removed with
+       every test passing; ISET=10U was refused untested; ``make mismatch``
+       checked arguments it ignored and left SAMPLES unchecked.
+     - low
+     - Clear errors for each, and a test for each check.
+     - tests/test_measure_input.py, tests/test_iset_arg.py,
+       tests/test_make_args.py
+   * - FC-8
+     - Files opened with summaries, comments carried review ids and a change
+       log, figures were copied into three documents.
+     - low
+     - One-line openings, bare labels, reasons beside devices, each figure in
+       one place, this table in doc/.
+     - Read of every cell, bench and tool file
