@@ -124,6 +124,8 @@ datasheet` stop with 'not built yet'.
   az_noise, budget_hi, hbridge_order, powerup and seq_cosim.
 - tools/jasmine_measure.py: the channel's waveform measurement (numpy);
   tests in tests/, their inputs in tests/cases/.
+- tools/layout_rules.py: LU.b and the wide-metal spacing measured on a GDS
+  (`python3 tools/layout_rules.py GDS [CELL]`, klayout.db).
 - docs/failures.md: design failures, cause and fix; docs/review.md: the
   review table.
 
