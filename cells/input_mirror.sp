@@ -11,7 +11,4 @@ XMP2 n2 iset vdd vdd sg13_hv_pmos w=30u l=8u ng=3
 * cascodes: Vov ~0.25 V at 10 uA; bulk to source (own well) for headroom
 XMP1C iset pbc n1 n1 sg13_hv_pmos w=10u l=1u ng=2
 XMP2C imir pbc n2 n2 sg13_hv_pmos w=10u l=1u ng=2
-* estimated wire loads: iset pad route 100 fF, imir to R1 20 fF
-C_iset iset vdd 100f
-C_imir imir vdd 20f
 .ends input_mirror

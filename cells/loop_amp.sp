@@ -65,10 +65,6 @@ XMP7 out pb vdd vdd sg13_hv_pmos w=40u l=2u ng=8
 * --- Miller compensation: Cc 5 pF, Rz ~8 kOhm (~1.5/gm6) moves the RHP zero
 XCC ccz out cap_cmim w=57.7u l=57.7u
 XRZ o1 ccz vss rppd w=1u l=30u
-* --- estimated wire loads
-C_o1 o1 vss 20f
-C_out out vss 40f
-C_g1n g1n vss 15f
 .ends loop_amp_gm
 
 * loop_amp_hold: samples out onto g2a and vref onto g2b while azs = 1.
@@ -82,6 +78,4 @@ XSHP2 vref azsb g2b vdd sg13_hv_pmos w=1u l=0.4u
 * /36 at the input; leakage droop shared by both plates
 XCH1 g2a vss cap_cmim w=36.5u l=36.5u
 XCH2 g2b vss cap_cmim w=36.5u l=36.5u
-C_g2a g2a vss 10f
-C_g2b g2b vss 10f
 .ends loop_amp_hold

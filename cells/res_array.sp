@@ -31,9 +31,4 @@ XR3a r2lo rb1 rgnd rppd w=4u l=30.55u
 XR3b rb1 rgnd rgnd rppd w=4u l=30.55u
 XR3c r2lo rb2 rgnd rppd w=4u l=30.55u
 XR3d rb2 rgnd rgnd rppd w=4u l=30.55u
-* estimated wire loads: r1 to the amplifier 20 fF, r2hi/r2lo force and
-* sense taps 40 fF each
-C_r1 r1 rgnd 20f
-C_r2hi r2hi rgnd 40f
-C_r2lo r2lo rgnd 40f
 .ends res_array
