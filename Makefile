@@ -4,10 +4,16 @@
 #   make channel RANGE=hi|lo ISET=1u..10u CORNER=tt|ss|ff
 #   make mismatch RANGE=hi|lo      fixed-seed mismatch set, three corners
 #   make test                      measurement tests, then signoff run on
-#                                  signoff/jasmine.toml, the one configuration
-#                                  (it runs the sequencer's bench too)
+#                                  signoff/jasmine.toml (it runs the sequencer's
+#                                  bench too)
+#   make layout [layout-png]       draw the core: build/gds/core.gds (and
+#                                  doc/core_layout.png)
+#   make extract                   the core's extracted netlist
+#   make post                      offset and channel_hi on the extracted core,
+#                                  three corners
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/jasmine.toml
 RANGE ?= hi
 CORNER ?= tt
@@ -22,7 +28,7 @@ SIM_CORNER = $(CORNER_$(CORNER))
 VVP := build/rtl/jasmine_seq.vvp build/rtl/jasmine_seq_bench.vvp
 
 .PHONY: channel mismatch test test-measure test-seq rtl check-args \
-        layout extract post model seq flow datasheet
+        layout layout-png extract post model seq flow datasheet
 
 check-args:
 	@case "$(RANGE)" in hi|lo) ;; *) echo "error: RANGE=$(RANGE): use RANGE=hi or RANGE=lo" >&2; exit 2;; esac
@@ -59,5 +65,20 @@ test-measure:
 test-seq:
 	bash tests/seq/run.sh
 
-layout extract post model seq flow datasheet:
+layout:
+	$(PYTHON_EXE) layout/core.py --gds build/gds/core.gds
+
+layout-png:
+	$(PYTHON_EXE) layout/core.py --gds build/gds/core.gds --png doc/core_layout.png
+
+extract: layout
+	signoff extract signoff/core.toml core
+
+post: layout rtl
+	set -o pipefail; for c in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) offset --corner $$c || exit 1; \
+	  signoff sim $(CONFIG) channel_hi --corner $$c || exit 1; \
+	done
+
+model seq flow datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

@@ -171,7 +171,9 @@ class Mos:
         yg = bar("Metal1", self.gate_bar)
         ys = bar("Metal1", self.source_bar)
         yd = bar("Metal2", self.drain_bar)
-        terminals = [(gate, yg, 1), (source, ys, 1), (drain, yd, 2)]
+        # source and drain stubs kept apart by the gate's, so that a held node never runs
+        # beside its switch's other side
+        terminals = [(source, ys, 1), (gate, yg, 1), (drain, yd, 2)]
         for (net, y0, low), offset in zip(terminals, sx):
             if net is None:
                 continue
@@ -196,80 +198,129 @@ def tap(d, kind, x, y, net, level=3, w=1.0, l=1.0):
 
 # --- resistor array
 # R1 (A), R2hi (B) and R2lo (C) units, mirror-symmetric about the centre, a
-# dummy at each end. R2lo's two series pairs are (a, b) and (c, d).
-HALF = "ABABCABABCAB"
+# dummy at each end. R2lo's series pairs sit side by side, so that every link
+# of R1 and R2lo is a Metal1 line with no via in series.
+HALF = "ABABACCBABAB"
 PATTERN = HALF + HALF[::-1]
 R_W, R_L, R_PITCH = 4.0, 30.55, 5.0
 
 
-def res_array(d, x0, y0, r1="vset.array"):
+def stack_array(d, x1, y1, x2, y2, low, high):
+    """Via stack from metal level low to high filling the box (x1, y1)-(x2, y2) with cuts."""
+    for level in range(low, high + 1):
+        d.box(METALS[level - 1], x1, y1, x2, y2)
+    for level in range(low, high):
+        nx = max(1, int((x2 - x1 - 0.1 - 0.19) / 0.48) + 1)
+        ny = max(1, int((y2 - y1 - 0.1 - 0.19) / 0.48) + 1)
+        x0 = (x1 + x2) / 2 - (nx - 1) * 0.48 / 2
+        y0 = (y1 + y2) / 2 - (ny - 1) * 0.48 / 2
+        for i in range(nx):
+            for j in range(ny):
+                d.box(CUTS[level - 1], x0 + i * 0.48 - 0.095, y0 + j * 0.48 - 0.095,
+                      x0 + i * 0.48 + 0.095, y0 + j * 0.48 + 0.095)
+
+
+def force_spur(d, key, x1, x2, y_pad):
+    """A wide Metal3 spur from an rppd end (via rows on the pad) to its net's track (via array)."""
+    track = d.tracks[key]
+    stack_array(d, x1, y_pad - 0.15, x2, y_pad + 0.15, 1, 3)
+    d.box("Metal3", x1, min(y_pad, track["y"]) - 0.15, x2, max(y_pad, track["y"]) + 0.15)
+    h = track["w"] / 2
+    stack_array(d, x1, track["y"] - h, x2, track["y"] + h, 3, 4)
+    track["xs"] += [x1, x2]
+
+
+def res_array(d, x0, y0):
     """Draws the 24 units and their dummies with the left dummy at x0, bodies from y0 upwards.
-    Track keys: top band r2hi.force, r2hi.sense, links, r1, rgnd.top; bottom band rgnd, r2lo.force,
-    r2lo.sense, links. Returns the x past the array's right end."""
+    Track keys: top band r2hi.force, r2hi.sense, vset.force, vset.sense, rgnd.top; bottom band
+    rgnd, rgnd.sense, r2lo.force, r2lo.sense. Returns the x past the array's right end."""
     unit = d.pcell("rppd", {"w": f"{R_W}u", "l": f"{R_L}u", "b": "0"})
     a_pos = [i for i, c in enumerate(PATTERN) if c == "A"]
+    b_pos = [i for i, c in enumerate(PATTERN) if c == "B"]
     c_pos = [i for i, c in enumerate(PATTERN) if c == "C"]
-    ends = {}
+    units = len(PATTERN) + 2
+    y_top, y_bottom = y0 + R_L + 0.28, y0 - 0.28
 
-    # R1: ten units in series, turning at alternate ends
-    nodes = [r1] + [f"ra{k}" for k in range(1, 10)] + ["rgnd.top"]
-    for k, i in enumerate(a_pos):
-        first, second = nodes[k], nodes[k + 1]
-        ends[i] = (first, second) if k % 2 == 0 else (second, first)
-
-    # R2hi: ten units from the force and sense taps to the return
-    for i, c in enumerate(PATTERN):
-        if c == "B":
-            ends[i] = (["r2hi.force", "r2hi.sense"], "rgnd")
-
-    # R2lo: two series pairs, turning at the top
-    pairs = [(c_pos[0], c_pos[1], "rb1"), (c_pos[3], c_pos[2], "rb2")]
-    for first, second, link in pairs:
-        ends[first] = (link, ["r2lo.force", "r2lo.sense"])
-        ends[second] = (link, "rgnd")
+    def left(p):
+        return x0 + (p + 1) * R_PITCH
 
     # tracks
-    top = y0 + R_L + 0.43
-    bottom = y0 - 0.43
-    y = top + 1.5
-    top_keys = ["r2hi.force", "r2hi.sense", "ra2", "ra4", "ra6", "ra8", "rb1", "rb2", r1, "rgnd.top"]
-    for key in top_keys:
-        width = 3.0 if key == "r2hi.force" else TRACK_W
+    y = y_top + 3.5
+    for key, width in (("r2hi.force", 3.0), ("r2hi.sense", TRACK_W), ("vset.force", TRACK_W),
+                       ("vset.sense", TRACK_W), ("rgnd.top", TRACK_W)):
         d.track(key, y + width / 2, width)
         y += width + 0.6
-    y = bottom - 1.5
-    for key in ["rgnd", "r2lo.force", "r2lo.sense", "ra1", "ra3", "ra5", "ra7", "ra9"]:
-        width = 3.0 if key == "rgnd" else TRACK_W
+    d.array_band_top = y
+    y = y_bottom - 3.5
+    for key, width in (("rgnd", 3.0), ("rgnd.sense", 2.0), ("r2lo.force", 1.0), ("r2lo.sense", TRACK_W)):
         d.track(key, y - width / 2, width)
         y -= width + 0.6
-    d.array_top = y0 + R_L + 0.28 + 0.15
-    d.array_band_top = max(t["y"] + t["w"] / 2 for k, t in d.tracks.items() if k in top_keys)
 
-    units = len(PATTERN) + 2
     for n in range(units):
-        x = x0 + n * R_PITCH
-        d.top.insert(db.DCellInstArray(unit.cell_index(), db.DCplxTrans(1, 0, False, db.DVector(x, y0))))
-        if n in (0, units - 1):
-            ends_here = ("rgnd.top", "rgnd")
-        else:
-            ends_here = ends[n - 1]
-        for keys, yp in zip(ends_here, (y0 + R_L + 0.28, y0 - 0.28)):
-            keys = keys if isinstance(keys, list) else [keys]
-            offsets = [1.0, 3.0] if len(keys) == 2 else [2.0]
-            for key, off in zip(keys, offsets):
-                d.stack(x + off, yp, 1, 3, pads=False)
-                d.stub(key, x + off, yp, 3)
+        d.top.insert(db.DCellInstArray(unit.cell_index(), db.DCplxTrans(1, 0, False, db.DVector(x0 + n * R_PITCH, y0))))
 
-    # substrate ties beside the dummies, on the return
-    for x in (x0 - 2.5, x0 + units * R_PITCH + 0.5):
-        tap(d, "ptap1", x, y0 + R_L / 2, "rgnd")
-    return x0 + units * R_PITCH + 2.5
+    # links: Metal1 lines just outside the pad rows
+    def link(p1, p2, top):
+        y_pad = y_top if top else y_bottom
+        y_line = y_pad + (1.8 if top else -1.8)
+        for p in (p1, p2):
+            d.box("Metal1", left(p) + 0.5, min(y_pad, y_line), left(p) + 3.5, max(y_pad, y_line))
+        d.box("Metal1", left(p1) + 0.5, y_line - 1.0, left(p2) + 3.5, y_line + 1.0)
+
+    # R1: ten units in series, vset at the first unit's top (Kelvin: the mirror's current and the
+    # amplifier's tap meet at the pad), return at the last unit's top
+    for j in range(len(a_pos) - 1):
+        link(a_pos[j], a_pos[j + 1], top=j % 2 == 1)
+    first = left(a_pos[0])
+    d.stack(first + 1.0, y_top, 1, 3, pads=False)
+    d.stub("vset.force", first + 1.0, y_top, 3)
+    d.stack(first + 3.0, y_top, 1, 3, pads=False)
+    d.stub("vset.sense", first + 3.0, y_top, 3)
+
+    # R2hi: force and sense at the top, return and its sense at the bottom
+    for p in b_pos:
+        force_spur(d, "r2hi.force", left(p) + 0.2, left(p) + 2.6, y_top)
+        force_spur(d, "rgnd", left(p) + 0.2, left(p) + 2.6, y_bottom)
+        for key, y_pad in (("r2hi.sense", y_top), ("rgnd.sense", y_bottom)):
+            d.stack(left(p) + 3.4, y_pad, 1, 3, pads=False)
+            d.stub(key, left(p) + 3.4, y_pad, 3)
+
+    # R2lo: two series pairs, turning at the top
+    for p1, p2 in ((c_pos[0], c_pos[1]), (c_pos[3], c_pos[2])):
+        link(p1, p2, top=True)
+        force_spur(d, "r2lo.force", left(p1) + 0.2, left(p1) + 2.6, y_bottom)
+        d.stack(left(p1) + 3.4, y_bottom, 1, 3, pads=False)
+        d.stub("r2lo.sense", left(p1) + 3.4, y_bottom, 3)
+        force_spur(d, "rgnd", left(p2) + 0.2, left(p2) + 2.6, y_bottom)
+
+    # dummies: both ends on the rail
+    for n in (0, units - 1):
+        x = x0 + n * R_PITCH
+        for key, y_pad in (("rgnd.top", y_top), ("rgnd", y_bottom)):
+            d.stack(x + 2.0, y_pad, 1, 3, pads=False)
+            d.stub(key, x + 2.0, y_pad, 3)
+
+    # R1's return: Metal1 from the last unit's top, past the right dummy, down to the average
+    # of R2hi's return pads (rgnd.sense), so that R1 and R2 share one return
+    last = left(a_pos[-1])
+    x_r = x0 + units * R_PITCH + 0.5
+    y_line = y_top + 1.8
+    d.box("Metal1", last + 0.5, y_top, last + 3.5, y_line + 1.0)
+    d.box("Metal1", last + 0.5, y_line - 1.0, x_r + 3.0, y_line + 1.0)
+    sense = d.tracks["rgnd.sense"]
+    d.box("Metal1", x_r, sense["y"] - 1.0, x_r + 3.0, y_line + 1.0)
+    stack_array(d, x_r, sense["y"] - 1.0, x_r + 3.0, sense["y"] + 1.0, 1, 4)
+    sense["xs"] += [x_r, x_r + 3.0]
+
+    # substrate tie beside the left dummy
+    tap(d, "ptap1", x0 - 2.5, y0 + R_L / 2, "rgnd")
+    return x_r + 5.5
 
 
 # --- the core
 
 CHANNEL = ["vss", "nb", "nbc", "fa", "fb", "ca", "o1", "g1n", "azi", "azib", "azs", "azsb", "sense",
-           "vset", "iset", "out", "vref", "g2a", "g2b", "ccz", "n1", "n2", "t1c", "tail1", "tail2",
+           "vset", "imir", "iset", "out", "vref", "shield1", "g2a", "shield2", "g2b", "shield3", "ccz", "n1", "n2", "t1c", "tail1", "tail2",
            "la", "lb", "pb", "pbc", "vdd"]
 WIDE = {"vss": 2.0, "vdd": 2.0}
 PORTS = ["vdd", "iset", "sense", "out", "azs", "azsb", "azi", "azib", "pb", "pbc", "nb", "nbc"]
@@ -305,7 +356,7 @@ PMOS_WELLS = [
              ("MPR", 10, 2, 2, "pb", "vdd", "vref"), "tap", ("MP7", 40, 2, 8, "pb", "vdd", "out"),
              ("SHP1", 1, 0.4, 1, "azsb", "g2a", "out"), ("SHP2", 1, 0.4, 1, "azsb", "g2b", "vref"),
              "tap", ML_A, ML_B, "tap", ML_B, ML_A]),
-    ("n2", [("MP2C", 10, 1, 2, "pbc", "n2", "vset")]),
+    ("n2", [("MP2C", 10, 1, 2, "pbc", "n2", "imir")]),
     ("t1c", [("MPT1C", 10, 1, 2, "pbc", "t1c", "tail1")]),
     ("tail1", [M1_A, M1_B, "tap", M1_B, M1_A, "tap", M1_A, M1_B, "tap", M1_B, M1_A]),
     ("tail2", [("M2A", 2, 20, 1, "g2a", "tail2", "fa"), "tap", ("M2B", 2, 20, 1, "g2b", "tail2", "fb")]),
@@ -313,8 +364,9 @@ PMOS_WELLS = [
     ("lb", [("MPLCB", 4, 1, 1, "pbc", "lb", "o1")]),
 ]
 
-# holding capacitors side by side, then Cc: (name, side, top plate, bottom plate)
-CAPS = [("XCH1", 36.5, "g2a", "vss"), ("XCH2", 36.5, "g2b", "vss"), ("XCC", 57.7, "ccz", "out")]
+# Cc, then the holding capacitors side by side with the same space to their
+# other neighbours: (name, side, top plate, bottom plate, space to the next)
+CAPS = [("XCC", 57.7, "ccz", "out", 10.0), ("XCH1", 36.5, "g2a", "vss", 4.0), ("XCH2", 36.5, "g2b", "vss", 10.0)]
 
 
 def device(d, cache, spec, kind):
@@ -352,7 +404,7 @@ def draw_core():
     nmos_end = x
     d.box("ThickGateOx", -0.6, y_nmos - 1.2, nmos_end - GAP + 0.6, y_nmos + 17.5)
 
-    # resistor array with its return star and the links to the channel
+    # resistor array, its return star and the links to the channel
     main_tracks = d.tracks
     d.tracks = {}
     x_array = nmos_end + 6.0
@@ -365,16 +417,12 @@ def draw_core():
         d.stack(xl, d.tracks[key]["y"], 3, 4)
         d.tracks[key]["xs"].append(xl)
     d.wire("Metal3", xl, d.tracks["rgnd.top"]["y"], xl, d.tracks["rgnd"]["y"], STUB_W)
-    xr = x + 1.0
-    for key, net in (("vset.array", "vset"), ("rgnd", "vss")):
-        pass
-    d.stack(xr, d.tracks["vset.array"]["y"], 3, 4)
-    d.tracks["vset.array"]["xs"].append(xr)
-    d.stub("vset", xr, d.tracks["vset.array"]["y"], 3)
-    d.stack(xr + 1.2, d.tracks["rgnd"]["y"], 3, 4)
-    d.tracks["rgnd"]["xs"].append(xr + 1.2)
-    d.stub("vss", xr + 1.2, d.tracks["rgnd"]["y"], 3)
-    x = xr + 4.0
+    for key, net in (("vset.sense", "vset"), ("vset.force", "imir"), ("rgnd", "vss")):
+        d.stack(x, d.tracks[key]["y"], 3, 4)
+        d.tracks[key]["xs"].append(x)
+        d.stub(net, x, d.tracks[key]["y"], 3)
+        x += 1.2
+    x += 3.0
 
     # Rz: o1 at the top, ccz at the bottom
     rz = d.pcell("rppd", {"w": "1u", "l": "30u", "b": "0"})
@@ -390,7 +438,7 @@ def draw_core():
 
     # capacitors: plates' tops level, tabs up to the channel
     y_cap_top = y_channel - 6.0
-    for name, side, top_net, bottom_net in CAPS:
+    for name, side, top_net, bottom_net, space in CAPS:
         cap = d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"})
         d.top.insert(db.DCellInstArray(cap.cell_index(),
                                        db.DCplxTrans(1, 0, False, db.DVector(x + 0.6, y_cap_top - side - 0.6))))
@@ -402,7 +450,7 @@ def draw_core():
         d.stack(xt, y_cap_top + 3.0, 5, 6)
         d.stack(xt, y_cap_top + 3.0, 3, 5)
         d.stub(top_net, xt, y_cap_top + 3.0, 3)
-        x += side + 1.2 + 4.0
+        x += side + 1.2 + space
     right = x
 
     # PMOS row, mirrored so that the gates face the channel
@@ -425,6 +473,17 @@ def draw_core():
         x += 1.0 + WELL_GAP
     d.box("ThickGateOx", -0.6, y_pmos - 1.2, x - WELL_GAP, y_pmos + 19.0)
     right = max(right, x)
+
+    # held nodes: vss shields on both sides of g2a and of g2b, so that both see the same neighbours
+    span = d.tracks["g2a"]["xs"] + d.tracks["g2b"]["xs"]
+    for k, key in enumerate(("shield1", "shield2", "shield3")):
+        t = d.tracks[key]
+        x_shield = x_left + 2.0 + 0.8 * k
+        t["xs"] += [min(span), max(span), x_shield]
+        d.stack(x_shield, t["y"], 3, 4)
+        d.stack(x_shield, d.tracks["vss"]["y"], 3, 4)
+        d.wire("Metal3", x_shield, d.tracks["vss"]["y"], x_shield, t["y"], STUB_W)
+    d.tracks["vss"]["xs"].append(x_left + 2.0)
 
     # tracks, ports
     d.finish_tracks()
