@@ -3,7 +3,8 @@
 #
 #   make channel RANGE=hi|lo ISET=1u..10u CORNER=tt|ss|ff
 #   make mismatch RANGE=hi|lo      fixed-seed mismatch set, three corners
-#   make test                      measurement tests, then signoff run on
+#   make test                      measurement tests, the core's layout, then
+#                                  signoff run on signoff/core.toml and on
 #                                  signoff/jasmine.toml (it runs the sequencer's
 #                                  bench too)
 #   make layout [layout-png]       draw the core: build/gds/core.gds (and
@@ -56,7 +57,8 @@ build/rtl/jasmine_seq_bench.vvp: rtl/jasmine_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -P jasmine_seq.SHORT_CYC=20 -o $@ $<
 
-test: test-measure rtl
+test: test-measure rtl layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 test-measure:

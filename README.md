@@ -111,7 +111,11 @@ bench). `make channel RANGE=hi|lo ISET=1u..10u CORNER=tt|ss|ff` runs one pulse
 of the whole channel (`signoff sim`, ss and ff naming ss_cold and ff_hot) and
 prints the delivered current of each phase (i_cath_ua, i_anod_ua), error,
 settling and imbalance; `make mismatch RANGE=hi|lo` runs the fixed-seed
-mismatch set at the three corners. `make layout extract post model seq flow
+mismatch set at the three corners. `make layout` draws the core
+(build/gds/core.gds, `make layout-png` also redraws doc/core_layout.png),
+`make extract` writes its extracted netlist and `make post` runs offset and
+channel_hi on it at the three corners; [doc/core_layout.md](doc/core_layout.md)
+has the core's DRC, LVS and post-layout figures. `make model seq flow
 datasheet` stop with 'not built yet'.
 
 ## Files
@@ -122,6 +126,10 @@ datasheet` stop with 'not built yet'.
 - benches/: ngspice decks named as the rows name them (channel.inc and
   loop_parts.inc hold what several share), plus offset_raw,
   az_noise, budget_hi, hbridge_order, powerup and seq_cosim.
+- layout/core.py: the core's layout (klayout.db and the kit's PCells);
+  layout/README.md: the metal resistance of its 1 mA path, by hand.
+- signoff/core.toml: the drawn core's configuration (DRC, LVS, extraction,
+  core_offset, the planted layout fault in tests/faults/).
 - tools/jasmine_measure.py: the channel's waveform measurement (numpy);
   tests in tests/, their inputs in tests/cases/.
 - docs/failures.md: design failures, cause and fix; docs/review.md: the
