@@ -31,7 +31,6 @@ class Drawing:
         self.top = self.layout.create_cell(name)
         self.index = {k: self.layout.layer(*v) for k, v in LAYERS.items()}
         self.tracks = {}
-        self.stubs = []
 
     # --- shapes
     def box(self, layer, x1, y1, x2, y2, cell=None):
@@ -95,14 +94,12 @@ class Drawing:
         else:
             self.stack(x, track["y"], 4, 5)
         track["xs"].append(x)
-        self.stubs.append((net, x, y, level))
 
-    def finish_tracks(self, x_left=None):
-        for net, track in self.tracks.items():
-            xs = track["xs"] + ([x_left] if x_left is not None else [])
-            if not xs:
-                continue
-            self.wire("Metal4", min(xs), track["y"], max(xs), track["y"], track["w"])
+    def finish_tracks(self):
+        for track in self.tracks.values():
+            if track["xs"]:
+                xs = track["xs"]
+                self.wire("Metal4", min(xs), track["y"], max(xs), track["y"], track["w"])
 
 
 # --- devices
@@ -116,8 +113,7 @@ class Mos:
         pcell = drawing.pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
         self.cell = drawing.layout.create_cell(name or f"{kind}_{w}_{l}_{ng}")
         self.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
-        self.kind = kind
-        strips = [b for b in drawing.shapes_of(pcell, "Metal1")]
+        strips = drawing.shapes_of(pcell, "Metal1")
         fingers = drawing.shapes_of(pcell, "GatPoly")
         active = drawing.shapes_of(pcell, "Activ")[0]
         wf = active.top
@@ -151,16 +147,14 @@ class Mos:
         self.width = active.right
         self.wf = wf
 
-    def place(self, x, y, mirror=False, slot=None, gate=None, source=None, drain=None, level=3, stub_x=None):
+    def place(self, x, y, mirror=False, gate=None, source=None, drain=None, level=3):
         """Place at x (left of the active area) and y (active's bottom; its top when mirrored) and run
-        stubs from the three bars to the nets' tracks. slot widens the bars to hold the stubs."""
+        stubs from the three bars to the nets' tracks. The bars reach at least 2.4 um, for the stubs."""
         d = self.d
         sign = -1 if mirror else 1
         trans = db.DCplxTrans(1, 0, mirror, db.DVector(x, y))
         d.top.insert(db.DCellInstArray(self.cell.cell_index(), trans))
-        slot = slot or self.slot_width()
-        sx = stub_x or [0.4, 1.2, 2.0]
-        x_end = max(self.width, slot)
+        x_end = max(self.width, 2.4)
 
         def bar(layer, b):
             y0 = y + sign * (b[1] + b[3]) / 2
@@ -174,7 +168,7 @@ class Mos:
         # source and drain stubs kept apart by the gate's, so that a held node never runs
         # beside its switch's other side
         terminals = [(source, ys, 1), (gate, yg, 1), (drain, yd, 2)]
-        for (net, y0, low), offset in zip(terminals, sx):
+        for (net, y0, low), offset in zip(terminals, (0.4, 1.2, 2.0)):
             if net is None:
                 continue
             xs = x + offset
@@ -182,9 +176,6 @@ class Mos:
             d.box(METALS[low - 1], xs - 0.2, y0 - 0.15, xs + 0.2, y0 + 0.15)
             d.stub(net, xs, y0, level)
         return x + x_end
-
-    def slot_width(self):
-        return max(self.width, 2.4)
 
 
 def tap(d, kind, x, y, net, level=3, w=1.0, l=1.0):
@@ -250,7 +241,6 @@ def res_array(d, x0, y0):
                        ("vset.sense", TRACK_W), ("rgnd.top", TRACK_W)):
         d.track(key, y + width / 2, width)
         y += width + 0.6
-    d.array_band_top = y
     y = y_bottom - 3.5
     for key, width in (("rgnd", 3.0), ("rgnd.sense", 2.0), ("r2lo.force", 1.0), ("r2lo.sense", TRACK_W)):
         d.track(key, y - width / 2, width)
@@ -319,9 +309,10 @@ def res_array(d, x0, y0):
 
 # --- the core
 
+# channel tracks, bottom to top; the shields are vss
 CHANNEL = ["vss", "nb", "nbc", "fa", "fb", "ca", "o1", "g1n", "azi", "azib", "azs", "azsb", "sense",
-           "vset", "imir", "iset", "out", "vref", "shield1", "g2a", "shield2", "g2b", "shield3", "ccz", "n1", "n2", "t1c", "tail1", "tail2",
-           "la", "lb", "pb", "pbc", "vdd"]
+           "vset", "imir", "iset", "out", "vref", "shield1", "g2a", "shield2", "g2b", "shield3", "ccz",
+           "n1", "n2", "t1c", "tail1", "tail2", "la", "lb", "pb", "pbc", "vdd"]
 WIDE = {"vss": 2.0, "vdd": 2.0}
 PORTS = ["vdd", "iset", "sense", "out", "azs", "azsb", "azi", "azib", "pb", "pbc", "nb", "nbc"]
 GAP = 1.2
@@ -451,7 +442,6 @@ def draw_core():
         d.stack(xt, y_cap_top + 3.0, 3, 5)
         d.stub(top_net, xt, y_cap_top + 3.0, 3)
         x += side + 1.2 + space
-    right = x
 
     # PMOS row, mirrored so that the gates face the channel
     x = 0.0
@@ -472,7 +462,6 @@ def draw_core():
         d.box("NWell", start, y_pmos - 0.6, x + 1.0 - GAP, y_pmos + max(height, 10.0) + 2.0)
         x += 1.0 + WELL_GAP
     d.box("ThickGateOx", -0.6, y_pmos - 1.2, x - WELL_GAP, y_pmos + 19.0)
-    right = max(right, x)
 
     # held nodes: vss shields on both sides of g2a and of g2b, so that both see the same neighbours
     span = d.tracks["g2a"]["xs"] + d.tracks["g2b"]["xs"]
