@@ -16,7 +16,7 @@ CORNER_ff := ff_hot
 VVP := build/rtl/jasmine_seq.vvp build/rtl/jasmine_seq_bench.vvp
 
 .PHONY: channel mismatch mismatch-record crossings test test-measure test-seq rtl venv \
-        layout layout-png extract post model seq flow datasheet
+        layout layout-png rules extract post model seq flow datasheet
 
 # --- argument checks
 check_range = case "$(RANGE)" in hi|lo) ;; *) echo "error: RANGE=$(RANGE): use RANGE=hi or RANGE=lo" >&2; exit 2;; esac
@@ -88,7 +88,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # --- the test command: own tests, then every sign-off configuration
-test: test-measure rtl layout
+test: test-measure rtl rules
 	set -o pipefail; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -108,6 +108,14 @@ layout:
 
 layout-png:
 	$(PYTHON_EXE) layout/core.py --gds build/gds/core.gds --png doc/core_layout.png
+
+# The kit's rules LU.b and wide-metal spacing, measured by the project's own
+# script: signoff's command benches must simulate a netlist, so this check
+# runs here, in the test command.
+rules: layout
+	@set -o pipefail; python3 tools/layout_rules.py build/gds/core.gds core | tee build/gds/core.rules
+	@grep -qx 'lu_b_violations = 0' build/gds/core.rules && grep -qx 'wide_space_violations = 0' build/gds/core.rules \
+	  || { echo "error: the core breaks LU.b or the wide-metal spacing (build/gds/core.rules)" >&2; exit 1; }
 
 extract: layout
 	signoff extract signoff/core.toml core
