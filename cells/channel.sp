@@ -1,9 +1,4 @@
-* channel: one jasmine-stim stimulator channel, the parent of every block.
-* Logic inputs (azs azi drv p1 p2 n1 n2 rng) are 1.2 V levels from the
-* sequencer's buffers; the level shifters here (and four in hbridge) bring
-* them to VDD. With VDDL off every shifter's output is low, which is safe:
-* tops on (electrode shorted), bottoms off, gate parked, azi azs low.
-* I = ISET * R1/R2 + Vos/R2: R1 = 20 kOhm, R2 = 200 Ohm (rng = 1) or 2 kOhm.
+* channel: one jasmine-stim stimulator channel
 .include cells/core.sp
 .subckt channel vdd vddl vss ibias iset e1 e2 azs azi drv p1 p2 n1 n2 rng
 Xb vdd vss ibias pb pbc nb nbc bias_gen

@@ -1,5 +1,4 @@
-* core: the drawn core, loop_amp + input_mirror + res_array.
-* vset (R1's top) feeds the amplifier's inp; R1 returns at R2's return.
+* core: loop amplifier, input mirror and resistor array, drawn as one layout
 .include input_mirror.sp
 .include res_array.sp
 .include loop_amp.sp
