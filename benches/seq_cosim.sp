@@ -1,14 +1,7 @@
 seq_cosim: the sequencer in co-simulation, measured at its buffered outputs
-* One pulse of the bench build (SHORT_CYC = 20), ending 10 us into the short after it.
-* Timeline: rst_n rises at 2.2 us; the short after reset ends at the 22nd clock edge after that;
-* start is a 300 ns pulse at 30.1 us that no clock edge sees while high; range_in is high before
-* start and toggles through the pulse (100, 160, 220 us); a second start at 200.1 us (anodic)
-* must be ignored.
-* Figures (us): reset_short_us 21.3, start_lat_us 2.4 (third rising edge after start),
-* az_us 20, azs_lead_us 1, prec_us 4, cath_us 100, gap_us 10, prea_us 4, anod_us 100;
-* rng_taken 1, rng_moved 0, pulse_count 1 (the start during the pulse is dropped),
-* mid_ns: time any output spends between 10% and 90% of vddl after the first clock edge (edges only:
-* a few ns); early_v: busy before the first clock edge (0: Icarus has reported nothing yet).
+* Expected (us): reset_short_us 21.3, start_lat_us 2.4, az_us 20, azs_lead_us 1, prec_us 4,
+* cath_us 100, gap_us 6, prea_us 4, anod_us 100, interphase_us 10; rng_taken 1, rng_moved 0,
+* pulse_count 1 (the start at 200.1 us falls in the anodic phase and is dropped); mid_ns a few ns.
 
 .param vddl=1.2
 .include benches/seq_drive.inc
@@ -48,14 +41,14 @@ Cbusy busy 0 20f
 .save v(vddl) v(rst_n) v(start) v(azs) v(azi) v(drv) v(p1) v(p2) v(n1) v(n2) v(rng) v(busy)
 
 .control
-tran 2n 281u 0 50n
+tran 2n 277u 0 50n
 let th = 0.5 * v(vddl)[0]
 let lo = 0.1 * v(vddl)[0]
 let hi = 0.9 * v(vddl)[0]
-* Both switches of a state high at once: each holds in one state only.
+* Two controls high at once, each pair in one state only
 let prec = (v(p2) gt th) * (v(n1) gt th)
 let cath = (v(p1) gt th) * (v(n1) gt th)
-let gap = (v(p1) gt th) * (v(p2) gt th)
+let gap = (v(p1) gt th) * (v(azi) gt th)
 let prea = (v(p1) gt th) * (v(n2) gt th)
 let anod = (v(p2) gt th) * (v(n2) gt th)
 meas tran t_rst when v(rst_n)=th rise=1
@@ -76,19 +69,19 @@ meas tran t_anod_on when anod=0.5 rise=1
 meas tran t_anod_off when anod=0.5 fall=1
 * Before the first clock edge Icarus has reported no output: all read the digital nodes' start, 0.
 meas tran early_v max v(busy) from=0 to=0.45u
-meas tran rng_hi max v(rng) from=34u to=281u
-meas tran rng_lo min v(rng) from=34u to=281u
+meas tran rng_hi max v(rng) from=34u to=277u
+meas tran rng_lo min v(rng) from=34u to=277u
 meas tran rng_mid find v(rng) at=100u
 * Pulses run: time spent in pre-cathodic over its 4 us (azi and azs are high in the short and
 * idle too, where the nulling loop runs, so auto-zero is counted from acceptance).
-meas tran prec_n integ prec from=30u to=281u
+meas tran prec_n integ prec from=30u to=277u
 * Time that any output spends between 10% and 90% of vddl.
 let mid = ((v(azs) gt lo) * (v(azs) lt hi)) + ((v(azi) gt lo) * (v(azi) lt hi))
 let mid = mid + ((v(drv) gt lo) * (v(drv) lt hi)) + ((v(p1) gt lo) * (v(p1) lt hi))
 let mid = mid + ((v(p2) gt lo) * (v(p2) lt hi)) + ((v(n1) gt lo) * (v(n1) lt hi))
 let mid = mid + ((v(n2) gt lo) * (v(n2) lt hi)) + ((v(rng) gt lo) * (v(rng) lt hi))
 let mid = mid + ((v(busy) gt lo) * (v(busy) lt hi))
-meas tran mid_s integ mid from=0.6u to=281u
+meas tran mid_s integ mid from=0.6u to=277u
 let reset_short_us = (t_idle - t_rst) * 1e6
 let start_lat_us = (t_busy - t_start) * 1e6
 let az_us = (t_azi_off - t_busy) * 1e6
@@ -98,11 +91,13 @@ let cath_us = (t_cath_off - t_cath_on) * 1e6
 let gap_us = (t_gap_off - t_gap_on) * 1e6
 let prea_us = (t_prea_off - t_prea_on) * 1e6
 let anod_us = (t_anod_off - t_anod_on) * 1e6
+let interphase_us = (t_anod_on - t_cath_off) * 1e6
 let rng_taken = rng_mid gt th
 let rng_moved = (rng_hi - rng_lo) gt th
 let pulse_count = floor(prec_n / 4e-6 + 0.5)
 let mid_ns = mid_s * 1e9
 print reset_short_us start_lat_us az_us azs_lead_us prec_us cath_us gap_us prea_us anod_us
+print interphase_us
 print rng_taken rng_moved pulse_count mid_ns
 .endc
 .end

@@ -1,38 +1,18 @@
-// jasmine_seq: the pulse sequencer of the jasmine-stim channel (1 MHz clock, VDDL logic).
+// jasmine_seq: the pulse sequencer of the jasmine-stim channel.
 //
-// One biphasic pulse per accepted start:
-//   state        cycles     azi azs  drv  p1 p2 n1 n2  busy
-//   short        SHORT_CYC   1   1    0   0  0  0  0    1   after reset and after every pulse
-//   idle         -           1   1    0   0  0  0  0    0   waits for start
-//   auto-zero    AZ_CYC      1   1    0   0  0  0  0    1   azs low in the last cycle
-//   pre-cathodic PRE_CYC     0   0    1   0  1  1  0    1   driver settles through SP1
-//   cathodic     CATH_CYC    0   0    1   1  0  1  0    1
-//   gap          GAP_CYC     1   0    0   1  1  0  0    1   the state of auto-zero's last cycle
-//   pre-anodic   PRE_CYC     0   0    1   1  0  0  1    1   driver settles through SP2
-//   anodic       ANOD_CYC    0   0    1   0  1  0  1    1
-// p1/p2 = 1 turns the top switch off; n1/n2 = 1 turns the bottom switch on; all low is safe.
-// In the short and idle the amplifier is free (gate parked), so its nulling loop runs there too
-// (azi = azs = 1): Ch follows the offset between pulses, and the pulse's 20 us auto-zero only
-// refreshes it. The nulling loop crosses near 50 kHz (3 us time constant): from a discharged Ch
-// at power-up it needs about 25 us, which the 1 ms short after reset gives.
-//
-// Every output is a flip-flop loaded from the next state, so all bits of a state change on one
-// clock edge and none glitches. Reset (rst_n low) clears them at once, asynchronously, to all
-// low (safe) with busy high; the short state follows; its release is synchronised to clk.
-//
-// start: its rising edge toggles a flag (so a pulse shorter than a clock period is not lost);
-// the flag is synchronised by two flip-flops, and a change of the synchronised flag is a start.
-// It is accepted in idle only; one that rose while busy was high is dropped (idle lets the two
-// synchroniser cycles pass first). Two rising edges within one clock period cancel. range_in is
-// synchronised by two flip-flops and taken into rng when a start is accepted, so rng changes
-// only then.
+// Each accepted start runs one biphasic pulse through the states auto-zero, pre-cathodic,
+// cathodic, gap, pre-anodic and anodic, then shorts the electrode for SHORT_CYC cycles, as
+// after reset. Every output is a flip-flop loaded from the next state, so all bits of a state
+// change on one clock edge, and reset clears them at once to all low, the safe levels. start is
+// caught by its rising edge and synchronised; range_in is taken into rng only when a start is
+// accepted.
 `timescale 1ns / 1ns
 
 module jasmine_seq #(
     parameter int AZ_CYC    = 20,    // auto-zero, including the last cycle with azs low
     parameter int PRE_CYC   = 4,     // each pre-phase
     parameter int CATH_CYC  = 100,
-    parameter int GAP_CYC   = 10,
+    parameter int GAP_CYC   = 6,     // gap plus pre-anodic give the 10 us interphase
     parameter int ANOD_CYC  = 100,
     parameter int SHORT_CYC = 1000   // electrode short after reset and after every pulse
 ) (
@@ -162,7 +142,9 @@ module jasmine_seq #(
       S_AZ:    begin azi_d = 1'b1; azs_d = (cnt_d != '0); end
       S_PREC:  begin drv_d = 1'b1; p2_d = 1'b1; n1_d = 1'b1; end
       S_CATH:  begin drv_d = 1'b1; p1_d = 1'b1; n1_d = 1'b1; end
-      S_GAP:   begin azi_d = 1'b1; p1_d = 1'b1; p2_d = 1'b1; end
+      // SP2 stays on from the cathodic phase through the gap, so at the pre-anodic entry only
+      // SN2 closes and no current crosses the floating electrode.
+      S_GAP:   begin azi_d = 1'b1; p1_d = 1'b1; end
       S_PREA:  begin drv_d = 1'b1; p1_d = 1'b1; n2_d = 1'b1; end
       S_ANOD:  begin drv_d = 1'b1; p2_d = 1'b1; n2_d = 1'b1; end
       default: ;

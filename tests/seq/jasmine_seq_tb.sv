@@ -1,24 +1,10 @@
 // Self-checking bench of jasmine_seq (Icarus, -g2012).
-//
-// The expected table below is written out here, apart from the design's own decode. Cases:
-//   1 power-up: rst_n low from time zero with no edge (as in the co-simulation); outputs known and
-//     safe from the first clock edge; the short after reset lasts SHORT_CYC cycles after the two
-//     release edges; starts during it (one mid-short, one 300 ns before busy falls) are ignored;
-//   2 a 300 ns start between two clock edges is caught; every state's length and bits; azs falls
-//     one cycle before azi; range_in toggled through the pulse leaves rng alone; starts during the
-//     anodic phase, mid-short and 300 ns before busy falls are ignored;
-//   3 a long start takes the new range_in into rng on acceptance; then a start 300 ns after busy
-//     falls gives a second pulse straight away (back to back), with rng taken again;
-//   4 reset in the middle of the cathodic phase and of the gap: safe at once, no unknown output;
-//     a start during reset is ignored.
-// Every output change must fall on a rising clock edge, except at the fall of rst_n.
-// Prints checks, failures and unknown_outputs; $fatal on any failure.
 `timescale 1ns / 1ns
 
 module jasmine_seq_tb;
   parameter int SHORT_CYC = 1000;   // the product's; the channel benches' build uses 20
   localparam int T = 1000;          // clock period, ns (1 MHz); rising edges at T/2 + k*T
-  localparam int AZ = 20, PRE = 4, CATH = 100, GAP = 10, ANOD = 100;
+  localparam int AZ = 20, PRE = 4, CATH = 100, GAP = 6, ANOD = 100;
 
   // {azi, azs, drv, p1, p2, n1, n2}
   localparam logic [6:0] C_SAFE  = 7'b00_0_0000;  // reset: everything low
@@ -27,7 +13,7 @@ module jasmine_seq_tb;
   localparam logic [6:0] C_AZEND = 7'b10_0_0000;
   localparam logic [6:0] C_PREC  = 7'b00_1_0110;
   localparam logic [6:0] C_CATH  = 7'b00_1_1010;
-  localparam logic [6:0] C_GAP   = 7'b10_0_1100;
+  localparam logic [6:0] C_GAP   = 7'b10_0_1000;
   localparam logic [6:0] C_PREA  = 7'b00_1_1001;
   localparam logic [6:0] C_ANOD  = 7'b00_1_0101;
 
