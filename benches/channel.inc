@@ -1,28 +1,13 @@
-* channel.inc: one biphasic pulse of the whole channel, the sequencer in the
-* loop through d_cosim (Icarus) and kit buffers (benches/seq_drive.inc).
-* Included by channel_hi.sp, channel_lo.sp and compliance.sp, which set:
-*   rhi        1: high range (range_in high), 0: low range
-*   iset       the set current (make channel ISET=.. overrides it)
-*   rser cel   the electrode's series resistor and capacitor (1 MOhm shunt)
-*   rcel       a resistor across cel (1 TOhm: none; 1 mOhm: a resistive load)
-* Timeline (1 MHz clock): reset released at 2 us; the bench build of the
-* sequencer shortens the post-reset short to 20 us (the electrode starts
-* discharged); start at 30 us for 3 us; then auto-zero 20 us, pre-cathodic
-* 4 us, cathodic 100 us, gap 10 us, pre-anodic 4 us, anodic 100 us, and
-* the run ends 10 us into the short (282 us).
-* Sources: IBIAS with a 100 MOhm shunt, ISET with 1 GOhm (DR-5: the driving
-* DAC's output impedance), logic inputs from 1.2 V sources with 1 ns edges
-* through 1 kOhm. The run starts from all nodes at 0 V (uic), a power-up:
-* until the sequencer's first clock edge under reset its outputs are
-* unknown (mid-rail), which gives no operating point; the post-reset short
-* leaves 20 us for bias and loop to settle before the pulse. The waveform
-* file channel.dat (wrdata) holds what tools/jasmine_measure.py needs; the
-* bench's post step measures it.
+* channel.inc: one biphasic pulse of the whole channel, the sequencer in the loop
+* set by the including deck: rhi, iset, rser, cel, rcel (1 TOhm: none; 1 mOhm: a resistive load)
 .include cells/channel.sp
 .include benches/seq_drive.inc
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jasmine_seq_bench.vvp"]
 .option method=gear reltol=1e-4
-* supplies and bias currents ramp up over the first 1 us (from uic's 0 V)
+* supplies and bias currents ramp up over the first 1 us
+* The run starts from rest (uic): until the sequencer's first clock edge its outputs are
+* unknown (mid-rail), which gives no operating point. The bench build's 20 us short after
+* reset lets bias and loop settle before the pulse.
 VDD vdd 0 PWL(0 0 1u {vdd})
 VDDL vddl 0 PWL(0 0 1u {vddl})
 IB vdd ibias PWL(0 0 1u 10u)
@@ -57,16 +42,16 @@ RVP vp 0 {vdd}
 set num_threads=1
 let inomv = @rnom[resistance]*@rsetv[resistance]
 set inom = "$&inomv"
-* largest step 50 ns: the current loop crosses at 0.3-1 MHz (loop_hi)
-tran 10n 282u 0 50n uic
+* largest step 50 ns: the current loop crosses at 0.3-1 MHz (loop_hi); the run ends
+* 10 us into the short
+tran 10n 278u 0 50n uic
 let idd = -i(vdd)
 let iddl = -i(vddl)
 let ie = i(vie)
 let inom = $inom + 0*time
 set wr_singlescale
 set wr_vecnames
-* electrode terminals against the rails (DR-1, DR-4): margins to
-* vdd + 0.3 V and to vss - 0.3 V, positive when inside
+* electrode margins to vdd + 0.3 V and vss - 0.3 V, positive when inside
 let e_hi_margin_v = @rvp[resistance] + 0.3 - max(vecmax(v(e1)), vecmax(v(e2)))
 let e_lo_margin_v = min(vecmin(v(e1)), vecmin(v(e2))) + 0.3
 print e_hi_margin_v e_lo_margin_v

@@ -28,7 +28,8 @@ import jasmine_measure as jm  # noqa: E402
 
 FIGURES = ["err_pct", "i_cath_ua", "i_anod_ua", "settle_us",
            "imbalance_pct", "iq_ua", "e_min_v", "e_max_v",
-           "qstart_cath_nc", "qstart_anod_nc"]
+           "qstart_cath_nc", "qstart_anod_nc", "interphase_us",
+           "gap_i_max_ua"]
 EDGE = 0.01      # us, the cases' 10 ns edges
 INOM = 1.0       # mA
 
@@ -64,6 +65,13 @@ def phase(tr, peak, tf, i0, i1, length=100.0):
     }
 
 
+def interphase(cath, anod_tr, anod_peak, gap=10.0, tail=0.2):
+    """Hand figure of the interphase (us): c1 to a0 (gap), less the
+    cathodic current's ramp from its end value to half of it over tail's
+    share, plus the anodic rise to half of its peak."""
+    return gap - tail * (1 - 0.5 / cath["end"]) + anod_tr * 0.5 / anod_peak
+
+
 def net_charge(cath, anod, i_pc, i_pa, after_a1=0.0):
     """Integral of ie from pc0 to s0 (nC): the pre-phases' flat 3 us and two
     0.5 us ramps, the phases, the cathodic current's 0.2 us ramp to zero in
@@ -89,6 +97,8 @@ PULSE_A = {
     "e_max_v": 3.41,      # e2, in idle
     "qstart_cath_nc": A_CATH["qstart"],
     "qstart_anod_nc": A_ANOD["qstart"],
+    "interphase_us": interphase(A_CATH, 0.5, 1.030),       # 10.142
+    "gap_i_max_ua": 10,   # the pre-anodic phase's -10 uA
 }
 
 # pulse_b.dat: anodic worse, phase supply above idle, net positive, and the
@@ -112,6 +122,8 @@ PULSE_B = {
     "e_max_v": 3.52,      # e1, in the anodic phase
     "qstart_cath_nc": B_CATH["qstart"],
     "qstart_anod_nc": B_ANOD["qstart"],
+    "interphase_us": interphase(B_CATH, 1.5, 1.060),       # 10.608
+    "gap_i_max_ua": 25,   # the pre-anodic phase's 25 uA
 }
 
 # ngspice_pulse.dat: a source x through tau = 0.5 us; x steps to -0.985 mA
@@ -135,13 +147,20 @@ NGSPICE = {
     "e_max_v": 1.65 + 1.005,
     "qstart_cath_nc": INOM * 10 - 0.985 * (10 - 0.0005 - TAU),
     "qstart_anod_nc": INOM * 10 - 1.005 * (10 - 0.0005 - TAU),
+    # the RC's decay to half and its rise to half, 4 us apart
+    "interphase_us": 4 + TAU * (math.log(1.005 / 0.505) - math.log(0.985 / 0.5)),
+    # the cathodic decay 0.5 us after it crossed half: 0.5 mA * exp(-1)
+    "gap_i_max_ua": 500 * math.exp(-0.5 / TAU),
 }
 # ngspice's own integration at its 0.1 us steps moves the settling time by
 # about 0.2%; the cathodic tail left at a0 (-0.33 uA) adds 0.17 pC to the
 # anodic start-up charge; the window ends halfway through n1's edge take
-# 2.5 nA off the phase supply.
+# 2.5 nA off the phase supply; crossings and the interphase window's start
+# interpolated between those steps move the interphase by 1.6 ns and its
+# current by 0.3%.
 NGSPICE_REL = {"settle_us": 5e-3, "imbalance_pct": 1e-3,
-               "qstart_anod_nc": 1e-3, "iq_ua": 1e-4}
+               "qstart_anod_nc": 1e-3, "iq_ua": 1e-4, "interphase_us": 1e-3,
+               "gap_i_max_ua": 5e-3}
 
 KNOWN = [("pulse_a.dat", PULSE_A), ("pulse_b.dat", PULSE_B),
          ("ngspice_pulse.dat", NGSPICE)]
@@ -191,17 +210,17 @@ def test_edges_of_pulse_a():
     w = jm.read_wrdata(case("pulse_a.dat"))
     e = jm.phases(w)
     us = {k: round(v * 1e6, 6) for k, v in e.items()}
-    assert us == {"pc0": 20, "c0": 24, "c1": 124, "pa0": 134, "a0": 138,
-                  "a1": 238, "s0": 238}
+    assert us == {"pc0": 20, "c0": 24, "c1": 124, "pa0": 130, "a0": 134,
+                  "a1": 234, "s0": 234}
 
 
 def test_edges_of_pulse_b():
-    """p2 rises 2 ns after n1 falls and falls 2 ns after n2 rises: neither
-    may be taken for the anodic start or the short."""
+    """p1 falls 2 ns after p2 rises at the anodic start: the start is p2's
+    edge; the short starts 1 us after n2 falls."""
     e = jm.phases(jm.read_wrdata(case("pulse_b.dat")))
     us = {k: round(v * 1e6, 6) for k, v in e.items()}
-    assert us == {"pc0": 20, "c0": 24, "c1": 124, "pa0": 134, "a0": 138,
-                  "a1": 238, "s0": 239}
+    assert us == {"pc0": 20, "c0": 24, "c1": 124, "pa0": 130, "a0": 134,
+                  "a1": 234, "s0": 235}
 
 
 def test_unsettled_phase_counts_whole():
@@ -213,6 +232,40 @@ def test_unsettled_phase_counts_whole():
     assert got["settle_us"] == pytest.approx(100, rel=1e-9)
     assert got["qstart_cath_nc"] == pytest.approx(INOM * 10 - (1.0 / 2 + 9),
                                                   rel=1e-5)
+
+
+# Cases built on pulse_a: (interphase_us, gap_i_max_ua).
+INTERPHASE = [
+    # a 10 us gap state before the 4 us pre-anodic one
+    ("interphase_long.dat", interphase(A_CATH, 0.5, 1.030, gap=14), 10),
+    # a 2 us gap state
+    ("interphase_short.dat", interphase(A_CATH, 0.5, 1.030, gap=6), 10),
+    # the cathodic current falls over 3 us: it crosses half 1.512 us after
+    # c1, and 0.5 us later it is still 0.5 - 0.5 * 1.008 / 3 mA
+    ("slow_tail.dat", interphase(A_CATH, 0.5, 1.030, tail=3),
+     (0.5 - 0.5 * A_CATH["end"] / 3) * 1e3),
+    # +410 then -302 uA; the -450 uA 0.4 us after c1 is inside the settling
+    # window (the cathodic end is 0.1 us after c1)
+    ("gap_spike_a.dat", PULSE_A["interphase_us"], 410),
+    # +302 then -450 uA
+    ("gap_spike_b.dat", PULSE_A["interphase_us"], 450),
+]
+
+
+@pytest.mark.parametrize("name,interval,peak", INTERPHASE,
+                         ids=[c[0] for c in INTERPHASE])
+def test_interphase(name, interval, peak):
+    got = jm.channel(jm.read_wrdata(case(name)))
+    assert got["interphase_us"] == pytest.approx(interval, rel=1e-5)
+    assert got["gap_i_max_ua"] == pytest.approx(peak, rel=1e-5)
+
+
+def test_interphase_cases_differ():
+    """Each case is told apart from pulse_a and from the others."""
+    values = [PULSE_A["interphase_us"]] + [c[1] for c in INTERPHASE[:3]]
+    assert min(abs(a - b) for i, a in enumerate(values)
+               for b in values[i + 1:]) > 1
+    assert PULSE_A["interphase_us"] != pytest.approx(10, abs=0.1)
 
 
 BAD = [
@@ -231,6 +284,7 @@ BAD = [
     ("n1_drop.dat", "n1 falls at 21.000 us, before the cathodic hand-over"),
     ("short_phase.dat", "not more than 10 us"),
     ("no_short.dat", "p2 never falls"),
+    ("weak_anodic.dat", "ie never rises through half of inom"),
 ]
 
 

@@ -46,6 +46,10 @@ steps, with window ends interpolated. The figures:
     e_max_v
     qstart_cath_nc  integral of inom - |ie| over the first 10 us from each
     qstart_anod_nc  phase start, nC
+    interphase_us   from the cathodic end (ie rises through -inom/2, first
+                    time after c0 + 10 us) to the anodic start (ie rises
+                    through +inom/2, last time before a0 + 10 us)
+    gap_i_max_ua    largest |ie| from the cathodic end + 0.5 us to a0, uA
 
     python3 tools/jasmine_measure.py channel FILE
 
@@ -63,6 +67,7 @@ FINAL_SPAN = 1e-6     # phase-end current: mean over the last 1 us
 SETTLE_BAND = 0.01    # settling band: 1% of the phase-end current
 IDLE_SPAN = 5e-6      # idle supply: the last 5 us before pc0
 MIN_PRE = 1e-6        # a pre-phase lasts at least one 1 MHz clock period
+GAP_SETTLE = 0.5e-6   # interphase current: from the cathodic end + 0.5 us
 
 
 class MeasureError(Exception):
@@ -220,6 +225,35 @@ def settle_time(t, a, t0, t1, final):
         * (tw[k + 1] - tw[k]) - t0
 
 
+def interphase(t, ie, inom, e):
+    """Ends of the electrode's interphase, taken on ie at half of inom: the
+    cathodic end (ie rises through -inom/2, first time after c0 + 10 us) and
+    the anodic start (ie rises through +inom/2, last time before a0 + 10 us).
+    Returns them with the largest |ie| from the cathodic end plus GAP_SETTLE
+    to the anodic hand-over a0."""
+    half = 0.5 * inom
+    rise_neg = edges(t, ie, -half)[0]
+    rise_pos = edges(t, ie, half)[0]
+    cath_end = first_after(rise_neg, e["c0"] + SETTLED_FROM,
+                           "cathodic end: |ie| never falls below half of inom"
+                           " after the cathodic phase")
+    before = rise_pos[rise_pos < e["a0"] + SETTLED_FROM]
+    if not before.size:
+        raise MeasureError("anodic start: ie never rises through half of "
+                           "inom by 10 us into the anodic phase")
+    anod_start = before[-1]
+    if anod_start <= cath_end:
+        raise MeasureError(f"anodic current starts at {anod_start * 1e6:.3f}"
+                           f" us, before the cathodic current ends at "
+                           f"{cath_end * 1e6:.3f} us")
+    if cath_end + GAP_SETTLE >= e["a0"]:
+        raise MeasureError(f"cathodic current ends at {cath_end * 1e6:.3f} "
+                           f"us, less than {GAP_SETTLE * 1e6:g} us before "
+                           f"the anodic hand-over at {e['a0'] * 1e6:.3f} us")
+    gap = integral(t, ie, cath_end + GAP_SETTLE, e["a0"])[2]
+    return cath_end, anod_start, np.abs(gap).max()
+
+
 def channel(w):
     """The channel bench's figures from its columns, as {name: value}."""
     t, ie = w["time"], w["ie"]
@@ -246,6 +280,7 @@ def channel(w):
     supply = w["idd"] + w["iddl"]
     iq_idle = mean(t, supply, e["pc0"] - IDLE_SPAN, e["pc0"])
     iq_phase = mean(t, supply - a, 0.5 * (cath[0] + cath[1]), cath[1])
+    cath_end, anod_start, gap_i = interphase(t, ie, inom, e)
     el = np.concatenate((w["e1"], w["e2"]))
     figures = {
         "err_pct": max(err),
@@ -258,6 +293,8 @@ def channel(w):
         "e_max_v": el.max(),
         "qstart_cath_nc": qstart[0],
         "qstart_anod_nc": qstart[1],
+        "interphase_us": (anod_start - cath_end) * 1e6,
+        "gap_i_max_ua": gap_i * 1e6,
     }
     bad = [k for k, v in figures.items() if not np.isfinite(v)]
     if bad:

@@ -27,7 +27,7 @@ COLUMNS = ["time", "ie", "e1", "e2", "n1", "n2", "p1", "p2",
 US = 1e-6
 # The pulse's timeline (s): pre-cathodic, cathodic, gap, pre-anodic, anodic,
 # then 10 us of short.
-PC0, C0, C1, PA0, A0, A1 = (x * US for x in (20, 24, 124, 134, 138, 238))
+PC0, C0, C1, PA0, A0, A1 = (x * US for x in (20, 24, 124, 130, 134, 234))
 END = A1 + 10 * US
 EDGE = 10e-9          # control and supply edges 10 ns wide
 TAIL = 0.2 * US       # the cathodic current ramps to zero in 0.2 us in the gap
@@ -70,7 +70,8 @@ def phase(t0, t1, tr, peak, tf, i0, i1):
 
 def pulse(cath, anod, i_pc, i_pa, idle, idle_step, excess, excess_early,
           spikes, s0=A1, skew=0.0, cathodic=(C0, C1), polarity=1,
-          anodic=True, prephase=True, p1_lag=0.0, n1_drop=False):
+          anodic=True, prephase=True, p1_lag=0.0, n1_drop=False, tail=TAIL,
+          gap_spikes=()):
     """A channel waveform as {column: array}, drawn through its corners.
     cath, anod: (tr, peak, tf, i0, i1) of each phase's |ie| (s, A);
     i_pc, i_pa: ie in the pre-phases, 0.5 us ramps at their ends;
@@ -78,17 +79,19 @@ def pulse(cath, anod, i_pc, i_pa, idle, idle_step, excess, excess_early,
     idle + INOM in the pre-cathodic phase (the driver's current through SP1),
     |ie| + excess_early in the first 40 us of the cathodic phase and
     |ie| + excess after; spikes {(column, time): value} one-sample extremes of
-    e1 and e2; s0: the short's start (p2 falls); skew: delay of p2's edges
-    at the gap's start and end after n1's fall and n2's rise, as a buffer's
-    would be; p1_lag: delay of p1's rise after the hand-over; n1_drop: n1
-    low for 1 us in the middle of the pre-cathodic phase."""
+    e1 and e2; s0: the short's start (p2 falls); skew: delay of p1's fall
+    at the anodic start after p2's rise, as a buffer's would be; p1_lag:
+    delay of p1's rise after the hand-over; n1_drop: n1 low for 1 us in the
+    middle of the pre-cathodic phase; tail: the cathodic current's ramp to
+    zero after c1; gap_spikes: (time, ie) peaks of triangles 4 ns wide
+    added to ie."""
     c0, c1 = cathodic
     pc0 = c0 - 4 * US if prephase else c0
     ie = [(0, 0), (pc0, 0)]
     if prephase:
         ie += [(pc0 + 0.5 * US, i_pc), (c0 - 0.5 * US, i_pc)]
     ie += [(t, -polarity * i) for t, i in phase(c0, c1, *cath)]
-    ie += [(c1 + TAIL, 0), (PA0, 0), (PA0 + 0.5 * US, i_pa),
+    ie += [(c1 + tail, 0), (PA0, 0), (PA0 + 0.5 * US, i_pa),
            (A0 - 0.5 * US, i_pa)]
     if anodic:
         ie += [(t, polarity * i) for t, i in phase(A0, A1, *anod)]
@@ -98,6 +101,12 @@ def pulse(cath, anod, i_pc, i_pa, idle, idle_step, excess, excess_early,
 
     def ie_at(t):
         return np.interp(t, *zip(*ie))
+
+    spikes_ie = []
+    for when, peak in gap_spikes:
+        spikes_ie += [(when - 2e-9, ie_at(when - 2e-9)), (when, peak),
+                      (when + 2e-9, ie_at(when + 2e-9))]
+    ie = sorted(ie + spikes_ie)
 
     supply = [(0, idle), (pc0 - 5 * US, idle),
               (pc0 - 5 * US + EDGE, idle + idle_step),
@@ -114,15 +123,14 @@ def pulse(cath, anod, i_pc, i_pa, idle, idle_step, excess, excess_early,
     supply += [(A1 + EDGE, idle), (END, idle)]
 
     n2 = [(PA0, A1)] if anodic else []
-    p2 = ([(pc0, c0)] if prephase else []) + [(c1 + skew, PA0 + skew),
-                                              (A0, s0)]
+    p2 = ([(pc0, c0)] if prephase else []) + [(A0, s0)]
     corners = {
         "ie": ie,
         "idd": [(t, v - IDDL) for t, v in supply],
         "n1": control([(pc0, pc0 + 1 * US), (pc0 + 2 * US, c1)] if n1_drop
                       else [(pc0, c1)]),
         "n2": control(n2),
-        "p1": control([(c0 + p1_lag, A0)]), "p2": control(p2),
+        "p1": control([(c0 + p1_lag, A0 + skew)]), "p2": control(p2),
     }
     grid = [np.arange(0, END + US / 2, 2 * US), [k[1] for k in spikes]]
     grid += [[t for t, _ in pts] for pts in corners.values()]
@@ -189,9 +197,8 @@ wrdata out.dat time ie e1 e2 n1 n2 p1 p2 idd iddl inom
 # above phase supply, the net charge is negative, the short starts as n2
 # falls. Case B: the anodic phase is worse, phase supply above idle, the net
 # charge positive, p2 falls 1 us after n2 (s0 = a1 + 1 us) so that the
-# imbalance window's end is its own edge, and p2's edges at the gap's start
-# and end lag n1's and n2's by 2 ns, so that an edge taken from the wrong
-# state change shows.
+# imbalance window's end is its own edge, and p1 falls 2 ns after p2 rises
+# at the anodic start, so that an edge taken from the wrong control shows.
 CASE_A = dict(cath=(1 * US, 1.050e-3, 1 * US, 1.012e-3, 1.008e-3),
               anod=(0.5 * US, 1.030e-3, 0.5 * US, 0.997e-3, 0.995e-3),
               i_pc=20e-6, i_pa=-10e-6, idle=155e-6, idle_step=50e-6,
@@ -242,6 +249,33 @@ def main():
     write("no_short.dat", COLUMNS,
           numbers(pulse(**base, s0=END + 1 * US), COLUMNS),
           ": p2 never falls after the anodic start")
+    write("weak_anodic.dat", COLUMNS,
+          numbers(pulse(**dict(base, anod=(0.5 * US, 0.45e-3, 0.5 * US,
+                                           0.45e-3, 0.45e-3))), COLUMNS),
+          ": the anodic current stays at 0.45 mA")
+
+    # Interphase and the current in it
+    write("interphase_long.dat", COLUMNS,
+          numbers(pulse(**base, cathodic=(C0, C1 - 4 * US)), COLUMNS),
+          ": the cathodic phase ends 4 us early (14 us interphase)")
+    write("interphase_short.dat", COLUMNS,
+          numbers(pulse(**base, cathodic=(C0, C1 + 4 * US)), COLUMNS),
+          ": the cathodic phase ends 4 us late (6 us interphase)")
+    write("slow_tail.dat", COLUMNS,
+          numbers(pulse(**base, tail=3 * US), COLUMNS),
+          ": the cathodic current falls to zero over 3 us")
+    write("gap_spike_a.dat", COLUMNS,
+          numbers(pulse(**base, gap_spikes=((PA0 + 6e-9, 410e-6),
+                                            (PA0 + 30e-9, -302e-6),
+                                            (C1 + 0.4 * US, -450e-6))),
+                  COLUMNS),
+          ": +410 uA, then -302 uA at the pre-anodic entry; -450 uA before"
+          " the settling window ends")
+    write("gap_spike_b.dat", COLUMNS,
+          numbers(pulse(**base, gap_spikes=((PA0 + 6e-9, 302e-6),
+                                            (PA0 + 30e-9, -450e-6))),
+                  COLUMNS),
+          ": +302 uA, then -450 uA at the pre-anodic entry")
 
     head = numbers(pulse(**base), COLUMNS)[:6]
     write("empty.dat", [], [], ": no header, no rows")
