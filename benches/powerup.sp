@@ -1,91 +1,113 @@
-* powerup: the bridge's state while the logic supply is off (DR-11)
-* Part A: vddl held at 0 V for the whole run; VDD ramps 0 -> {vdd} over
-* 0-20 us. The logic inputs p1 p2 n1 n2 come from kit buffers sg13g2_buf_1
-* powered from that dead vddl with their inputs at 0 V (the sequencer's
-* unpowered outputs). The electrode (1 kOhm + 100 nF, shunted by 1 MOhm)
-* starts charged to 1 V, e1 side positive. The driver is parked: a bench
-* hv NMOS with a 300 Ohm source resistor, gate held at 0 V through 100 kOhm.
-* Part B: a second bridge and electrode on the same VDD, whose vddl comes up
-* late: it ramps 0 -> {vddl} over 70-80 us, 50 us after VDD is up, with the
-* buffer inputs held low.
-* Expected: every top on (gate low: electrode shorted), every bottom off
-* (gate low). The electrode then discharges its own 1 V through the two
-* tops: ie starts near 1 V / 1 kOhm and decays with 1 kOhm x 100 nF; no
-* current comes from the supply or flows into the driver.
-* Figures (VDD is taken as up from 21 us, 1 us after its ramp ends):
-*   sp_gate_max_v, sn_gate_max_v   highest gate of SP1/SP2 and SN1/SN2,
-*                  part A, over the last half of the run (50-100 us)
-*   sn_gate_ramp_v highest SN gate of part A while VDD ramps (0-20 us)
-*   ie_max_ua      part A, largest |electrode current| once VDD is up
-*                  (21-100 us): the electrode's own discharge, <= 1000 uA
-*   isink_max_ua   part A, largest |current| into the parked driver, 21-100 us
-*   idd_max_ua     largest supply current of both parts, 21-100 us (the
-*                  discharge circulates through the tops, not the supply)
-*   late_sn_gate_max_v, late_sp_gate_max_v  part B, highest SN and SP gate
-*                  once VDD is up (21-100 us, vddl rising at 70-80 us)
-*   late_isink_max_ua  part B, largest |driver current|, 21-100 us
+* powerup: the channel's state while the logic supply is off or late
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include cells/core.sp
+.include cells/out_driver.sp
+.include cells/bias_gen.sp
 .include cells/levelshift.sp
 .include cells/hbridge.sp
 .option method=gear reltol=1e-4
+
+* The channel as in cells/channel.sp, with a probe VIS between the driver's
+* drain and the bridge. RUP pulls the sink to vdd, so the driver sees its
+* full drain voltage whatever the bottoms do: a driver that conducts draws
+* the 3-3.6 uA of RUP, above the 1 uA that the row allows.
+.subckt chan_probe vdd vddl vss ibias iset e1 e2 azs azi drv p1 p2 n1 n2 rng
+Xb vdd vss ibias pb pbc nb nbc bias_gen
+Xc vdd vss iset sense amp r2hi r2lo azs_h azsb_h azi_h azib_h pb pbc nb nbc core
+Xd vdd vss amp dsink r2hi r2lo sense drv_h drvb_h rng_h rngb_h out_driver
+VIS sink dsink 0
+RUP vdd sink 1Meg
+Xbr vdd vddl vss e1 e2 sink p1 p2 n1 n2 hbridge
+XLazs vdd vddl vss azs azs_h azsb_h levelshift
+XLazi vdd vddl vss azi azi_h azib_h levelshift
+XLdrv vdd vddl vss drv drv_h drvb_h levelshift
+XLrng vdd vddl vss rng rng_h rngb_h levelshift
+.ends chan_probe
+
+* --- supplies: VDD ramps over 0-20 us, taken as up from 21 us
 VDD vdd 0 PWL(0 0 20u {vdd})
-* --- part A: vddl dead
+IB vdd ibias PWL(0 0 20u 10u)
+RBSH vdd ibias 100Meg
+IS iset 0 PWL(0 0 20u 10u)
+RSSH iset 0 1G
+IB2 vdd ibias2 PWL(0 0 20u 10u)
+RBSH2 vdd ibias2 100Meg
+IS2 iset2 0 PWL(0 0 20u 10u)
+RSSH2 iset2 0 1G
+
+* --- part A: vddl held at 0 V, the sequencer's buffers unpowered
 VDDLA vddla 0 0
-XBP1 p1 0 vddla 0 sg13g2_buf_1
-XBP2 p2 0 vddla 0 sg13g2_buf_1
-XBN1 n1 0 vddla 0 sg13g2_buf_1
-XBN2 n2 0 vddla 0 sg13g2_buf_1
-XB vdd vddla 0 e1 e2 sink p1 p2 n1 n2 hbridge
+XAazs azs 0 vddla 0 sg13g2_buf_1
+XAazi azi 0 vddla 0 sg13g2_buf_1
+XAdrv drv 0 vddla 0 sg13g2_buf_1
+XArng rng 0 vddla 0 sg13g2_buf_1
+XAp1 p1 0 vddla 0 sg13g2_buf_1
+XAp2 p2 0 vddla 0 sg13g2_buf_1
+XAn1 n1 0 vddla 0 sg13g2_buf_1
+XAn2 n2 0 vddla 0 sg13g2_buf_1
+XA vdd vddla 0 ibias iset e1 e2 azs azi drv p1 p2 n1 n2 rng chan_probe
 VIE e1 ea 0
 RE ea eb 1k
 CE eb e2 100n
 RSH ea e2 1Meg
-RG g 0 100k
-XMS sink g src 0 sg13_hv_nmos w=40u l=1u ng=4
-VIS src srm 0
-RS srm 0 300
-* --- part B: vddl late
+
+* --- part B: vddl ramps over 70-80 us, 50 us after VDD, buffer inputs low
 VDDLB vddlb 0 PWL(0 0 70u 0 80u {vddl})
-XCP1 q1 0 vddlb 0 sg13g2_buf_1
-XCP2 q2 0 vddlb 0 sg13g2_buf_1
-XCN1 m1 0 vddlb 0 sg13g2_buf_1
-XCN2 m2 0 vddlb 0 sg13g2_buf_1
-XC vdd vddlb 0 f1 f2 sinkb q1 q2 m1 m2 hbridge
+XBazs bazs 0 vddlb 0 sg13g2_buf_1
+XBazi bazi 0 vddlb 0 sg13g2_buf_1
+XBdrv bdrv 0 vddlb 0 sg13g2_buf_1
+XBrng brng 0 vddlb 0 sg13g2_buf_1
+XBp1 q1 0 vddlb 0 sg13g2_buf_1
+XBp2 q2 0 vddlb 0 sg13g2_buf_1
+XBn1 m1 0 vddlb 0 sg13g2_buf_1
+XBn2 m2 0 vddlb 0 sg13g2_buf_1
+XB vdd vddlb 0 ibias2 iset2 f1 f2 bazs bazi bdrv q1 q2 m1 m2 brng chan_probe
 VIF f1 fa 0
 RF fa fb 1k
 CF fb f2 100n
 RSHF fa f2 1Meg
-RGB gb 0 100k
-XMSB sinkb gb srcb 0 sg13_hv_nmos w=40u l=1u ng=4
-VISB srcb srmb 0
-RSB srmb 0 300
+
+* both electrodes start charged to 1 V, e1 side positive
 .ic v(eb)=1 v(e2)=0 v(fb)=1 v(f2)=0
-.save v(xb.gp1) v(xb.gp2) v(xb.gn1) v(xb.gn2) v(xc.gp1) v(xc.gp2)
-+ v(xc.gn1) v(xc.gn2) i(vie) i(vis) i(visb) i(vdd)
+.save v(xa.xbr.gp1) v(xa.xbr.gp2) v(xa.xbr.gn1) v(xa.xbr.gn2) v(xb.xbr.gp1)
++ v(xb.xbr.gp2) v(xb.xbr.gn1) v(xb.xbr.gn2) v(xa.xd.gate) v(xb.xd.gate)
++ v(xa.amp) v(xb.amp) i(vie) i(v.xa.vis) i(v.xb.vis) i(vdd)
 .control
+set num_threads=1
 tran 1n 100u 0 100n
-let spa = (v(xb.gp1) + v(xb.gp2) + abs(v(xb.gp1) - v(xb.gp2)))/2
-let sna = (v(xb.gn1) + v(xb.gn2) + abs(v(xb.gn1) - v(xb.gn2)))/2
-let spb = (v(xc.gp1) + v(xc.gp2) + abs(v(xc.gp1) - v(xc.gp2)))/2
-let snb = (v(xc.gn1) + v(xc.gn2) + abs(v(xc.gn1) - v(xc.gn2)))/2
+
+* gates of the bridge: tops low (on), bottoms low (off)
+let spa = (v(xa.xbr.gp1) + v(xa.xbr.gp2) + abs(v(xa.xbr.gp1) - v(xa.xbr.gp2)))/2
+let sna = (v(xa.xbr.gn1) + v(xa.xbr.gn2) + abs(v(xa.xbr.gn1) - v(xa.xbr.gn2)))/2
+let spb = (v(xb.xbr.gp1) + v(xb.xbr.gp2) + abs(v(xb.xbr.gp1) - v(xb.xbr.gp2)))/2
+let snb = (v(xb.xbr.gn1) + v(xb.xbr.gn2) + abs(v(xb.xbr.gn1) - v(xb.xbr.gn2)))/2
 meas tran sp_gate_max_v max spa from=50u to=100u
 meas tran sn_gate_max_v max sna from=50u to=100u
 meas tran sn_gate_ramp_v max sna from=0 to=20u
-let ie = abs(i(vie))
-let isk = abs(i(vis))
-let idd = abs(i(vdd))
-let iskb = abs(i(visb))
-meas tran ie_max max ie from=21u to=100u
-meas tran isink_max max isk from=21u to=100u
-meas tran idd_max max idd from=21u to=100u
 meas tran late_sn_gate_max_v max snb from=21u to=100u
 meas tran late_sp_gate_max_v max spb from=21u to=100u
+
+* driver: gate parked, no drain current
+meas tran drv_gate_max_v max v(xa.xd.gate) from=21u to=100u
+meas tran late_drv_gate_max_v max v(xb.xd.gate) from=21u to=100u
+meas tran amp_max_v max v(xa.amp) from=21u to=100u
+let isk = abs(i(v.xa.vis))
+let iskb = abs(i(v.xb.vis))
+meas tran isink_max max isk from=21u to=100u
 meas tran late_isink_max max iskb from=21u to=100u
+
+* electrode discharge through the tops, and the supply
+let ie = abs(i(vie))
+let idd = abs(i(vdd))
+meas tran ie_max max ie from=21u to=100u
+meas tran idd_max max idd from=21u to=100u
+
 let ie_max_ua = 1e6*ie_max
 let isink_max_ua = 1e6*isink_max
 let idd_max_ua = 1e6*idd_max
 let late_isink_max_ua = 1e6*late_isink_max
 print sp_gate_max_v sn_gate_max_v sn_gate_ramp_v ie_max_ua isink_max_ua
 print idd_max_ua late_sn_gate_max_v late_sp_gate_max_v late_isink_max_ua
+print drv_gate_max_v late_drv_gate_max_v amp_max_v
 .endc
 .end
