@@ -1,23 +1,12 @@
-* loop.inc: the current loop's gain, opened at the driver gate, held state.
-* Included by loop_hi.sp and loop_lo.sp, which set the parameter rhi
-* (1: high range, R2 = 200 Ohm; 0: low range, R2 = 2 kOhm).
-* The blocks of the core are placed one by one (input_mirror, res_array and
-* the two parts of loop_amp) so that the held nodes g2a, g2b are reachable.
-* Opening: a voltage injection VINJ in series between the amplifier output
-* (amp, low impedance: the Miller-compensated second stage) and the
-* driver's series switch (ampd, a gate: high impedance), so the operating
-* point is the closed loop's and T = -v(amp)/v(ampd).
-* Held nodes (DR-6, and held correction): each sequence first solves the
-* auto-zero state (azi = azs = 1, gate parked), reads g2a and g2b, sets the
-* sources VTA and VTB to those voltages, and only then solves the held
-* state (azi = azs = 0, drv = 1). VTA and VTB tie the held nodes through
-* 10 MOhm, which .nodeset could not do (it releases the nodes after a first
-* pass, leaving them where leakage puts them). The held voltages and the
-* delivered current are printed before each margin is taken, and
-* held_shift_mv, the largest move of a held node from its auto-zero value.
-* Loads: the electrode's capacitor is open at DC, so resistive loads of
-* 1 kOhm and 2.2 kOhm from vdd to the sink, at ISET 1 uA and 10 uA; the
-* figure pm_deg is the worst of the four, ugf_hz its crossover.
+* loop.inc: the current loop's gain, opened at the driver gate, held state
+* The injection VINJ sits between the amplifier output (amp, low impedance) and
+* the driver's series switch (ampd, a gate), so the operating point is the
+* closed loop's and T = -v(amp)/v(ampd).
+* .nodeset releases the held nodes after a first pass, so each case first
+* solves the auto-zero state, ties g2a and g2b through 10 MOhm to sources at
+* those voltages, and only then solves the held state; held_shift_mv is how
+* far they moved. pm_deg is the worst of the four cases (electrode resistor
+* 1 kOhm and 2.2 kOhm, ISET 1 and 10 uA), ugf_hz its crossover.
 .param az=1 rtie=10Meg
 .include benches/loop_parts.inc
 VINJ ampd amp DC 0 AC 1
@@ -61,7 +50,7 @@ foreach iset 1e-6 10e-6
     let dga_mv = 1000*(v(g2a) - $ga)
     let dgb_mv = 1000*(v(g2b) - $gb)
     let inom = $iset*20000/const.r2
-    let iout_err_pct = 100*((const.vh - v(sink))/$rl - inom)/inom
+    let iout_err_pct = 100*(i(vil) - inom)/inom
     let vgate = v(xd.gate)
     let shift = max(abs(dga_mv), abs(dgb_mv))
     if shift > const.shiftw

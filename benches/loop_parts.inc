@@ -1,21 +1,14 @@
-* loop_parts.inc: the current loop at DC levels, for the loop, noise, raw
-* offset and budget benches. The core's blocks are placed one by one
-* (input_mirror, res_array, the two parts of loop_amp) so that the held
-* nodes g2a, g2b and the amplifier's output are reachable. The including
-* deck joins the amplifier output amp to the hold's input outh and to the
-* driver's input ampd (a wire or the loop's injection source), and sets:
-*   rhi   1: high range (R2 = 200 Ohm), 0: low range (R2 = 2 kOhm)
-*   az    1: auto-zero state (azi = azs = 1, gate parked), 0: phase state
-*   rtie  the ties of the held nodes to VTA, VTB (the deck sets those)
-* Controls sit at the level shifters' output levels, behind 1 kOhm; decks
-* change state with `alter` on the V sources. ISET 10 uA with its 1 GOhm
-* shunt; the load is resistive, 1 kOhm from vdd (the electrode's capacitor
-* is open at DC; the bridge's two closed switches add ~250 Ohm at 1 mA).
+* loop_parts.inc: the current loop at DC levels, the core's blocks placed one by one
+* The including deck joins the amplifier output amp to the hold's input outh
+* and to the driver's input ampd (a wire or an injection source), and sets
+* rhi (1: R2 = 200 Ohm), az (1: auto-zero state, 0: phase state) and rtie
+* (the ties of the held nodes to VTA, VTB). Decks change state with `alter`.
 .include cells/input_mirror.sp
 .include cells/res_array.sp
 .include cells/loop_amp.sp
 .include cells/out_driver.sp
 .include cells/bias_gen.sp
+.include cells/hbridge.sp
 VDD vdd 0 {vdd}
 IB vdd ibias 10u
 RBSH vdd ibias 100Meg
@@ -27,7 +20,16 @@ Xres vset r2hi r2lo 0 res_array
 Xgm vdd 0 vset sense amp g2a g2b vref azi azib pb pbc nb nbc loop_amp_gm
 Xh vdd 0 outh vref g2a g2b azs azsb loop_amp_hold
 Xd vdd 0 ampd sink r2hi r2lo sense drv drvb rng rngb out_driver
-RL vdd sink 1k
+
+* --- load as in the cathodic phase: VDD, SP2, the electrode's resistor RL
+* (its capacitor is open at DC), SN1, the driver; VIL reads the current.
+* The bridge's switches alone, gates at their on and off levels: operating
+* points with its level shifters' latches failed at ss_cold.
+Xbr vdd 0 e1 e2 sink vdd 0 vdd 0 hbridge_switches
+VIL e2 el 0
+RL el e1 1k
+
+* --- held nodes' ties, controls at the level shifters' levels behind 1 kOhm
 VTA ta 0 0.9
 VTB tb 0 0.9
 RTA ta g2a {rtie}

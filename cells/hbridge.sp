@@ -1,4 +1,22 @@
 * hbridge: the electrode's four switches, their level shifters and drivers
+.subckt hbridge_switches vdd vss e1 e2 sink gp1 gp2 gn1 gn2
+* --- top switches, bodies at vdd
+* W 64u: Ron about 93 Ohm at ss_cold, 93 mV at 1 mA against 150 mV allowed;
+* off leakage of SP1 and SN2 into the driver's node 1.3 nA at ff_hot
+XSP1 e1 gp1 vdd vdd sg13_hv_pmos w=64u l=0.4u ng=8
+XSP2 e2 gp2 vdd vdd sg13_hv_pmos w=64u l=0.4u ng=8
+* --- bottom switches, bodies at vss
+* W 32u: 47 mV at 1 mA at ss_cold with the source at 0.55 V (compliance)
+* against 100 mV allowed
+XSN1 e1 gn1 sink vss sg13_hv_nmos w=32u l=0.45u ng=4
+XSN2 e2 gn2 sink vss sg13_hv_nmos w=32u l=0.45u ng=4
+* --- estimated wire loads
+* e1, e2 to the pads; sink to the driver, whose own 100 fF is in out_driver
+C_e1 e1 vss 150f
+C_e2 e2 vss 150f
+C_sink sink vss 100f
+.ends hbridge_switches
+
 .subckt hbridge vdd vddl vss e1 e2 sink p1 p2 n1 n2
 * --- level shifters: p = 1 turns a top off, n = 1 turns a bottom on; with
 * vddl off every output is low, so the tops are on and the bottoms off
@@ -6,11 +24,6 @@ XLP1 vdd vddl vss p1 lp1 lp1b levelshift
 XLP2 vdd vddl vss p2 lp2 lp2b levelshift
 XLN1 vdd vddl vss n1 ln1 ln1b levelshift
 XLN2 vdd vddl vss n2 ln2 ln2b levelshift
-* --- top switches, bodies at vdd
-* W 64u: Ron about 93 Ohm at ss_cold, 93 mV at 1 mA against 150 mV allowed;
-* off leakage of SP1 and SN2 into the driver's node 1.3 nA at ff_hot
-XSP1 e1 gp1 vdd vdd sg13_hv_pmos w=64u l=0.4u ng=8
-XSP2 e2 gp2 vdd vdd sg13_hv_pmos w=64u l=0.4u ng=8
 * --- top drivers
 * Switch order comes from these drivers, all four shifters being equal. The
 * first inverter's weak, long pull-up (W/L 0.04) delays the top's turn-on by
@@ -27,11 +40,6 @@ XDP1B gp1 dp1 vdd vdd sg13_hv_pmos w=0.5u l=1.6u
 XDN1B gp1 dp1 vss vss sg13_hv_nmos w=4u l=0.45u
 XDP2B gp2 dp2 vdd vdd sg13_hv_pmos w=0.5u l=1.6u
 XDN2B gp2 dp2 vss vss sg13_hv_nmos w=4u l=0.45u
-* --- bottom switches, bodies at vss
-* W 32u: 47 mV at 1 mA at ss_cold with the source at 0.55 V (compliance)
-* against 100 mV allowed
-XSN1 e1 gn1 sink vss sg13_hv_nmos w=32u l=0.45u ng=4
-XSN2 e2 gn2 sink vss sg13_hv_nmos w=32u l=0.45u ng=4
 * --- bottom drivers
 * one inverter from outb: strong pull-down (fast turn-off), moderate pull-up
 * (turn-on within a few ns, 7-10 ns before SP2 opens at the pre-cathodic entry)
@@ -39,9 +47,6 @@ XDPN1 gn1 ln1b vdd vdd sg13_hv_pmos w=1.5u l=0.4u
 XDNN1 gn1 ln1b vss vss sg13_hv_nmos w=4u l=0.45u
 XDPN2 gn2 ln2b vdd vdd sg13_hv_pmos w=1.5u l=0.4u
 XDNN2 gn2 ln2b vss vss sg13_hv_nmos w=4u l=0.45u
-* --- estimated wire loads
-* e1, e2 to the pads; sink to the driver, whose own 100 fF is in out_driver
-C_e1 e1 vss 150f
-C_e2 e2 vss 150f
-C_sink sink vss 100f
+* --- the four switches
+Xsw vdd vss e1 e2 sink gp1 gp2 gn1 gn2 hbridge_switches
 .ends hbridge

@@ -70,9 +70,16 @@ the fix (or that it is still open). Figures are from the runs named.
   Vds near 3 V (impact ionisation in the hv NMOS); R2 senses only the source
   current. Longer channels cut it only a little (0.76% at L 0.45 um, 0.61% at
   L 2 um).
-- State: open. channel_lo at tt reads 0.33% (schematic), inside 5% and the
-  2% stretch. A fix would split the drain voltage over a cascode, at a cost in
-  compliance headroom.
+- State: closed. The bias came from the loop benches' load, a resistor from
+  VDD to the drain, which the channel never applies. The loop benches now load
+  the driver as the cathodic phase does, through SP2, the electrode's resistor
+  and SN1. SN1, its gate at VDD, holds the drain at about VDD less its
+  threshold, so the driver sees 1.6-2.7 V. In loop_lo (`signoff sim
+  signoff/jasmine.toml loop_lo --corner C`, schematic, with a probe source at
+  the driver's source added to a copy of its deck) the drain current exceeds
+  the source current by at most 0.34% at ff_hot, 85 C, ISET 1 uA (Vds 2.66 V),
+  and by 0.08% at ISET 10 uA; at tt 0.08% and 0.01%, at ss_cold under 0.02%.
+  That is inside the low range's 0.5% leakage line.
 
 ## Sampled noise on Ch above its budget line
 - Symptom: az_noise estimated 38.8 / 32.9 / 42.9 uV rms sampled at the input
