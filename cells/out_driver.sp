@@ -1,28 +1,28 @@
-* out_driver: the current-setting follower and its Kelvin-switched sense.
-*   series TG amp -> gate, closed by drv; gate park to vss while drv = 0
-*   (the amplifier output stays free to run the nulling loop);
-*   hv NMOS driver; per range a force switch (driver source -> R2) and a sense
-*   switch (R2 top -> sense): the loop regulates R2's own terminal, so the
-*   force switch's drop is inside the loop and costs only headroom.
+* out_driver: the current-setting follower, its gate switch and park, and its Kelvin-switched sense
 .subckt out_driver vdd vss amp sink r2hi r2lo sense drv drvb rng rngb
-* series switch: TG, the gate runs 0.6-2.7 V; Ron ~3 kOhm against ~0.3 pF
-* of gate, a pole near 150 MHz
+* --- series switch from the amplifier, closed by drv
+* TG, the gate runs 0.6-2.7 V: Ron about 3 kOhm against about 0.6 pF of gate,
+* a pole near 90 MHz
 XSGN amp drv gate vss sg13_hv_nmos w=2u l=0.45u
 XSGP amp drvb gate vdd sg13_hv_pmos w=4u l=0.4u
-* gate park: pulls the gate below threshold within ~50 ns
+* gate park while drv = 0; the amplifier
+* output stays free to run the nulling loop
 XSPK gate drvb vss vss sg13_hv_nmos w=1u l=0.45u
-* driver: W/L 133 keeps 1 mA at Vds 0.3 V (triode) with the gate at
-* vdd - 0.3 V at ss_cold (compliance), and saturates at 10 uA-1 mA otherwise
-XMD sink gate src vss sg13_hv_nmos w=60u l=0.45u ng=6
-* force switches: hi carries 1 mA, Ron ~30 Ohm at Vgs 2.8 V (< 50 mV);
-* lo carries <= 100 uA
+* driver: W 120u keeps it near saturation at the compliance point (Vds
+* 0.38 V at ss, 85 C), where a driver in triode cuts the loop gain: the input
+* error at the cathodic end read 128 uV at W 60u and 66 uV at W 120u
+* (offset_comp)
+XMD sink gate src vss sg13_hv_nmos w=120u l=0.45u ng=12
+* --- Kelvin switches per range
+* The loop regulates R2's own terminal through the sense switch, so the force
+* switch's drop costs only headroom. Force hi carries 1 mA, Ron about 30 Ohm
+* at Vgs 2.8 V (under 50 mV); force lo carries at most 100 uA.
 XSFH src rng r2hi vss sg13_hv_nmos w=100u l=0.45u ng=10
 XSFL src rngb r2lo vss sg13_hv_nmos w=10u l=0.45u ng=2
 * sense switches: no DC current (amplifier gate), small
 XSSH r2hi rng sense vss sg13_hv_nmos w=2u l=0.45u
 XSSL r2lo rngb sense vss sg13_hv_nmos w=2u l=0.45u
-* estimated wire loads: gate 30 fF, src 40 fF, sink (to the bridge) 100 fF,
-* sense 30 fF
+* --- estimated wire loads
 C_gate gate vss 30f
 C_src src vss 40f
 C_sink sink vss 100f

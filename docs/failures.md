@@ -118,3 +118,21 @@ the fix (or that it is still open). Figures are from the runs named.
 - Fix: 10 MOhm ties, as in the loop benches, and the bench prints
   held_shift_mv, held to 1 mV by the row held_noise. az_noise: 15.4 / 12.7 /
   17.7 uV rms (tt / ss_cold / ff_hot).
+
+## Input error ramped with the electrode's voltage at compliance
+- Symptom: the offset bench loaded the driver with a fixed 1 kOhm from VDD and
+  read a few uV, while in the channel the electrode's capacitor pulls the
+  driver's drain down over the phase and the gate ramps. Once the offset
+  bench drove the electrode through the bridge, offset_comp (1.2 kOhm +
+  100 nF, 2.2 V at the cathodic end, VDD 3.0 V) read 128 uV at the cathodic
+  end at ss, 85 C, against the 100 uV stretch line (`signoff sim
+  signoff/jasmine.toml offset_comp --corner ss_cold --at temp=85`,
+  schematic).
+- Cause: at the cathodic end the drain sits at 0.62 V and the source at
+  0.24 V, so the 60 um driver runs in triode. Its transconductance falls and
+  its output conductance rises, which cuts the current loop's gain just where
+  the drain moves most.
+- Fix: the driver at W 120 um (out_driver.sp), which keeps it near
+  saturation there: 66 uV at the same point. W 180 um and 240 um read 50 and
+  44 uV in the same run; 120 um was taken to keep the gate's load and the
+  sink's capacitance small.
