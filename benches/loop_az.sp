@@ -1,11 +1,8 @@
 * loop_az: loop gain of the auto-zero nulling loop, in the auto-zero state
-* (azi = azs = 1: Gm1's inputs shorted at vset; drv = 0: gate parked, the
-* amplifier output free and loaded by the open series switch). The loop
-* out -> hold switch -> g2a -> Gm2 -> folding node -> second stage -> out is
-* opened at out, between loop_amp's two parts: VINJ sits between the second
-* stage's output (amp, low impedance) and the hold switch (outh, a switch
-* into Ch: high impedance at the loop's frequencies); T = -v(amp)/v(outh).
-* Range hi, ISET 10 uA; a 1 kOhm resistive load keeps the driver's drain up.
+* The loop out -> hold switch -> g2a -> Gm2 -> folding node -> second stage -> out
+* is opened between loop_amp's two parts: VINJ sits between the second stage's
+* output (amp, low impedance) and the hold switch (outh, a switch into Ch),
+* so T = -v(amp)/v(outh).
 .param rhi=1 az=1 rtie=1T
 .include benches/loop_parts.inc
 VINJ outh amp DC 0 AC 1

@@ -1,9 +1,6 @@
-* offset_raw: input offset of the loop amplifier with auto-zero never run,
-* for the datasheet (no row). The current loop as in offset (range hi,
-* ISET 10 uA, 1 kOhm load) in the phase state (azi = azs = 0, drv = 1);
-* with no auto-zero Ch holds no correction: both held nodes are tied
-* through 10 MOhm to sources set at Gm2's reference, so Gm2 is balanced and only Gm1's and
-* Gm2's own offsets remain. vos_raw_uv = v(vset) - v(sense), signed, in uV.
+* offset_raw: input offset of the loop amplifier with auto-zero never run, for the datasheet
+* Ch holds no correction: both held nodes are tied through 10 MOhm to sources
+* at Gm2's reference, so only Gm1's and Gm2's own offsets remain.
 .param rhi=1 az=0 rtie=10Meg
 .include benches/loop_parts.inc
 VWH outh amp 0
