@@ -18,6 +18,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -266,6 +267,22 @@ def test_interphase_cases_differ():
     assert min(abs(a - b) for i, a in enumerate(values)
                for b in values[i + 1:]) > 1
     assert PULSE_A["interphase_us"] != pytest.approx(10, abs=0.1)
+
+
+def test_interphase_order_checks():
+    """Direct calls: an anodic crossing that comes before the cathodic end,
+    and a cathodic end too close to the anodic hand-over, both fail."""
+    us, ma = 1e-6, 1e-3
+    t = np.array([0, 0.1, 2, 2.1, 20, 20.1, 40]) * us
+    ie = np.array([0, 1, 1, -1, -1, 0.3, 0.3]) * ma
+    with pytest.raises(jm.MeasureError, match="before the cathodic current "
+                       "ends"):
+        jm.interphase(t, ie, INOM * ma, {"c0": 0.0, "a0": 25 * us})
+    t = np.array([0, 29.7, 29.8, 30, 30.1, 40]) * us
+    ie = np.array([-1, -1, 0, 0, 1, 1]) * ma
+    with pytest.raises(jm.MeasureError, match="less than 0.5 us before the "
+                       "anodic hand-over"):
+        jm.interphase(t, ie, INOM * ma, {"c0": 0.0, "a0": 30 * us})
 
 
 BAD = [
