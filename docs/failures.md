@@ -70,9 +70,16 @@ the fix (or that it is still open). Figures are from the runs named.
   Vds near 3 V (impact ionisation in the hv NMOS); R2 senses only the source
   current. Longer channels cut it only a little (0.76% at L 0.45 um, 0.61% at
   L 2 um).
-- State: open. channel_lo at tt reads 0.33% (schematic), inside 5% and the
-  2% stretch. A fix would split the drain voltage over a cascode, at a cost in
-  compliance headroom.
+- State: closed. The bias came from the loop benches' load, a resistor from
+  VDD to the drain, which the channel never applies. The loop benches now load
+  the driver as the cathodic phase does, through SP2, the electrode's resistor
+  and SN1. SN1, its gate at VDD, holds the drain at about VDD less its
+  threshold, so the driver sees 1.6-2.7 V. In loop_lo (`signoff sim
+  signoff/jasmine.toml loop_lo --corner C`, schematic, with a probe source at
+  the driver's source added to a copy of its deck) the drain current exceeds
+  the source current by at most 0.34% at ff_hot, 85 C, ISET 1 uA (Vds 2.66 V),
+  and by 0.08% at ISET 10 uA; at tt 0.08% and 0.01%, at ss_cold under 0.02%.
+  That is inside the low range's 0.5% leakage line.
 
 ## Sampled noise on Ch above its budget line
 - Symptom: az_noise estimated 38.8 / 32.9 / 42.9 uV rms sampled at the input
@@ -111,3 +118,21 @@ the fix (or that it is still open). Figures are from the runs named.
 - Fix: 10 MOhm ties, as in the loop benches, and the bench prints
   held_shift_mv, held to 1 mV by the row held_noise. az_noise: 15.4 / 12.7 /
   17.7 uV rms (tt / ss_cold / ff_hot).
+
+## Input error ramped with the electrode's voltage at compliance
+- Symptom: the offset bench loaded the driver with a fixed 1 kOhm from VDD and
+  read a few uV, while in the channel the electrode's capacitor pulls the
+  driver's drain down over the phase and the gate ramps. Once the offset
+  bench drove the electrode through the bridge, offset_comp (1.2 kOhm +
+  100 nF, 2.2 V at the cathodic end, VDD 3.0 V) read 128 uV at the cathodic
+  end at ss, 85 C, against the 100 uV stretch line (`signoff sim
+  signoff/jasmine.toml offset_comp --corner ss_cold --at temp=85`,
+  schematic).
+- Cause: at the cathodic end the drain sits at 0.62 V and the source at
+  0.24 V, so the 60 um driver runs in triode. Its transconductance falls and
+  its output conductance rises, which cuts the current loop's gain just where
+  the drain moves most.
+- Fix: the driver at W 120 um (out_driver.sp), which keeps it near
+  saturation there: 66 uV at the same point. W 180 um and 240 um read 50 and
+  44 uV in the same run; 120 um was taken to keep the gate's load and the
+  sink's capacitance small.
