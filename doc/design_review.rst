@@ -135,7 +135,7 @@ results table and in the runs that the last column names.
      - The offset bench drives the electrode model through the bridge and
        reports both phase ends; the ramp error has its own budget line.
      - offset (rows offset_residual, core_offset); offset_comp at the
-       compliance point (stretch row offset_compliance)
+       compliance point (stretch row offset_compliance_stretch)
    * - FC-3
      - At every pre-anodic entry SN2 closes about 3 ns before SP2 conducts,
        and +410/-302 uA crosses the floating electrode for about 10 ns.

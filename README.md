@@ -3,36 +3,43 @@
 A constant-current biphasic stimulator channel for a wearable
 neurostimulator, on IHP SG13G2 (sg13_hv MOS, rppd, cap_cmim; VDD 3.0-3.6 V,
 logic VDDL 1.08-1.32 V, -40 to 85 C). It delivers 1 mA or 100 uA full scale,
-set by a 1-10 uA input current, within 2% untrimmed:
+set by a 1-10 uA input current, within 2 % untrimmed:
 
     I = ISET * R1/R2 + Vos/R2      R1 = 20 kOhm; R2 = 200 Ohm (hi) or 2 kOhm (lo)
 
-No reference voltage enters: accuracy rests on a 1:1 mirror, a resistor ratio
-of 24 equal rppd units, and the residual offset of an auto-zeroed loop
-amplifier (main pair Gm1, folded-cascode nulling pair Gm2 holding its
-correction differentially on two cap_cmim, Miller second stage). A
-SystemVerilog sequencer runs each pulse (1 MHz clock):
+No reference voltage enters. Accuracy rests on a 1:1 mirror, a ratio of 24
+equal rppd units and the residual offset of an auto-zeroed loop amplifier:
+a main pair Gm1, a folded-cascode nulling pair Gm2 that holds its correction
+differentially on two cap_cmim (Ch), and a Miller second stage. The loop
+forces R1's voltage across R2 through an hv NMOS driver and Kelvin-switched
+sense taps, and an H-bridge of hv switches reverses the current through the
+electrode.
+
+## The pulse
+
+A SystemVerilog sequencer (rtl/jasmine_seq.sv, 1 MHz clock, VDDL) runs one
+pulse for each accepted start. p = 1 turns a top switch off and n = 1 turns a
+bottom switch on, so all low is safe, and every level shifter's output is low
+while VDDL is off.
 
 | state | length | azi azs | drv | p1 p2 n1 n2 | electrode |
 |---|---|---|---|---|---|
-| short | 1 ms, after reset and after every pulse; busy | 1 1 | 0 | 0 0 0 0 | shorted through both tops |
+| short | 1 ms after reset and after every pulse; busy | 1 1 | 0 | 0 0 0 0 | shorted through both tops |
 | idle | until start | 1 1 | 0 | 0 0 0 0 | shorted |
 | auto-zero | 20 us, azs falls 1 us before azi | 1 1 | 0 | 0 0 0 0 | shorted |
-| pre-cathodic | 4 us | 0 0 | 1 | 0 1 1 0 | driver settles through SP1; E2 floats |
+| pre-cathodic | 4 us | 0 0 | 1 | 0 1 1 0 | the driver settles through SP1; E2 floats |
 | cathodic | 100 us | 0 0 | 1 | 1 0 1 0 | VDD-SP2-E2-electrode-E1-SN1-driver |
-| gap | 10 us | 1 0 | 0 | 1 1 0 0 | floats; gate parked; correction held |
-| pre-anodic | 4 us | 0 0 | 1 | 1 0 0 1 | driver settles through SP2; E1 floats |
+| gap | 6 us | 1 0 | 0 | 1 0 0 0 | E2 held at VDD by SP2; gate parked; correction held |
+| pre-anodic | 4 us | 0 0 | 1 | 1 0 0 1 | the driver settles through SP2; E1 floats |
 | anodic | 100 us | 0 0 | 1 | 0 1 0 1 | VDD-SP1-E1-electrode-E2-SN2-driver |
 
-p = 1 turns a top switch off, n = 1 a bottom switch on; all low (and every
-level shifter's output with VDDL off) is safe. The pre-phases start each
-phase with the driver's current already flowing, so neither terminal is
-pushed past a rail and both phases start alike; the bridge's drivers hand
-over between the tops make-before-break within a few ns. The nulling loop
-runs whenever the amplifier is free (short, idle, auto-zero); range_in is
-latched at start.
-
-## Block diagram
+The electrode sees 100 us cathodic, 10 us with no current (gap and
+pre-anodic state) and 100 us anodic. The pre-phases start each phase with the
+driver's current already flowing, so neither terminal is pushed past a rail
+and both phases start alike. The bridge's drivers hand over between the tops
+make-before-break within a few ns. The nulling loop runs whenever the
+amplifier is free (short, idle and auto-zero), and range_in is taken at
+start.
 
 ```
  IBIAS 10u --> bias_gen --(pb pbc nb nbc)--> every block
@@ -44,126 +51,120 @@ latched at start.
  drv rng ----> levelshift --> out_driver: series switch -> gate, gate park,
                               hv NMOS driver, force/sense switches per range
                                      | sink          --> R2hi / R2lo (res_array)
- VDD --- hbridge: SP1 SP2 (PMOS tops), SN1 SN2 (NMOS bottoms), own shifters
+ VDD --- hbridge: SP1 SP2 (PMOS tops), SN1 SN2 (NMOS bottoms), level shifters
                  E1 o---[ electrode: 1 kOhm + 100 nF, || 1 MOhm ]---o E2
- rtl/jasmine_seq.sv (1 MHz, VDDL) -> kit buffers -> azs azi drv p1 p2 n1 n2 rng
- core = loop_amp + input_mirror + res_array (cells/core.sp); channel = all (cells/channel.sp)
+ core (drawn) = loop_amp + input_mirror + res_array
 ```
+
+## Ports of the channel (cells/channel.sp)
+
+| port | direction | domain | function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0-3.6 V | analog supply and ground |
+| vddl | supply | 1.08-1.32 V | logic supply of the level shifters' inputs |
+| ibias | input | VDD | 10 uA bias current pushed in (bias_gen) |
+| iset | input | VDD | set current, 1-10 uA sunk by the driving DAC, whose output impedance must be at least 1 GOhm |
+| e1, e2 | output | VDD | electrode terminals |
+| azs, azi | input | VDDL | hold and input-shorting switches of the auto-zero |
+| drv | input | VDDL | 1: amplifier drives the driver's gate; 0: gate parked |
+| p1, p2 | input | VDDL | 1: top switch SP1 or SP2 off |
+| n1, n2 | input | VDDL | 1: bottom switch SN1 or SN2 on |
+| rng | input | VDDL | 1: 1 mA range (R2hi), 0: 100 uA range (R2lo) |
+
+The sequencer's ports (clk, rst_n, start, range_in and the outputs above plus
+busy) are described at the top of rtl/jasmine_seq.sv.
+
+At ISET = 4.7 uA on the high range we get vset = 94 mV across R1, and the loop
+forces 94 mV across R2hi's 200 Ohm: 470 uA at the electrode. On the low range
+the same ISET gives 47 uA, and `make channel RANGE=lo ISET=4.7u` shows it.
 
 ## Results
 
-Every locked row, from `signoff run signoff/jasmine.toml` on 2026-12-24 (21:47
-UTC; the CI run of commit 92b1f91 at 22:15 gave the same figures), all
-on the **schematic** (no layout is drawn yet), with estimated wire loads.
-Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C), ff_hot (ff, 3.6 V,
-85 C); rows with `at` also run at -40 C and 85 C within each corner. Mismatch
-rows: 10 fixed-seed samples a corner, the worst shown.
+Every figure comes from `signoff run` on signoff/jasmine.toml and
+signoff/core.toml; the run and commit are named under the table. The core
+(loop amplifier, mirror and resistor array) is simulated as its **extracted
+layout** in every channel bench; bias_gen, out_driver, the level shifters and
+the bridge are schematics. The loop benches (loop_hi, loop_lo, loop_az,
+az_noise, offset_raw, budget_hi) place the core's children one by one to reach
+Ch's nodes and therefore run on the core's schematic.
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| main_tt: hi error at 1 mA, tt | <= 2 % | 0.026 % | - | - | met |
-| main: hi error at 1 mA | <= 2 % | 0.026 % | 0.022 % | 0.034 % | met |
-| hi_error: under mismatch (worst of 10) | <= 2 % | 0.364 % | 0.387 % | 0.352 % | met |
-| offset_residual: under mismatch (worst of 10) | <= 300 uV | 3.5 uV | 2.3 uV | 5.6 uV | met |
-| lo_error: at 10 uA | <= 5 % | 0.340 % | 0.229 % | 0.674 % | met |
-| charge_imbalance | <= 1 % | 0.014 % | 0.012 % | 0.020 % | met |
-| compliance: 2.2 V on the load, VDD 3.0 V (worst of -40/85 C) | <= 1 % | 0.023 % | 0.023 % | 0.024 % | met |
-| pm_hi (worst of 4 loads/ISET, -40/85 C) | >= 50 deg | 81.3 | 82.8 | 79.1 | met |
-| pm_lo (same) | >= 50 deg | 78.1 | 80.3 | 75.6 | met |
-| settle_hi | <= 10 us | 0.015 us | 0.014 us | 0.017 us | met |
-| settle_lo | <= 10 us | 0.022 us | 0.021 us | 0.023 us | met |
-| quiescent (tt only) | <= 200 uA | 100.9 uA | - | - | met |
-| pm_autozero (-40/85 C) | >= 50 deg | 88.9 | 89.0 | 88.8 | met |
-| model_agreement | <= 0.5 % | not built | | | pending |
-| seq_bench, seq_reset | 0 | not built | | | pending |
-| flow_setup, flow_hold, flow_violations | >= 0 ns, 0 | not built | | | pending |
-| lo_error_stretch (stretch) | <= 2 % | 0.340 % | 0.229 % | 0.674 % | met |
-| offset_stretch (stretch, worst of 10) | <= 100 uV | 3.5 uV | 2.3 uV | 5.6 uV | met |
+RESULTS_TABLE
 
-Verdict of that run: SIGNOFF OPEN (everything failing is on the pending list:
-the model, seq and flow benches, the core's layout and the four planted
-faults are not built yet).
-
-Settling reads a few ns because the pre-phase settles the driver's current
-before the phase starts (the electrode sees a settled current). The
-project's own rows (electrode margins to the rails, held nodes in the loop
-benches, the bridge's switch order, power-up with VDDL off, the sequencer's
-RTL bench) are in signoff/jasmine.toml; their figures and the review table
-are in [docs/review.md](docs/review.md). What is not met or not built stands
-in [signoff/pending](signoff/pending), which CI prints.
+Design notes and the rest of the figures are in doc/: the budgets
+(doc/budgets.md), the crossings of the corners (doc/crossings.md), the
+100-sample mismatch runs (doc/mismatch.md), the core's layout
+(doc/core_layout.md), the design failures and their fixes
+(doc/failures.md) and the review table (doc/design_review.rst). What is not
+met or not built stands in [signoff/pending](signoff/pending), which CI prints.
 
 ## Requirements
 
 - `signoff`, the project's sign-off command (installed under /opt/signoff,
-  `signoff help`). **Only its last line SIGNOFF PASS is signed off**; OPEN
-  means that everything failing is on the pending list.
-- ngspice 45 with d_cosim and Icarus Verilog (ivlng), the IHP SG13G2 kit
-  0.3.0 under `$PDK_ROOT`, Python 3 with numpy; pytest for the tests.
+  `signoff help`). Only its last line **SIGNOFF PASS** is signed off; SIGNOFF
+  OPEN means that everything failing is on the pending list.
+- ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit 0.3.0 under
+  `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` (the layout) and in
+  python3 with numpy (the measurements). pytest comes into build/venv from
+  requirements.txt.
 
 ## Set up a fresh machine and run
 
-    .ci/run                                # installs what is missing, then `make test`
-    make channel RANGE=hi ISET=10u CORNER=tt
+    bash .ci/run                               # installs what is missing, then `make test`
+    make channel RANGE=hi ISET=10u CORNER=tt   # one pulse of the whole channel
 
-`make test` is the test command: the measurement's pytest tests, then
-`signoff run signoff/jasmine.toml` (which also runs the sequencer's Icarus
-bench). `make channel RANGE=hi|lo ISET=1u..10u CORNER=tt|ss|ff` runs one pulse
-of the whole channel (`signoff sim`, ss and ff naming ss_cold and ff_hot) and
-prints the delivered current of each phase (i_cath_ua, i_anod_ua), error,
-settling and imbalance; `make mismatch RANGE=hi|lo` runs the fixed-seed
-mismatch set at the three corners. `make layout` draws the core
-(build/gds/core.gds, `make layout-png` also redraws doc/core_layout.png),
-`make extract` writes its extracted netlist and `make post` runs offset and
-channel_hi on it at the three corners; [doc/core_layout.md](doc/core_layout.md)
-has the core's DRC, LVS and post-layout figures. `make model seq flow
-datasheet` stop with 'not built yet'.
+`make test` is the test command: the project's pytest tests, the core's layout
+with its LU.b and wide-metal check, then `signoff run` on every configuration
+in signoff/ (core.toml, then jasmine.toml).
+
+| target | what it does |
+|---|---|
+| `make channel RANGE=hi\|lo ISET=1u..10u CORNER=tt\|ss\|ff` | one pulse (`signoff sim`; ss and ff are ss_cold and ff_hot); prints the delivered current of each phase, error, settling, imbalance, interphase |
+| `make mismatch RANGE=hi\|lo SAMPLES=N [CORNER=..] [ISET=..]` | the fixed-seed mismatch set, three corners unless CORNER is given |
+| `make mismatch-record` | 100 samples of the high-range error and the residual offset, written to doc/mismatch.md (outside CI) |
+| `make crossings` | the shortest benches at the crossings of the corners, written to doc/crossings_table.md (outside CI) |
+| `make layout`, `make layout-png` | draw the core (build/gds/core.gds) and its picture |
+| `make rules` | LU.b and wide-metal spacing on the core's GDS (tools/layout_rules.py) |
+| `make extract` | the core's extracted netlist (`signoff extract`) |
+| `make post` | offset, channel_hi and channel_lo at the three corners on the extracted core, written to doc/post_layout_table.md |
+| `make model seq flow datasheet` | not built yet (signoff/pending) |
 
 ## Files
 
-- cells/: one block a file (bias_gen, input_mirror, res_array, loop_amp,
-  out_driver, levelshift, hbridge) and the parents core.sp, channel.sp.
-- rtl/jasmine_seq.sv: the sequencer; tests/seq: its self-checking bench.
-- benches/: ngspice decks named as the rows name them (channel.inc and
-  loop_parts.inc hold what several share), plus offset_raw,
-  az_noise, budget_hi, hbridge_order, powerup and seq_cosim.
-- layout/core.py: the core's layout (klayout.db and the kit's PCells);
-  layout/README.md: the metal resistance of its 1 mA path, by hand.
-- signoff/core.toml: the drawn core's configuration (DRC, LVS, extraction,
-  core_offset, the planted layout fault in tests/faults/).
-- tools/jasmine_measure.py: the channel's waveform measurement (numpy);
-  tests in tests/, their inputs in tests/cases/.
-- tools/layout_rules.py: LU.b and the wide-metal spacing measured on a GDS
-  (`python3 tools/layout_rules.py GDS [CELL]`, klayout.db).
-- docs/failures.md: design failures, cause and fix; docs/review.md: the
-  review table.
-
-## Bench run times (DR-8)
-
-One ngspice run of each bench on one core (`ngspice -b` on signoff's deck of
-that run, nothing else running), 2026-12-24; the architecture's budgets are a
-whole-channel transient <= 60 s, offset <= 15 s, loop runs <= 5 s.
-
-| bench | run timed | s |
+| path | contents | edit |
 |---|---|---|
-| channel_hi | tt | 41.9 |
-| channel_lo | tt | 47.7 |
-| compliance | tt, -40 C, 3.0 V | 58.8 |
-| offset | tt, sample 1 | 4.8 |
-| loop_hi | tt, 85 C (four cases) | 3.9 |
-| loop_lo | tt, 85 C (four cases) | 3.3 |
-| loop_az | tt, 85 C | 1.1 |
-| az_noise | tt | 1.5 |
-| hbridge_order | tt | 7.2 |
-| powerup | tt | 2.6 |
-| seq_cosim (no row) | tt | 11.4 |
-| budget_hi (no row) | ff_hot, sample 1 | 1.6 |
-| offset_raw (no row) | ff_hot, sample 1 | 1.0 |
-| seq_rtl (Icarus, both builds) | - | 0.2 |
+| cells/ | one block a file (bias_gen, input_mirror, res_array, loop_amp, out_driver, levelshift, hbridge) and the parents core.sp, channel.sp | yes |
+| layout/core.py | the core's layout, drawn with the kit's PCells; layout/README.md has the hand figure of the 1 mA path's metal | yes |
+| rtl/jasmine_seq.sv | the sequencer; tests/seq holds its self-checking bench | yes |
+| benches/ | ngspice decks named as the benches below; *.inc hold what several share | yes |
+| tools/ | the waveform measurement, the layout rules, the table scripts | yes |
+| tests/ | pytest tests; their inputs in tests/cases/, planted faults in tests/faults/ | yes |
+| signoff/jasmine.toml, core.toml | the sign-off configurations: blocks, benches, own rows, faults | yes |
+| signoff/*.limits.toml | copies of the locked limits | never by hand |
+| signoff/pending | what is not met or not built, a row each | yes |
+| runs/crossings.toml | the extra corners of `make crossings` | yes |
+| doc/ | design documents; *_table.md and mismatch.md are generated by make targets | generated parts by their target |
+| build/ | everything generated: GDS, runs, venv | never committed |
 
-A whole `signoff run signoff/jasmine.toml` makes 105 ngspice runs (and the Icarus bench) and took
-4 min 9 s of wall time (31 min 43 s of CPU) on this machine's cores.
+## Benches
 
-CI wall time: 265 s for `.ci/run` on a fresh clone of commit 92b1f91 with an
-empty HOME, 2026-12-24 22:15 UTC (254 s of it signoff's spec check, its
-ngspice runs spread over this machine's cores); verdict SIGNOFF OPEN, with
-the same figures as the table above.
+| bench | what it drives | figures | rows | blocks exercised |
+|---|---|---|---|---|
+| channel_hi | whole channel, range hi, ISET 10 uA, electrode model, sequencer through d_cosim | err_pct, i_cath_ua, i_anod_ua, settle_us, imbalance_pct, iq_ua, interphase_us, gap_i_max_ua, e margins, qstart | main_tt, main, hi_error, charge_imbalance, settle_hi, quiescent, interphase, gap_current, electrode_high, electrode_low | all |
+| channel_lo | the same, range lo, ISET 1 uA | err_pct, settle_us | lo_error, settle_lo, lo_error_stretch | all |
+| compliance | the same into 2.2 kOhm at VDD 3.0 V | err_pct | compliance | all |
+| offset | core, driver and bridge into the electrode, one auto-zero then the pulse | vos_cath_uv, vos_anod_uv, vos_res_uv | offset_residual, offset_stretch, core_offset | core, out_driver, hbridge |
+| offset_comp | the same with 2.2 V across a 1.2 kOhm + 100 nF electrode at 3.0 V | vos_res_uv | offset_compliance_stretch | core, out_driver, hbridge |
+| loop_hi, loop_lo | current loop's gain at the driver gate, held state, loaded through the bridge's closed switches | pm_deg, ugf_hz, held_shift_mv | pm_hi, pm_lo, held_hi, held_lo | loop_amp, out_driver, bridge switches |
+| loop_az | nulling loop's gain in auto-zero | pm_deg | pm_autozero | loop_amp |
+| az_noise | noise sampled onto Ch (estimate from .noise) | vn_in_uv, k_g2, held_shift_mv | sampled_noise, held_noise | loop_amp |
+| offset_raw | input offset with auto-zero never run (no row) | vos_raw_uv | | loop_amp |
+| budget_hi | the high range's error split into its budget terms (no row) | mirror, ratio, offset and gain terms | | input_mirror, res_array, loop_amp |
+| hbridge_order | the bridge through one pulse with a bench sink | overlaps, order, drops, leakage | bridge_* | hbridge, levelshift |
+| powerup | the channel with VDDL off and VDDL late | gate levels, driver current | powerup_* | levelshift, hbridge, out_driver |
+| seq_cosim | the sequencer in d_cosim at its buffered outputs (no row) | state lengths, range, start handling | | sequencer |
+| seq_rtl | the sequencer's Icarus bench, both builds of the short | failures, unknown_outputs | seq_rtl_failures, seq_rtl_unknown | sequencer |
+
+Planted faults: tests/faults/miller_cap_decimal.patch (row pm_hi must fail)
+and tests/faults/layout_gm1_row.patch (LVS of the core must fail).
+
+BENCH_TIMES

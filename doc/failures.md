@@ -136,3 +136,43 @@ the fix (or that it is still open). Figures are from the runs named.
   saturation there: 66 uV at the same point. W 180 um and 240 um read 50 and
   44 uV in the same run; 120 um was taken to keep the gate's load and the
   sink's capacitance small.
+
+## Interphase of 14 us at the electrode
+- Symptom: channel_hi at ss, 3.0 V, 85 C (review of the first cut) showed
+  the cathodic current ending at 156.5 us and the anodic current starting at
+  170.5 us.
+- Cause: no current reaches the electrode in the 4 us pre-anodic state, so
+  it added to the 10 us gap state.
+- Fix: the gap state lasts 6 us, so gap and pre-anodic state give 10 us. The
+  channel's measurement takes the interval on the electrode current itself
+  (figure interphase_us, row interphase).
+
+## Current spike across the floating electrode at the pre-anodic entry
+- Symptom: at ff, 3.0 V, 85 C, +410/-302 uA crossed the electrode for about
+  10 ns at each pre-anodic entry, while no current was meant to flow.
+- Cause: the parked driver holds the sink near 0.4 V in the gap. With all
+  four switches open, SN2 closed about 3 ns before SP2 conducted and pulled
+  the floating E2 down, and the electrode passed the step on to E1.
+- Fix: SP2 stays on through the gap, holding E2 (the positive terminal after
+  the cathodic phase) at VDD, so the pre-anodic entry only closes SN2 onto a
+  held node. The largest electrode current in the interphase is a figure of
+  channel_hi (gap_i_max_ua, row gap_current).
+
+## Vias in series with R1 in the first cut of the core's layout
+- Symptom: the first cut of layout/core.py joined R1's units through
+  single-cut via stacks up to a routing layer, about 54 Ohm a link.
+- Cause: nine links in series add about 490 Ohm to R1's 20 kOhm, 2.4 %,
+  which the Kelvin taps at R2 do not remove.
+- Fix: R1's links are Metal1 lines beside the pad rows. The hand figure of
+  the metal left in series with R1 is in layout/README.md.
+
+## Residual offset higher on the extracted core than on the schematic
+- Symptom: the first cut of the layout read 44 uV at tt on the offset bench
+  before the bench drove the electrode (schematic 2.8 uV).
+- Cause: the held nodes g2a and g2b each ran beside a different net (the
+  hold switch's output side and the next routing track), so the hold
+  switches' charge and the second stage's swing coupled unequally into Ch.
+- Fix: vss shield tracks on both sides of g2a and g2b, a stub order that
+  keeps each held node away from its switch's other side, and equal space
+  around the two capacitors. The row core_offset holds the extracted core;
+  the rest of the difference from the schematic has not been traced.
