@@ -1,0 +1,32 @@
+# Crossings of the corners
+
+The sign-off corners (tt, ss_cold, ff_hot) pair slow MOS with cold, a low
+supply and high-resistance passives, and fast MOS with hot, a high supply and
+low-resistance passives. The crossings below pair them the other way, to
+catch a block that only works because its worst cases never meet. They are
+defined in runs/crossings.toml, which includes the channel's configuration
+and adds the corners:
+
+| corner | MOS | VDD | temperature | rppd, cap_cmim |
+|---|---|---|---|---|
+| ss_cold | ss | 3.0 V | -40 C | wcs |
+| ff_hot_3v0 | ff | 3.0 V | 85 C | bcs |
+| ss_hot_3v0 | ss | 3.0 V | 85 C | wcs |
+| ss_cold_bcs | ss | 3.0 V | -40 C | bcs |
+| ff_hot_wcs | ff | 3.6 V | 85 C | wcs |
+| sf_hot_3v0 | sf | 3.0 V | 85 C | typical |
+| fs_hot_3v0 | fs | 3.0 V | 85 C | typical |
+
+Rows that carry their own temperatures (pm_hi, pm_lo, pm_autozero and
+compliance) run at -40 C and 85 C at each crossing, so their columns depend
+only on the process and the supply.
+
+`make crossings` runs each block's shortest benches (offset, loop_hi,
+loop_lo, loop_az, az_noise, hbridge_order, powerup) and one pulse of each
+range (channel_hi, channel_lo, compliance) once at every crossing, outside
+CI, and writes [crossings_table.md](crossings_table.md). The run of commit
+8ee109a (extracted core, the other blocks on their schematics) met every
+row at every crossing, so no block was changed and no crossing was added to
+the sign-off configuration. The low range's error is the figure that moves
+most: it is largest at ff_hot_wcs, where the bridge's hot leakage meets the
+high-resistance R2lo.
