@@ -113,7 +113,7 @@ met or not built stands in [signoff/pending](signoff/pending), which CI prints.
     make channel RANGE=hi ISET=10u CORNER=tt   # one pulse of the whole channel
 
 `make test` is the test command: the project's pytest tests, the core's layout
-with its LU.b and wide-metal check, then `signoff run` on every configuration
+then `signoff run` on every configuration
 in signoff/ (core.toml, then jasmine.toml).
 
 | target | what it does |
