@@ -67,8 +67,8 @@ current by 0.08 % against the schematic.
 
 signoff/core.toml lists the core alone and includes the locked
 signoff/core.limits.toml. The figures below come from
-`signoff run signoff/core.toml` on the layout of commit 07cb1d5 (verdict
-SIGNOFF PASS).
+`signoff run signoff/core.toml` on commits 07cb1d5 and 614680c, which gave
+the same figures (verdict SIGNOFF PASS both times).
 
 | check | result | time |
 |---|---|---|
@@ -89,38 +89,24 @@ first attempt.
 
 ## Post-layout figures
 
-Residual offset, row core_offset, from the same run (extracted core, no
-mismatch):
-
-| corner | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|
-| offset.vos_res_uv | 29.4 uV | 18.4 uV | 43.9 uV | 300 uV |
-
-The schematic of the same cells gives 2.8 uV at tt
-(`signoff sim signoff/core.toml offset --corner tt --schematic`). A first
-cut of the layout gave 44 uV at tt. Its held nodes g2a and g2b each ran
-beside a different net (the switch's output side and the next track), and
-the shields, the stub order and the capacitors' spacing described above
-brought it to 29 uV. The rest of
-the difference has not been traced.
-
 signoff/jasmine.toml lists the core with its layout, so the channel's decks
-simulate the extracted core. `signoff sim signoff/jasmine.toml offset
---corner tt` and `signoff sim signoff/jasmine.toml channel_hi --corner tt` on
-the layout of commit 07cb1d5 gave (extracted core, bias_gen, out_driver and
-the bridge on their schematics, nominal and 10 fixed-seed mismatch samples):
+simulate the extracted core, with bias_gen, out_driver, the level shifters and
+the bridge on their schematics. `make post` runs the offset bench (row
+core_offset, through signoff/core.toml) and one pulse of each range at the
+three corners on the extracted core, and writes
+[post_layout_table.md](post_layout_table.md), which also gives the interphase
+interval and the largest electrode current in it.
 
-| figure | nominal | worst of 10 samples | limit |
-|---|---|---|---|
-| offset_residual | | 32.1 uV | 300 uV |
-| main_tt, hi error at 1 mA | 0.036 % | | 2 % |
-| hi_error | | 0.308 % | 2 % |
-| charge_imbalance | 0.014 % | | 1 % |
-| settle_hi | 0.015 us | | 10 us |
-| quiescent | 100.9 uA | | 200 uA |
+The residual offset reads higher on the extracted core than on the
+schematic. With the offset bench as it is now (the electrode driven through
+the bridge), `signoff sim signoff/core.toml offset` reads 49.9 uV at tt on the
+extracted core, and `signoff sim signoff/jasmine.toml offset --corner tt
+--schematic --samples 0` reads 22.8 uV. The first cut of the layout read
+44 uV at tt on the earlier bench with a static load (schematic 2.8 uV), which
+doc/failures.md traces to unequal coupling into the held nodes. The rest of
+the difference has not been traced.
 
 The loop benches (loop_hi, loop_lo, loop_az, az_noise, offset_raw,
 budget_hi) place the core's children one by one through
-benches/loop_parts.inc, to reach Ch's nodes. They still run, on the
-children's schematics, which no longer carry estimated wire loads
-(`signoff sim signoff/jasmine.toml loop_hi --corner tt`: pm_hi 81.4 deg).
+benches/loop_parts.inc, to reach Ch's nodes. They run on the children's
+schematics, which no longer carry estimated wire loads.
