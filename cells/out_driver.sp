@@ -1,17 +1,14 @@
-* out_driver: the current-setting follower, its gate switch and park, and its Kelvin-switched sense
+* out_driver: current-setting follower with gate switch, park and Kelvin sense
 .subckt out_driver vdd vss amp sink r2hi r2lo sense drv drvb rng rngb
 * --- series switch from the amplifier, closed by drv
 * TG, the gate runs 0.6-2.7 V: Ron about 3 kOhm against about 0.6 pF of gate,
 * a pole near 90 MHz
 XSGN amp drv gate vss sg13_hv_nmos w=2u l=0.45u
 XSGP amp drvb gate vdd sg13_hv_pmos w=4u l=0.4u
-* gate park while drv = 0; the amplifier
-* output stays free to run the nulling loop
+* gate park while drv = 0, leaving the amplifier free for the nulling loop
 XSPK gate drvb vss vss sg13_hv_nmos w=1u l=0.45u
 * driver: W 120u keeps it near saturation at the compliance point (Vds
-* 0.38 V at ss, 85 C), where a driver in triode cuts the loop gain: the input
-* error at the cathodic end read 128 uV at W 60u and 66 uV at W 120u
-* (offset_comp)
+* 0.38 V at ss, 85 C), where triode would cut the loop gain
 XMD sink gate src vss sg13_hv_nmos w=120u l=0.45u ng=12
 * --- Kelvin switches per range
 * The loop regulates R2's own terminal through the sense switch, so the force
