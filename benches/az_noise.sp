@@ -1,21 +1,9 @@
-* az_noise: estimate of the noise sampled onto Ch when azs opens (DR-9).
+* az_noise: noise sampled onto Ch when azs opens, an estimate from .noise
 * ngspice's devices are silent in transient and it has no periodic noise
-* analysis, so this is an estimate from .noise, and is labelled so:
-* 1. auto-zero state (azi = azs = 1, drv = 0, range hi, ISET 10 uA): .noise
-*    of the held difference v(g2a) - v(g2b) integrated from 1 Hz to 1 GHz;
-*    with the nulling loop closed, this is the rms of what the hold samples.
-* 2. held phase state (azi = azs = 0, drv = 1, current loop closed): the
-*    input-referred weight of the held difference, k = Gm2/Gm1, from two
-*    operating points with g2a's tie moved by 1 mV.
-* vn_held_uv: rms held difference; k_g2: its weight at the input;
-* vn_in_uv = k_g2 * vn_held_uv, the sampled input noise (estimate);
-* held_shift_mv: how far the held nodes sit from their auto-zero values.
-* ties of the held nodes, 10 MOhm: quiet against the hold switch in
-* auto-zero (0.4 nV/rtHz through its kOhms), and they set the held voltages
-* in the held state (with 1 GOhm, 2 ms against Ch, an operating point at
-* ss_cold fell back to a transient one that left them unsettled; held_shift_mv
-* now shows where they sit). VWH's AC value
-* only names .noise's input; the output noise does not depend on it.
+* analysis. The held difference's noise is taken in the auto-zero state and
+* weighted by Gm2/Gm1 (k_g2) from two held-state operating points.
+* The 10 MOhm ties are quiet against the hold switch and set the held
+* voltages; 1 GOhm left an operating point at ss_cold to a transient one.
 .param rhi=1 az=1 rtie=10Meg
 .include benches/loop_parts.inc
 VWH outh amp DC 0 AC 1

@@ -1,14 +1,4 @@
-* budget_hi: the high range's error split into the budget's terms, each
-* measured on its own block at the corner's operating point (range hi,
-* ISET 10 uA, 1 mA):
-*  mirror_err_pct   input_mirror alone: copy into 200 mV (R1's top at full
-*                   scale) against ISET
-*  ratio_err_pct    res_array alone: (R1/R2hi)/100 - 1, R1 at 10 uA and R2hi
-*                   at 1 mA from bench sources
-*  offset_err_pct   the closed current loop in the held state after an
-*                   auto-zero operating point (as loop_hi): (vset - sense)/vset
-*  gain_err_pct     100/T0, T0 the current loop's gain at 10 Hz
-*  sum_pct          the sum of the four, to set beside channel_hi.err_pct
+* budget_hi: the high range's error split into its budget terms, each on its own block
 .param rhi=1 az=1 rtie=10Meg
 .include benches/loop_parts.inc
 VINJ ampd amp DC 0 AC 1

@@ -1,17 +1,7 @@
-* seq_drive: the pulse sequencer rtl/jasmine_seq.sv, run by Icarus inside ngspice (d_cosim),
-* between analog nodes. Inputs clk rst_n start range_in enter through adc_bridge (threshold vddl/2
-* against vss); each output leaves through dac_bridge (0 / vddl, 1 ns edges) and then a kit buffer
-* sg13g2_buf_1 on vddl/vss, so the next stage sees a real cell's drive and edges.
-*
-* The d_cosim model is the including deck's, named seq_rtl, so that a deck picks the build:
-*   product short (1000 cycles): iverilog -g2012 -o build/rtl/jasmine_seq.vvp rtl/jasmine_seq.sv
-*   bench short (20 cycles):     iverilog -g2012 -Pjasmine_seq.SHORT_CYC=20
-*                                  -o build/rtl/jasmine_seq_bench.vvp rtl/jasmine_seq.sv
-*   .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jasmine_seq_bench.vvp"]
-* Icarus starts every input at 0 with no edge, so rst_n low from time zero takes effect at the
-* first rising clock edge. Until then Icarus reports no output and every output reads 0 (the
-* digital nodes' start): the safe levels, with busy low. Hold rst_n low over at least two edges.
-* The bridges' levels are taken from node 0, so the deck's vss is node 0.
+* seq_drive: the sequencer in d_cosim (Icarus) between analog nodes, kit buffers on its outputs
+* The including deck names the d_cosim model seq_rtl, and so picks the build of the short.
+* Until the first rising clock edge Icarus reports no output and every output reads 0, the safe
+* level: hold rst_n low over at least two edges. The bridges' levels are taken from node 0.
 
 .subckt seq_drive vddl vss clk rst_n start range_in azs azi drv p1 p2 n1 n2 rng busy
 * Inputs: one threshold at vddl/2, so no input is ever unknown.
