@@ -1,61 +1,5 @@
 #!/usr/bin/env python3
-"""Waveform measurement of the jasmine-stim channel benches.
-
-The channel decks write one file with ngspice's wrdata under
-`set wr_singlescale` and `set wr_vecnames`: a first line of vector names, then
-one row of numbers a time point. Columns are found by name, so their order and
-any extra column do not matter; a name written twice (ngspice repeats the
-scale when `time` is listed) must hold the same numbers both times. Leading
-lines that start with '#' are comments. SI units throughout:
-
-    time        s
-    ie          A, electrode current from E1 to E2 (negative when cathodic)
-    e1 e2       V, electrode terminals
-    n1 n2 p1 p2 V, the sequencer's bridge controls (1.2 V logic)
-    idd iddl    A, current drawn from VDD and from VDDL
-    inom        A, nominal delivered current ISET * R1/R2 (constant)
-
-Phases come from the controls, thresholded at half their highest level, in
-the order of the sequencer's states:
-
-    pc0  pre-cathodic start   n1 rises
-    c0   cathodic start       first p1 rise after pc0 (the hand-over)
-    c1   cathodic end         first n1 fall after c0
-    pa0  pre-anodic start     first n2 rise after c1
-    a0   anodic start         first p2 rise after pa0
-    a1   anodic end           first n2 fall after a0
-    s0   short start          first p2 fall after a0
-
-A missing edge, a hand-over after its bottom switch has opened again, a
-pre-phase shorter than one clock period (1 us) or a phase not longer than
-10 us is an error. Means and charges are trapezoid integrals over the time
-steps, with window ends interpolated. The figures:
-
-    err_pct         |mean |ie| from phase start + 10 us to phase end - inom|
-                    / inom * 100, the worse phase
-    i_cath_ua       those mean currents, uA
-    i_anod_ua
-    settle_us       last time |ie| is outside 1% of its phase-end value (mean
-                    of the last 1 us), from phase start, the worse phase
-    imbalance_pct   |integral of ie over pc0..s0| / integral of |ie| over
-                    c0..c1 * 100
-    iq_ua           the larger of mean idd + iddl over the last 5 us before
-                    pc0 and mean idd + iddl - |ie| over the second half of
-                    the cathodic phase, uA
-    e_min_v         extremes of e1 and e2 over the file
-    e_max_v
-    qstart_cath_nc  integral of inom - |ie| over the first 10 us from each
-    qstart_anod_nc  phase start, nC
-    interphase_us   from the cathodic end (ie rises through -inom/2, first
-                    time after c0 + 10 us) to the anodic start (ie rises
-                    through +inom/2, last time before a0 + 10 us)
-    gap_i_max_ua    largest |ie| from the cathodic end + 0.5 us to a0, uA
-
-    python3 tools/jasmine_measure.py channel FILE
-
-prints one `name = number` line a figure, or on any error a message on stderr,
-no figure and a non-zero exit.
-"""
+"""Figures of a channel bench from its wrdata file: `jasmine_measure.py channel FILE`."""
 import sys
 
 import numpy as np
@@ -83,7 +27,13 @@ def is_number(word):
 
 
 def read_wrdata(path, required=CHANNEL_COLUMNS):
-    """Columns of a wrdata file as {name: array}, checked."""
+    """Columns of a wrdata file as {name: array}, checked.
+
+    The decks write with `set wr_singlescale` and `set wr_vecnames`: a line of
+    vector names, then a row of numbers a time point, in SI units. Columns are
+    found by name; a name written twice (ngspice repeats the scale) must hold
+    the same numbers both times. Leading lines starting with '#' are comments.
+    """
     try:
         with open(path, encoding="ascii") as f:
             lines = [ln.split() for ln in f]
@@ -171,7 +121,21 @@ def first_after(times, after, what):
 
 
 def phases(w):
-    """The pulse's edges pc0 c0 c1 pa0 a0 a1 s0 as {name: time}."""
+    """The pulse's edges as {name: time}, from the bridge controls at half
+    their highest level, in the order of the sequencer's states:
+
+        pc0  pre-cathodic start   n1 rises
+        c0   cathodic start       first p1 rise after pc0 (the hand-over)
+        c1   cathodic end         first n1 fall after c0
+        pa0  pre-anodic start     first n2 rise after c1
+        a0   anodic start         first p2 rise after pa0
+        a1   anodic end           first n2 fall after a0
+        s0   short start          first p2 fall after a0
+
+    A missing edge, a hand-over after its bottom switch has opened again, a
+    pre-phase shorter than one clock period or a phase of 10 us or less is an
+    error.
+    """
     t = w["time"]
     level = 0.5 * max(w[c].max() for c in ("n1", "n2", "p1", "p2"))
     if level <= 0:
@@ -260,7 +224,23 @@ def interphase(t, ie, inom, e):
 
 
 def channel(w):
-    """The channel bench's figures from its columns, as {name: value}."""
+    """The channel bench's figures from its columns, as {name: value}.
+
+    ie is the electrode current from E1 to E2 (negative when cathodic), inom
+    the nominal ISET * R1/R2. Means and charges are trapezoid integrals.
+
+        err_pct         |mean |ie| from phase start + 10 us to its end - inom|
+                        / inom * 100, the worse phase (i_cath_ua, i_anod_ua)
+        settle_us       last time |ie| leaves 1% of its phase-end value (mean
+                        of the last 1 us), from phase start, the worse phase
+        imbalance_pct   |integral of ie over pc0..s0| / charge of c0..c1 * 100
+        iq_ua           the larger of idd + iddl over the 5 us before pc0 and
+                        idd + iddl - |ie| over the cathodic phase's second half
+        e_min_v e_max_v extremes of e1 and e2
+        qstart_*_nc     integral of inom - |ie| over a phase's first 10 us
+        interphase_us   cathodic end to anodic start, on ie (interphase())
+        gap_i_max_ua    largest |ie| from the cathodic end + 0.5 us to a0
+    """
     t, ie = w["time"], w["ie"]
     a = np.abs(ie)
     inom = w["inom"][0]
