@@ -1,17 +1,8 @@
 """Tests of tools/jasmine_measure.py on the files in tests/cases/.
 
-    python3 -m pytest -q tests/test_measure.py
-
 pulse_a.dat and pulse_b.dat are piecewise linear with a sample at every
-corner (tests/cases/make_cases.py), so their answers below are exact sums of
-trapezoids, written out from the cases' parameters; they are checked to
-1e-5, tight enough to catch a factor of 2, a swapped edge or a swapped sign in
-any figure. ngspice_pulse.dat is ngspice's own output of an RC-filtered pulse,
-checked against the RC's closed forms with a tolerance for ngspice's time
-steps. Every malformed file must give a MeasureError in the module and, run
-as a command, a non-zero exit, no figure and a message on stderr.
-
-Units in the formulas: us, mA, nC (mA * us); uA for supply currents.
+corner, so their answers are exact sums of trapezoids, written out below from
+the cases' parameters (units: us, mA, nC; uA for supply currents).
 """
 import math
 import os

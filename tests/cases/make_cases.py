@@ -1,17 +1,8 @@
 #!/usr/bin/env python3
-"""Write the input files of tests/test_measure.py into tests/cases/.
+"""Write the input files of tests/test_measure.py: `python3 tests/cases/make_cases.py`.
 
-    python3 tests/cases/make_cases.py
-
-Each file is in the format of ngspice's wrdata with wr_singlescale and
-wr_vecnames (a header of vector names, then one row a time point), after one
-comment line saying that it is generated and by what. The channel-shaped
-pulses follow the sequencer's states: idle, pre-cathodic, cathodic, gap,
-pre-anodic, anodic, short. Their waveforms are piecewise linear with a sample
-at every corner, so a trapezoid integral of them is exact and their answers
-follow by hand from the parameters below; the formulas are beside the
-expected values in tests/test_measure.py. ngspice_pulse.dat is written by
-ngspice itself (`ngspice -b`, which must be on PATH).
+The pulses are piecewise linear with a sample at every corner, so a trapezoid
+integral of them is exact. ngspice_pulse.dat is written by ngspice itself.
 """
 import os
 import subprocess
