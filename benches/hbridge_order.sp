@@ -56,6 +56,7 @@ CLSOB lsob 0 10f
 .save v(vdd) v(vddl) v(vdds) v(e1) v(e2) v(sink) v(xb.gp1) v(xb.gp2) v(xb.gn1) v(xb.gn2)
 + i(vie) i(vsk) v(el) v(e2l) v(lsi) v(lso) v(lsob) i(vdds)
 .control
+set num_threads=1
 tran 0.1n 221u 0 500n
 let lo1 = (v(e1) + v(sink) - abs(v(e1) - v(sink)))/2
 let lo2 = (v(e2) + v(sink) - abs(v(e2) - v(sink)))/2

@@ -41,6 +41,7 @@ Cbusy busy 0 20f
 .save v(vddl) v(rst_n) v(start) v(azs) v(azi) v(drv) v(p1) v(p2) v(n1) v(n2) v(rng) v(busy)
 
 .control
+set num_threads=1
 tran 2n 277u 0 50n
 let th = 0.5 * v(vddl)[0]
 let lo = 0.1 * v(vddl)[0]
