@@ -123,5 +123,9 @@ post: layout rtl venv
 	  echo; python3 tools/crossing_table.py signoff/core.toml build/post/core/spec/values.csv; \
 	  echo; python3 tools/crossing_table.py $(CONFIG) build/post/channel/spec/values.csv; } > doc/post_layout_table.md
 
-model seq flow datasheet:
+# --- the sequencer through the kit's stock OpenROAD flow (bench flow)
+flow:
+	bash flow/run.sh
+
+model seq datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

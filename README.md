@@ -103,9 +103,10 @@ met or not built stands in [signoff/pending](signoff/pending), which CI prints.
   `signoff help`). Only its last line **SIGNOFF PASS** is signed off; SIGNOFF
   OPEN means that everything failing is on the pending list.
 - ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit 0.3.0 under
-  `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` (the layout) and in
-  python3 with numpy (the measurements). pytest comes into build/venv from
-  requirements.txt.
+  `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD, Yosys and
+  KLayout (the sequencer's flow), KLayout's Python module in `$PYTHON_EXE`
+  (the layout) and in python3 with numpy (the measurements). pytest comes
+  into build/venv from requirements.txt.
 
 ## Set up a fresh machine and run
 
@@ -126,7 +127,8 @@ in signoff/ (core.toml, then jasmine.toml).
 | `make rules` | LU.b and wide-metal spacing on the core's GDS (tools/layout_rules.py) |
 | `make extract` | the core's extracted netlist (`signoff extract`) |
 | `make post` | offset, channel_hi and channel_lo at the three corners on the extracted core, written to doc/post_layout_table.md |
-| `make model seq flow datasheet` | not built yet (signoff/pending) |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow (flow/run.sh, in build/flow/run); prints the routed block's slacks at the slow and fast corners and its violations |
+| `make model seq datasheet` | not built yet (signoff/pending) |
 
 ## Files
 
@@ -135,6 +137,7 @@ in signoff/ (core.toml, then jasmine.toml).
 | cells/ | one block a file (bias_gen, input_mirror, res_array, loop_amp, out_driver, levelshift, hbridge) and the parents core.sp, channel.sp | yes |
 | layout/core.py | the core's layout, drawn with the kit's PCells; layout/README.md has the hand figure of the 1 mA path's metal | yes |
 | rtl/jasmine_seq.sv | the sequencer; tests/seq holds its self-checking bench | yes |
+| flow/ | the sequencer's ORFS configuration, SDC, run script and timing script; doc/flow.md describes the routed block | yes |
 | benches/ | ngspice decks named as the benches below; *.inc hold what several share | yes |
 | tools/ | the waveform measurement, the layout rules, the table scripts | yes |
 | tests/ | pytest tests; their inputs in tests/cases/, planted faults in tests/faults/ | yes |
@@ -163,6 +166,7 @@ in signoff/ (core.toml, then jasmine.toml).
 | powerup | the channel with VDDL off and VDDL late | gate levels, driver current | powerup_* | levelshift, hbridge, out_driver |
 | seq_cosim | the sequencer in d_cosim at its buffered outputs (no row) | state lengths, range, start handling | | sequencer |
 | seq_rtl | the sequencer's Icarus bench, both builds of the short | failures, unknown_outputs | seq_rtl_failures, seq_rtl_unknown | sequencer |
+| flow | the sequencer through ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations, per-corner slacks, cell count and area | flow_setup, flow_hold, flow_violations | sequencer |
 
 Planted faults: tests/faults/miller_cap_decimal.patch (row pm_hi must fail)
 and tests/faults/layout_gm1_row.patch (LVS of the core must fail).
