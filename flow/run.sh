@@ -37,7 +37,7 @@ flow_make() {
   fi
 }
 start=$(date +%s)
-flow_make
+flow_make all
 flow_make drc
 echo "flow: $(( $(date +%s) - start )) s on $(nproc) cores" >&2
 

@@ -93,9 +93,10 @@ RESULTS_TABLE
 Design notes and the rest of the figures are in doc/: the budgets
 (doc/budgets.md), the crossings of the corners (doc/crossings.md), the
 100-sample mismatch runs (doc/mismatch.md), the core's layout
-(doc/core_layout.md), the design failures and their fixes
-(doc/failures.md) and the review table (doc/design_review.rst). What is not
-met or not built stands in [signoff/pending](signoff/pending), which CI prints.
+(doc/core_layout.md), the sequencer's routed block (doc/flow.md), the
+design failures and their fixes (doc/failures.md) and the review table
+(doc/design_review.rst). What is not met or not built stands in
+[signoff/pending](signoff/pending), which CI prints.
 
 ## Requirements
 

@@ -44,7 +44,9 @@ which the flow repaired to its hold margin of 0.1 ns at the fast corner.
 The block holds 182 cells of 3072 um2 on a core of 9435 um2 (33%), in a die
 of 140 x 140 um. The core is this large because the platform's power ring
 needs about 100 um of core. The flow itself took 76 to 88 s on 8 cores in
-three runs on the shared machine, and the whole bench about 90 s.
+three runs on the shared machine, and the whole bench about 90 s. Bound to 2
+cores (`taskset -c 0,1 bash flow/run.sh`), the flow took 83 s and printed the
+same figures.
 
 | cells | count |
 |---|---|
