@@ -79,6 +79,10 @@ build/rtl/jasmine_seq_bench.vvp: rtl/jasmine_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -P jasmine_seq.SHORT_CYC=20 -o $@ $<
 
+# --- the real-number model against the transistors at the typical corner
+model:
+	signoff sim $(CONFIG) model --corner tt
+
 # --- Python environment for the tests
 venv: $(VENV)/.done
 
@@ -123,5 +127,5 @@ post: layout rtl venv
 	  echo; python3 tools/crossing_table.py signoff/core.toml build/post/core/spec/values.csv; \
 	  echo; python3 tools/crossing_table.py $(CONFIG) build/post/channel/spec/values.csv; } > doc/post_layout_table.md
 
-model seq flow datasheet:
+seq flow datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""The model bench: block runs at the corner, the fit, the real-number model
+and the transistor channel beside it.
+
+    python3 tools/model_bench.py
+
+runs as signoff's command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR
+and the corner's SIGNOFF_* set) and prints `name = number` lines. Any
+simulation or parse that fails ends it with a message and a non-zero exit.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import model_fit  # noqa: E402
+
+# Block runs and the view of the core that each simulates
+BLOCK_DECKS = {"model_blocks": "core's children as schematics",
+               "model_offset": "extracted core",
+               "loop_hi": "core's children as schematics"}
+CHANNEL_DECK = "channel_hi"
+MODEL_FILES = ("rtl/jasmine_seq.sv", "model/jasmine_channel.sv",
+               "model/jasmine_pulse_tb.sv")
+FULL_SCALE_ISET = 10e-6
+STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class BenchError(Exception):
+    """A run or a parse that gives no figure."""
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set (run through signoff sim)")
+    return value
+
+
+def subckt_names(text):
+    return {m.group(1).lower() for m in
+            re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
+
+
+def flatten(path, replaced, seen=()):
+    """The deck's lines with project includes inlined and the subcircuits
+    that signoff's netlist supplies left out."""
+    path = Path(path)
+    if path in seen:
+        raise BenchError(f"{path}: included from itself")
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as e:
+        raise BenchError(f"cannot read {path}: {e.strerror}") from None
+    out = []
+    skipping = None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if skipping:
+            if head == ".ends":
+                skipping = None
+            continue
+        if head == ".subckt" and len(words) > 1 and words[1].lower() in replaced:
+            skipping = words[1].lower()
+            continue
+        if head == ".include" and len(words) > 1:
+            target = os.path.expandvars(words[1].strip("'\""))
+            if "$" in target:
+                raise BenchError(f"{path}: cannot resolve {words[1]}")
+            local = path.parent / target
+            project = ROOT / target
+            if Path(target).is_absolute():
+                out.append(f".include {target}")
+            elif local.is_file():
+                out.extend(flatten(local, replaced, seen + (path,)))
+            elif project.is_file():
+                out.extend(flatten(project, replaced, seen + (path,)))
+            else:
+                raise BenchError(f"{path}: include {target} not found")
+            continue
+        if head == ".end":
+            continue
+        out.append(line)
+    return out
+
+
+def write_deck(name, deck, work, header, netlist, vvp):
+    replaced = subckt_names(Path(netlist).read_text())
+    body = flatten(ROOT / "benches" / f"{deck}.sp", replaced)
+    title, body = body[0], body[1:]
+    text = [title, Path(header).read_text().rstrip(), f".include {netlist}"]
+    # The channel's sequencer drives kit buffers, which the netlist of these cells lacks
+    if any("sg13g2_buf_1" in line for line in body) and "sg13g2_buf_1" not in replaced \
+            and not any(STDCELL in line for line in body):
+        text.append(f".include {os.path.expandvars(STDCELL)}")
+    text += [line.replace("$ROOT/build/rtl/jasmine_seq_bench.vvp", str(vvp))
+             for line in body]
+    if any("$ROOT" in line for line in text):
+        raise BenchError(f"{deck}: a $ROOT path other than the sequencer's build")
+    text.append(".end")
+    path = work / f"{name}.sp"
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def start_ngspice(deck, work):
+    log = deck.with_suffix(".log")
+    handle = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work,
+                               stdout=handle, stderr=subprocess.STDOUT)
+    return process, handle, log
+
+
+def finish(name, job):
+    process, handle, log = job
+    code = process.wait()
+    handle.close()
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exit {code}; see {log}")
+    for pattern in (r"^\s*Error\b", r"simulation\(s\) aborted", r"Transient op failed",
+                    r"doAnalyses: TRAN:  Timestep too small"):
+        found = re.search(pattern, text, re.I | re.M)
+        if found:
+            raise BenchError(f"{name}: ngspice reports '{found.group(0).strip()}'; see {log}")
+    return log
+
+
+def figures(path, names):
+    values = model_fit.read_figures([path], names)
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise BenchError(f"{path.name}: no figure {', '.join(missing)}")
+    return {n: values[n] for n in names}
+
+
+def source():
+    """The run's words for the parameter file's header."""
+    words = f"signoff sim signoff/jasmine.toml model --corner {os.environ['SIGNOFF_CORNER']}"
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=ROOT, capture_output=True, text=True, check=True).stdout
+        words += f", commit {commit}{' with changes' if dirty.strip() else ''}"
+    except (OSError, subprocess.CalledProcessError):
+        words += ", outside a git checkout"
+    return words
+
+
+def run(command, work, what):
+    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"{what} failed (exit {result.returncode}):\n"
+                         f"{result.stdout}{result.stderr}")
+    return result.stdout
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    work = Path(environment("SIGNOFF_DIR"))
+    corner = environment("SIGNOFF_CORNER")
+    vdd = float(environment("SIGNOFF_VDD"))
+
+    # Sequencer for the transistor channel, bench build of the short
+    vvp = work / "jasmine_seq_bench.vvp"
+    run(["iverilog", "-g2012", "-P", "jasmine_seq.SHORT_CYC=20", "-o", str(vvp),
+         str(ROOT / "rtl/jasmine_seq.sv")], work, "iverilog (sequencer)")
+
+    # Transistor channel beside the block runs
+    channel = start_ngspice(write_deck("channel", CHANNEL_DECK, work, header, netlist, vvp), work)
+    logs = []
+    for deck in BLOCK_DECKS:
+        job = start_ngspice(write_deck(deck, deck, work, header, netlist, vvp), work)
+        logs.append(finish(deck, job))
+
+    # Fit
+    params = work / f"params_{corner}.txt"
+    values = model_fit.read_figures(logs)
+    text = model_fit.fit(values, corner=corner, vdd=vdd, iset=FULL_SCALE_ISET,
+                         runs=[f"{p.stem} ({BLOCK_DECKS[p.stem]})" for p in logs],
+                         source=source())
+    params.write_text(text)
+
+    # Model, one pulse on the high range
+    model_vvp = work / "jasmine_pulse.vvp"
+    run(["iverilog", "-g2012", "-o", str(model_vvp)] + [str(ROOT / f) for f in MODEL_FILES],
+        work, "iverilog (model)")
+    out = run(["vvp", "-n", str(model_vvp), f"+params={params}"], work, "model run")
+    (work / "model.log").write_text(out)
+    model = figures(work / "model.log",
+                    ("i_cath_ua", "i_anod_ua", "err_pct", "imbalance_pct", "droop_uv_1ms"))
+
+    # Transistors
+    finish(CHANNEL_DECK, channel)
+    measured = run([sys.executable, str(ROOT / "tools/jasmine_measure.py"), "channel",
+                    str(work / "channel.dat")], work, "jasmine_measure (channel)")
+    (work / "channel_figures.log").write_text(measured)
+    transistor = figures(work / "channel_figures.log", ("err_pct", "i_cath_ua", "i_anod_ua"))
+
+    # Agreement on the full-scale error
+    agree = abs(model["err_pct"] - transistor["err_pct"])
+    for name, value in model.items():
+        print(f"{name} = {value:.6g}")
+    print(f"transistor_err_pct = {transistor['err_pct']:.6g}")
+    print(f"agree_pct = {agree:.6g}")
+    if not all(math.isfinite(v) for v in list(model.values()) + [agree]):
+        raise BenchError("a figure is not finite")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, model_fit.FitError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)
