@@ -246,6 +246,7 @@ module jasmine_channel (
     $display("err_pct = %.6g", err_cath > err_anod ? err_cath : err_anod);
     $display("imbalance_pct = %.6g", magnitude(q_net) / q_cath * 100.0);
     $display("droop_uv_1ms = %.6g", magnitude(droop) * 1.0e-3 * 1.0e6);
+    $display("vos_end_uv = %.6g", offset(t) * 1.0e6);
   endtask
 
   initial begin

@@ -1,0 +1,3 @@
+* loop: hand-written input of tests/test_model_bench.py, it includes itself
+.include loop.sp
+.end

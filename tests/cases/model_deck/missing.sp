@@ -1,0 +1,3 @@
+* missing: hand-written input of tests/test_model_bench.py, its include is absent
+.include parts/absent.sp
+.end
