@@ -16,7 +16,7 @@ CORNER_ff := ff_hot
 VVP := build/rtl/jasmine_seq.vvp build/rtl/jasmine_seq_bench.vvp
 
 .PHONY: channel mismatch mismatch-record crossings test test-measure test-seq rtl venv \
-        layout layout-png rules extract post model seq flow datasheet
+        layout layout-png rules extract post model model-records seq flow datasheet
 
 # --- argument checks
 check_range = case "$(RANGE)" in hi|lo) ;; *) echo "error: RANGE=$(RANGE): use RANGE=hi or RANGE=lo" >&2; exit 2;; esac
@@ -82,6 +82,13 @@ build/rtl/jasmine_seq_bench.vvp: rtl/jasmine_seq.sv
 # --- the real-number model against the transistors at the typical corner
 model:
 	signoff sim $(CONFIG) model --corner tt
+
+# --- the model's records (outside CI): linearity, the offset with the
+# auto-zero run once and the hold droop, from a model bench run at each
+# corner, written into doc/model.md
+model-records:
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out build/model_records
+	python3 tools/model_records.py build/model_records doc/model.md
 
 # --- Python environment for the tests
 venv: $(VENV)/.done

@@ -29,24 +29,24 @@ module jasmine_channel (
   bit  given [NPARAM];
 
   function automatic int set_param(string name, real value);
-    if (name == "iset_a"       ) begin iset = value;        return 0; end
-    else if (name == "vdd_v"        ) begin vdd = value;         return 1; end
-    else if (name == "mirror_1u"    ) begin mirror_1u = value;   return 2; end
-    else if (name == "mirror_10u"   ) begin mirror_10u = value;  return 3; end
-    else if (name == "r1_ohm"       ) begin r1 = value;          return 4; end
-    else if (name == "r2hi_ohm"     ) begin r2hi = value;        return 5; end
-    else if (name == "r2lo_ohm"     ) begin r2lo = value;        return 6; end
-    else if (name == "vos_v"        ) begin vos = value;         return 7; end
-    else if (name == "vos_raw_v"    ) begin vos_raw = value;     return 8; end
-    else if (name == "loop_gain"    ) begin loop_gain = value;   return 9; end
-    else if (name == "crossover_hz" ) begin crossover = value;   return 10; end
-    else if (name == "droop_v_s"    ) begin droop = value;       return 11; end
+    if      (name == "iset_a")        begin iset = value;        return 0; end
+    else if (name == "vdd_v")         begin vdd = value;         return 1; end
+    else if (name == "mirror_1u")     begin mirror_1u = value;   return 2; end
+    else if (name == "mirror_10u")    begin mirror_10u = value;  return 3; end
+    else if (name == "r1_ohm")        begin r1 = value;          return 4; end
+    else if (name == "r2hi_ohm")      begin r2hi = value;        return 5; end
+    else if (name == "r2lo_ohm")      begin r2lo = value;        return 6; end
+    else if (name == "vos_v")         begin vos = value;         return 7; end
+    else if (name == "vos_raw_v")     begin vos_raw = value;     return 8; end
+    else if (name == "loop_gain")     begin loop_gain = value;   return 9; end
+    else if (name == "crossover_hz")  begin crossover = value;   return 10; end
+    else if (name == "droop_v_s")     begin droop = value;       return 11; end
     else if (name == "headroom_hi_v") begin headroom_hi = value; return 12; end
     else if (name == "headroom_lo_v") begin headroom_lo = value; return 13; end
-    else if (name == "rs_ohm"       ) begin rs = value;          return 14; end
-    else if (name == "cdl_f"        ) begin cdl = value;         return 15; end
-    else if (name == "rshunt_ohm"   ) begin rshunt = value;      return 16; end
-    else if (name == "step_ns"      ) begin step_ns = value;     return 17; end
+    else if (name == "rs_ohm")        begin rs = value;          return 14; end
+    else if (name == "cdl_f")         begin cdl = value;         return 15; end
+    else if (name == "rshunt_ohm")    begin rshunt = value;      return 16; end
+    else if (name == "step_ns")       begin step_ns = value;     return 17; end
     return -1;
   endfunction
 
@@ -120,8 +120,17 @@ module jasmine_channel (
   bit  in_pulse = 0, cath_done = 0, anod_done = 0;
   real i_nom;
 
+  function automatic real magnitude(real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  // Mirror: a ratio and a constant current at its input (the ISET pin's shunt and
+  // leakage), M(i) = ratio + i_offset / i, through M at 1 and 10 uA
   function automatic real mirror(real i);
-    return mirror_1u + (mirror_10u - mirror_1u) * (i - 1.0e-6) / 9.0e-6;
+    real i_offset, ratio;
+    i_offset = (mirror_1u - mirror_10u) / (1.0 / 1.0e-6 - 1.0 / 10.0e-6);
+    ratio = mirror_10u - i_offset / 10.0e-6;
+    return ratio + i_offset / i;
   endfunction
 
   function automatic real offset(real time_s);
@@ -218,20 +227,16 @@ module jasmine_channel (
     if (!in_pulse) return;
 
     q_net += ie * dt;
-    if (route == CATHODIC) q_cath += (ie < 0.0 ? -ie : ie) * dt;
+    if (route == CATHODIC) q_cath += magnitude(ie) * dt;
     if (route == CATHODIC && t - t_phase >= SETTLED) begin
-      sum_cath  += (ie < 0.0 ? -ie : ie) * dt;
+      sum_cath  += magnitude(ie) * dt;
       time_cath += dt;
     end
     if (route == ANODIC && t - t_phase >= SETTLED) begin
-      sum_anod  += (ie < 0.0 ? -ie : ie) * dt;
+      sum_anod  += magnitude(ie) * dt;
       time_anod += dt;
     end
   endtask
-
-  function automatic real magnitude(real x);
-    return x < 0.0 ? -x : x;
-  endfunction
 
   task automatic report();
     real i_cath, i_anod, err_cath, err_anod;

@@ -48,6 +48,14 @@ def test_mirror_term(builds):
     assert f["droop_uv_1ms"] == 0
 
 
+def test_mirror_between_its_two_points(builds):
+    # M = ratio + i_offset / ISET through 1.02 at 1 uA and 1.002 at 10 uA:
+    # i_offset 20 nA, ratio 1.000, so M = 1.004 at 5 uA
+    _, f = pulse(builds, "model_params_mirror.txt")
+    assert f["i_cath_ua"] == pytest.approx(5 * 1.004 * 100, abs=0.01)
+    assert f["err_pct"] == pytest.approx(0.4, abs=1e-3)
+
+
 def test_offset_and_range(builds):
     # (200 mV + 2 mV) / 190 Ohm on the high range, / 2 kOhm on the low range;
     # err against 10 uA * 20 kOhm / 200 Ohm and / 2 kOhm

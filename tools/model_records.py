@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+"""Records of the real-number model, too long for the transistors: linearity
+over ISET on both ranges, the offset with the auto-zero run once, and the hold
+droop over 1 ms, at each corner whose fitted parameters a model bench run
+left.
+
+    python3 tools/model_records.py RUN_DIR DOC
+
+RUN_DIR is the --out folder of `signoff sim signoff/jasmine.toml model
+--corner ...`; the tables replace what follows the line '## Records' in DOC.
+"""
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ff_hot")
+ISETS_UA = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10)
+HOLD_PERIOD_US = 100_000
+HOLD_PULSES = 11
+HOLD_STEP_NS = 1000
+MARK = "## Records"
+
+
+class RecordError(Exception):
+    """A run that gives no record."""
+
+
+def parameters(path):
+    lines = Path(path).read_text().splitlines()
+    header = [ln for ln in lines if ln.startswith("#")]
+    values = [ln.split() for ln in lines if ln.strip() and not ln.startswith("#")]
+    return header, {name: value for name, value in values}
+
+
+def write_params(values, path, **changes):
+    merged = dict(values)
+    merged.update({k: repr(v) for k, v in changes.items()})
+    Path(path).write_text("".join(f"{k} {v}\n" for k, v in merged.items()))
+
+
+def build(work, top, sources, **overrides):
+    vvp = Path(work) / f"{top}_{'_'.join(f'{k}{v}' for k, v in overrides.items())}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(vvp)]
+    command += [f"-P{top}.{k}={v}" for k, v in overrides.items()]
+    result = subprocess.run(command + [str(ROOT / s) for s in sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RecordError(f"iverilog {top}: {result.stderr}")
+    return vvp
+
+
+def re_figures(text):
+    return [(m.group(1), float(m.group(2))) for m in
+            re.finditer(r"^(\w+) = (\S+)$", text, re.M)]
+
+
+def simulate(vvp, *plusargs):
+    result = subprocess.run(["vvp", "-n", str(vvp), *plusargs], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RecordError(f"vvp {vvp.name} {' '.join(plusargs)}:\n{result.stdout}{result.stderr}")
+    return re_figures(result.stdout)
+
+
+def pulses(figures, first):
+    """Figures grouped by pulse, each group opened by the name `first`."""
+    groups = []
+    for name, value in figures:
+        if name == first or not groups:
+            groups.append({})
+        groups[-1][name] = value
+    return groups
+
+
+def table(head, rows):
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    run_dir, doc = Path(argv[1]), Path(argv[2])
+    runs, agreement = {}, {}
+    for corner in CORNERS:
+        found = list(run_dir.glob(f"spec/model/{corner}*/params_{corner}.txt"))
+        if len(found) != 1:
+            raise RecordError(f"{run_dir}: no single parameter file of corner {corner}")
+        runs[corner] = parameters(found[0])
+        figures = {}
+        for log in ("model.log", "channel_figures.log"):
+            path = found[0].parent / log
+            figures[log] = dict(pulses(re_figures(path.read_text()), "i_cath_ua")[0])
+        agreement[corner] = (figures["model.log"]["err_pct"],
+                             figures["channel_figures.log"]["err_pct"])
+
+    with tempfile.TemporaryDirectory() as work:
+        pulse_sources = ("rtl/jasmine_seq.sv", "model/jasmine_channel.sv", "model/jasmine_pulse_tb.sv")
+        pulse_vvp = {hi: build(work, "jasmine_pulse_tb", pulse_sources, RANGE_HI=hi) for hi in (1, 0)}
+        record_vvp = build(work, "jasmine_record_tb",
+                           ("model/jasmine_channel.sv", "model/jasmine_record_tb.sv"))
+        linearity, hold, droop = {}, {}, {}
+        for corner, (_, values) in runs.items():
+            for hi in (1, 0):
+                for iset in ISETS_UA:
+                    params = Path(work) / f"{corner}_{hi}_{iset}.txt"
+                    write_params(values, params, iset_a=iset * 1e-6)
+                    got = pulses(simulate(pulse_vvp[hi], f"+params={params}"), "i_cath_ua")
+                    if len(got) != 1 or "err_pct" not in got[0]:
+                        raise RecordError(f"{corner} ISET {iset} uA: no single pulse")
+                    linearity[corner, hi, iset] = got[0]
+            droop[corner] = linearity[corner, 1, 10]["droop_uv_1ms"]
+            params = Path(work) / f"{corner}_hold.txt"
+            write_params(values, params, step_ns=HOLD_STEP_NS)
+            got = pulses(simulate(record_vvp, f"+params={params}", f"+period_us={HOLD_PERIOD_US}",
+                                  f"+pulses={HOLD_PULSES}"), "since_hold_us")
+            if len(got) != HOLD_PULSES or any("vos_end_uv" not in g for g in got):
+                raise RecordError(f"{corner}: {len(got)} of {HOLD_PULSES} pulses with the auto-zero off")
+            hold[corner] = got
+
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    out = [MARK, "",
+           f"Generated by `make model-records` (tools/model_records.py) at commit {commit}, "
+           "from the model with the parameter files that the model bench fitted at each corner. "
+           "Every figure here is the model's. The parameter files' headers read:", ""]
+    out += [f"- {c}: {runs[c][0][0].lstrip('# ')}" for c in CORNERS]
+    out += ["", "### Agreement", "",
+            "The model bench's own runs: the model's full-scale error (high range, ISET 10 uA) "
+            "beside that of channel_hi on the extracted core, and agree_pct.", ""]
+    out.append(table(["corner", "model err (%)", "transistors err (%)", "agree_pct"],
+                     [[c, f"{m:.4f}", f"{t:.4f}", f"{abs(m - t):.4f}"]
+                      for c, (m, t) in agreement.items()]))
+    for hi, name in ((1, "high range (R2hi, 1 mA at 10 uA)"), (0, "low range (R2lo, 100 uA at 10 uA)")):
+        out += ["", f"### Linearity, {name}", "",
+                "Delivered current of the cathodic phase and the error of the worse phase "
+                "against ISET * R1/R2, one pulse at each ISET.", ""]
+        rows = []
+        for iset in ISETS_UA:
+            row = [f"{iset}"]
+            for c in CORNERS:
+                f = linearity[c, hi, iset]
+                row += [f"{f['i_cath_ua']:.3f}", f"{f['err_pct']:.4f}"]
+            rows.append(row)
+        head = ["ISET (uA)"] + [x for c in CORNERS for x in (f"{c} I (uA)", f"{c} err (%)")]
+        out.append(table(head, rows))
+    out += ["", "### Offset with the auto-zero run once", "",
+            f"One auto-zero, then a pulse every {HOLD_PERIOD_US / 1000:g} ms with azs held low "
+            f"(tb model/jasmine_record_tb.sv, step {HOLD_STEP_NS} ns). The offset is the "
+            "model's input offset at each pulse's end, the error that of the worse phase "
+            "on the high range at ISET 10 uA.", ""]
+    rows = []
+    for k in range(HOLD_PULSES):
+        row = [f"{hold['tt'][k]['since_hold_us'] / 1000:.3f}"]
+        for c in CORNERS:
+            row += [f"{hold[c][k]['vos_end_uv']:.3f}", f"{hold[c][k]['err_pct']:.4f}"]
+        rows.append(row)
+    head = ["since hold (ms)"] + [x for c in CORNERS for x in (f"{c} offset (uV)", f"{c} err (%)")]
+    out.append(table(head, rows))
+    out += ["", "### Hold droop over 1 ms", "",
+            "The held correction's drift at the input over 1 ms, from the fitted droop.", ""]
+    out.append(table(["corner", "droop (uV in 1 ms)"], [[c, f"{droop[c]:.4g}"] for c in CORNERS]))
+
+    text = doc.read_text()
+    if MARK not in text:
+        raise RecordError(f"{doc}: no line '{MARK}'")
+    doc.write_text(text[:text.index(MARK)] + "\n".join(out) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (RecordError, OSError) as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        sys.exit(1)
