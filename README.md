@@ -94,7 +94,8 @@ Design notes and the rest of the figures are in doc/: the budgets
 (doc/budgets.md), the crossings of the corners (doc/crossings.md), the
 100-sample mismatch runs (doc/mismatch.md), the core's layout
 (doc/core_layout.md), the design failures and their fixes
-(doc/failures.md) and the review table (doc/design_review.rst). What is not
+(doc/failures.md), the real-number model and its records (doc/model.md)
+and the review table (doc/design_review.rst). What is not
 met or not built stands in [signoff/pending](signoff/pending), which CI prints.
 
 ## Requirements
@@ -126,7 +127,9 @@ in signoff/ (core.toml, then jasmine.toml).
 | `make rules` | LU.b and wide-metal spacing on the core's GDS (tools/layout_rules.py) |
 | `make extract` | the core's extracted netlist (`signoff extract`) |
 | `make post` | offset, channel_hi and channel_lo at the three corners on the extracted core, written to doc/post_layout_table.md |
-| `make model seq flow datasheet` | not built yet (signoff/pending) |
+| `make model` | the model bench at tt (`signoff sim`): block runs, fit, one pulse of the real-number model and channel_hi beside it; prints the model's figures and agree_pct |
+| `make model-records` | the model bench at the three corners, then linearity, the offset with the auto-zero run once and the hold droop from the model, written to doc/model.md (outside CI) |
+| `make seq flow datasheet` | not built yet (signoff/pending) |
 
 ## Files
 
@@ -135,6 +138,7 @@ in signoff/ (core.toml, then jasmine.toml).
 | cells/ | one block a file (bias_gen, input_mirror, res_array, loop_amp, out_driver, levelshift, hbridge) and the parents core.sp, channel.sp | yes |
 | layout/core.py | the core's layout, drawn with the kit's PCells; layout/README.md has the hand figure of the 1 mA path's metal | yes |
 | rtl/jasmine_seq.sv | the sequencer; tests/seq holds its self-checking bench | yes |
+| model/ | the real-number channel (jasmine_channel.sv), its pulse and record testbenches, and params_tt.txt, written by the fit (tools/model_fit.py) | params_tt.txt by the model bench |
 | benches/ | ngspice decks named as the benches below; *.inc hold what several share | yes |
 | tools/ | the waveform measurement, the layout rules, the table scripts | yes |
 | tests/ | pytest tests; their inputs in tests/cases/, planted faults in tests/faults/ | yes |
@@ -163,8 +167,10 @@ in signoff/ (core.toml, then jasmine.toml).
 | powerup | the channel with VDDL off and VDDL late | gate levels, driver current | powerup_* | levelshift, hbridge, out_driver |
 | seq_cosim | the sequencer in d_cosim at its buffered outputs (no row) | state lengths, range, start handling | | sequencer |
 | seq_rtl | the sequencer's Icarus bench, both builds of the short | failures, unknown_outputs | seq_rtl_failures, seq_rtl_unknown | sequencer |
+| model | command (tools/model_bench.py): block runs model_blocks, model_offset and loop_hi at the corner, the fit, one pulse of the real-number model with the sequencer in Icarus, and channel_hi on the extracted core | agree_pct, err_pct, i_cath_ua, i_anod_ua, imbalance_pct, droop_uv_1ms (model) | model_agreement, model_error | core, bias_gen, out_driver, levelshift, hbridge |
 
-Planted faults: tests/faults/miller_cap_decimal.patch (row pm_hi must fail)
+Planted faults: tests/faults/miller_cap_decimal.patch (row pm_hi must fail),
+tests/faults/r2hi_unit_dropped.patch (row model_error must fail)
 and tests/faults/layout_gm1_row.patch (LVS of the core must fail).
 
 BENCH_TIMES
