@@ -32,3 +32,18 @@ def test_supplied_cells_read_from_netlist():
 def test_bad_deck_fails(deck, message):
     with pytest.raises(model_bench.BenchError, match=message):
         model_bench.flatten(os.path.join(DECKS, deck), set())
+
+
+def test_missing_figure_fails(tmp_path):
+    log = tmp_path / "model.log"
+    log.write_text("i_cath_ua = 1000\nerr_pct = 0.5\n")
+    assert model_bench.figures(log, ("err_pct",)) == {"err_pct": 0.5}
+    with pytest.raises(model_bench.BenchError, match="no figure i_anod_ua"):
+        model_bench.figures(log, ("err_pct", "i_anod_ua"))
+
+
+def test_garbled_figure_fails(tmp_path):
+    log = tmp_path / "channel_figures.log"
+    log.write_text("err_pct = 0.0x5\n")
+    with pytest.raises(model_bench.model_fit.FitError, match="not a number for err_pct"):
+        model_bench.figures(log, ("err_pct",))
