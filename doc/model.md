@@ -106,7 +106,7 @@ The parameter file of each run stays in its folder
 (build/signoff/jasmine.sim.model/spec/model/CORNER/params_CORNER.txt). Only
 model/params_tt.txt is committed, for the sequencer's bench. It was written by
 the fit in `signoff sim signoff/jasmine.toml model --corner tt` at commit
-179fbee, and its first line says so.
+796f374, and its first line says so.
 
 Row model_error holds the model's own full-scale error to 2 %. The planted
 fault tests/faults/r2hi_unit_dropped.patch deletes one of R2hi's ten units
