@@ -74,7 +74,7 @@ run with $fatal.
 | vdd_v | supply | the corner |
 | mirror_1u, mirror_10u | M at ISET 1 and 10 uA | model_blocks: input_mirror alone into 20 and 200 mV, its 1 GOhm ISET shunt included |
 | r1_ohm, r2hi_ohm, r2lo_ohm | R1, R2hi, R2lo | model_blocks: res_array alone at 10 uA, 1 mA and 100 uA |
-| vos_v | residual offset (sense - vset) | model_offset: mean of both phase ends after one auto-zero, extracted core |
+| vos_v | residual offset (sense - vset) | model_offset: mean of both phase ends after one auto-zero, extracted core, controls through the level shifters |
 | vos_raw_v | offset with no correction held | model_blocks: held nodes at Gm2's reference |
 | loop_gain | T0 | model_blocks: current loop's gain at 10 Hz |
 | crossover_hz | fc | loop_hi: ugf_hz of the case with the least phase margin |
