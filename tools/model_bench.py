@@ -22,7 +22,7 @@ import model_fit  # noqa: E402
 
 # Block runs and the view of the core that each simulates
 BLOCK_DECKS = {"model_blocks": "core's children as schematics",
-               "model_offset": "extracted core",
+               "model_offset": "extracted core, controls through the level shifters",
                "loop_hi": "core's children as schematics"}
 CHANNEL_DECK = "channel_hi"
 MODEL_FILES = ("rtl/jasmine_seq.sv", "model/jasmine_channel.sv",
@@ -176,6 +176,33 @@ def main():
 
     # Transistor channel beside the block runs
     channel = start_ngspice(write_deck("channel", CHANNEL_DECK, work, header, netlist, vvp), work)
+    try:
+        model = model_run(work, header, netlist, vvp, corner, vdd)
+        finish(CHANNEL_DECK, channel)
+    finally:
+        if channel[0].poll() is None:
+            channel[0].kill()
+            channel[0].wait()
+
+    # Transistors
+    measured = run([sys.executable, str(ROOT / "tools/jasmine_measure.py"), "channel",
+                    str(work / "channel.dat")], work, "jasmine_measure (channel)")
+    (work / "channel_figures.log").write_text(measured)
+    transistor = figures(work / "channel_figures.log", ("err_pct", "i_cath_ua", "i_anod_ua"))
+
+    # Agreement on the full-scale error
+    agree = abs(model["err_pct"] - transistor["err_pct"])
+    for name, value in model.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in transistor.items():
+        print(f"transistor_{name} = {value:.6g}")
+    print(f"agree_pct = {agree:.6g}")
+    if not all(math.isfinite(v) for v in list(model.values()) + [agree]):
+        raise BenchError("a figure is not finite")
+
+
+def model_run(work, header, netlist, vvp, corner, vdd):
+    """Block runs, the fit and one pulse of the model: the model's figures."""
     logs = []
     for deck in BLOCK_DECKS:
         job = start_ngspice(write_deck(deck, deck, work, header, netlist, vvp), work)
@@ -195,24 +222,8 @@ def main():
         work, "iverilog (model)")
     out = run(["vvp", "-n", str(model_vvp), f"+params={params}"], work, "model run")
     (work / "model.log").write_text(out)
-    model = figures(work / "model.log",
-                    ("i_cath_ua", "i_anod_ua", "err_pct", "imbalance_pct", "droop_uv_1ms"))
-
-    # Transistors
-    finish(CHANNEL_DECK, channel)
-    measured = run([sys.executable, str(ROOT / "tools/jasmine_measure.py"), "channel",
-                    str(work / "channel.dat")], work, "jasmine_measure (channel)")
-    (work / "channel_figures.log").write_text(measured)
-    transistor = figures(work / "channel_figures.log", ("err_pct", "i_cath_ua", "i_anod_ua"))
-
-    # Agreement on the full-scale error
-    agree = abs(model["err_pct"] - transistor["err_pct"])
-    for name, value in model.items():
-        print(f"{name} = {value:.6g}")
-    print(f"transistor_err_pct = {transistor['err_pct']:.6g}")
-    print(f"agree_pct = {agree:.6g}")
-    if not all(math.isfinite(v) for v in list(model.values()) + [agree]):
-        raise BenchError("a figure is not finite")
+    return figures(work / "model.log",
+                   ("i_cath_ua", "i_anod_ua", "err_pct", "imbalance_pct", "droop_uv_1ms"))
 
 
 if __name__ == "__main__":
