@@ -111,8 +111,8 @@ the fit in `signoff sim signoff/jasmine.toml model --corner tt` at commit
 Row model_error holds the model's own full-scale error to 2 %. The planted
 fault tests/faults/r2hi_unit_dropped.patch deletes one of R2hi's ten units
 from res_array's schematic. The extracted core does not change, but the fit
-carries R2hi = 222 Ohm into the model. On a patched copy of commit bbdcac7,
-`signoff sim signoff/jasmine.toml model --corner tt` printed err_pct = 9.996
+carries R2hi = 222 Ohm into the model. On a patched copy of commit 1cddf26,
+`signoff sim signoff/jasmine.toml model --corner tt` printed err_pct = 9.974
 (model) against 0.0356 (transistors, extracted core), missed rows model_error
 and model_agreement and exited with 1.
 
