@@ -17,9 +17,9 @@ driver's current settles to
 where R2 is R2hi while rng = 1 and R2lo otherwise. The mirror's ratio M
 carries a constant current at its input (mostly the 1 GOhm shunt of the ISET
 pin), so we write M(ISET) = ratio + Ioff / ISET, with ratio and Ioff solved
-from the two measured points M(1 uA) and M(10 uA). The driver's current i reaches I first
-order at the loop's crossover fc (time constant 1/(2 pi fc)) while drv = 1,
-and is zero while the gate is parked (drv = 0).
+from the two measured points M(1 uA) and M(10 uA). The driver's current i
+reaches I first order at the loop's crossover fc (time constant
+1/(2 pi fc)) while drv = 1, and is zero while the gate is parked (drv = 0).
 
 The offset is Vos while the nulling loop runs (azs = 1). When azs falls the
 correction is held, and its leakage over Ch moves the offset at a constant rate:
