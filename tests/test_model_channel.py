@@ -2,7 +2,6 @@
 model (Icarus) with the parameter files in tests/cases/."""
 import os
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -11,10 +10,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 SOURCES = [os.path.join(ROOT, f) for f in
            ("rtl/jasmine_seq.sv", "model/jasmine_channel.sv", "model/jasmine_pulse_tb.sv")]
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None,
-                                reason="Icarus Verilog is not installed")
-
 
 @pytest.fixture(scope="module")
 def builds(tmp_path_factory):
