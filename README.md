@@ -94,9 +94,10 @@ Design notes and the rest of the figures are in doc/: the budgets
 (doc/budgets.md), the crossings of the corners (doc/crossings.md), the
 100-sample mismatch runs (doc/mismatch.md), the core's layout
 (doc/core_layout.md), the sequencer's routed block (doc/flow.md), the
-design failures and their fixes (doc/failures.md) and the review table
-(doc/design_review.rst). What is not met or not built stands in
-[signoff/pending](signoff/pending), which CI prints.
+real-number model and its records (doc/model.md), the design failures and
+their fixes (doc/failures.md) and the review table (doc/design_review.rst).
+What is not met or not built stands in [signoff/pending](signoff/pending),
+which CI prints.
 
 ## Requirements
 
@@ -129,7 +130,9 @@ in signoff/ (core.toml, then jasmine.toml).
 | `make extract` | the core's extracted netlist (`signoff extract`) |
 | `make post` | offset, channel_hi and channel_lo at the three corners on the extracted core, written to doc/post_layout_table.md |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow (flow/run.sh, in build/flow/run); prints the routed block's slacks at the slow and fast corners and its violations |
-| `make model seq datasheet` | not built yet (signoff/pending) |
+| `make model` | the model bench at tt (`signoff sim`): block runs, fit, one pulse of the real-number model and channel_hi beside it; prints the model's figures and agree_pct |
+| `make model-records` | the model bench at the three corners, then linearity, the offset with the auto-zero run once and the hold droop from the model, written to doc/model.md (outside CI) |
+| `make seq datasheet` | not built yet (signoff/pending) |
 
 ## Files
 
@@ -139,6 +142,7 @@ in signoff/ (core.toml, then jasmine.toml).
 | layout/core.py | the core's layout, drawn with the kit's PCells; layout/README.md has the hand figure of the 1 mA path's metal | yes |
 | rtl/jasmine_seq.sv | the sequencer; tests/seq holds its self-checking bench | yes |
 | flow/ | the sequencer's ORFS configuration, SDC, run script and timing script; doc/flow.md describes the routed block | yes |
+| model/ | the real-number channel (jasmine_channel.sv), its pulse and record testbenches, and params_tt.txt, written by the fit (tools/model_fit.py) | params_tt.txt by the model bench |
 | benches/ | ngspice decks named as the benches below; *.inc hold what several share | yes |
 | tools/ | the waveform measurement, the layout rules, the table scripts | yes |
 | tests/ | pytest tests; their inputs in tests/cases/, planted faults in tests/faults/ | yes |
@@ -168,8 +172,10 @@ in signoff/ (core.toml, then jasmine.toml).
 | seq_cosim | the sequencer in d_cosim at its buffered outputs (no row) | state lengths, range, start handling | | sequencer |
 | seq_rtl | the sequencer's Icarus bench, both builds of the short | failures, unknown_outputs | seq_rtl_failures, seq_rtl_unknown | sequencer |
 | flow | the sequencer through ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations, per-corner slacks, cell count and area | flow_setup, flow_hold, flow_violations | sequencer |
+| model | command (tools/model_bench.py): block runs model_blocks, model_offset and loop_hi at the corner, the fit, one pulse of the real-number model with the sequencer in Icarus, and channel_hi on the extracted core | agree_pct, err_pct, i_cath_ua, i_anod_ua, imbalance_pct, droop_uv_1ms (model) | model_agreement, model_error | core, bias_gen, out_driver, levelshift, hbridge |
 
-Planted faults: tests/faults/miller_cap_decimal.patch (row pm_hi must fail)
+Planted faults: tests/faults/miller_cap_decimal.patch (row pm_hi must fail),
+tests/faults/r2hi_unit_dropped.patch (row model_error must fail)
 and tests/faults/layout_gm1_row.patch (LVS of the core must fail).
 
 BENCH_TIMES
