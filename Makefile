@@ -123,5 +123,9 @@ post: layout rtl venv
 	  echo; python3 tools/crossing_table.py signoff/core.toml build/post/core/spec/values.csv; \
 	  echo; python3 tools/crossing_table.py $(CONFIG) build/post/channel/spec/values.csv; } > doc/post_layout_table.md
 
-model seq flow datasheet:
+# --- the sequencer's self-checking bench around the channel model
+seq:
+	signoff sim $(CONFIG) seq
+
+model flow datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

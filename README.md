@@ -126,7 +126,8 @@ in signoff/ (core.toml, then jasmine.toml).
 | `make rules` | LU.b and wide-metal spacing on the core's GDS (tools/layout_rules.py) |
 | `make extract` | the core's extracted netlist (`signoff extract`) |
 | `make post` | offset, channel_hi and channel_lo at the three corners on the extracted core, written to doc/post_layout_table.md |
-| `make model seq flow datasheet` | not built yet (signoff/pending) |
+| `make seq` | the sequencer's self-checking bench around the channel model, with its reset test (`signoff sim`) |
+| `make model flow datasheet` | not built yet (signoff/pending) |
 
 ## Files
 
@@ -163,8 +164,10 @@ in signoff/ (core.toml, then jasmine.toml).
 | powerup | the channel with VDDL off and VDDL late | gate levels, driver current | powerup_* | levelshift, hbridge, out_driver |
 | seq_cosim | the sequencer in d_cosim at its buffered outputs (no row) | state lengths, range, start handling | | sequencer |
 | seq_rtl | the sequencer's Icarus bench, both builds of the short | failures, unknown_outputs | seq_rtl_failures, seq_rtl_unknown | sequencer |
+| seq | the sequencer driving the real-number model in Icarus, typical corner's parameters | checks, failures, unknown_outputs | seq_bench, seq_reset | sequencer, model |
 
-Planted faults: tests/faults/miller_cap_decimal.patch (row pm_hi must fail)
-and tests/faults/layout_gm1_row.patch (LVS of the core must fail).
+Planted faults: tests/faults/miller_cap_decimal.patch (row pm_hi must fail),
+tests/faults/layout_gm1_row.patch (LVS of the core must fail) and
+tests/faults/seq_gap_length.patch (row seq_bench must fail).
 
 BENCH_TIMES
