@@ -246,7 +246,8 @@ module jasmine_seq_model_tb;
         expect_seg("auto-zero, last cycle", C_AZEND, 1'b1, r, 1);
         checks++;
         if (t_azi_fall - t_azs_fall != T || t_azs_fall < t_az) begin
-          fail($sformatf("azs fell at %0t, azi at %0t: want azs one period earlier", t_azs_fall, t_azi_fall));
+          fail($sformatf("azs fell at %0.3f us, azi at %0.3f us: want azs one period earlier",
+                         t_azs_fall / 1000.0, t_azi_fall / 1000.0));
         end
         expect_seg("pre-cathodic", C_PREC, 1'b1, r, PRE);
         expect_seg("cathodic", C_CATH, 1'b1, r, CATH);
@@ -470,7 +471,7 @@ module jasmine_seq_model_tb;
   // Each case is bounded in cycles, so a sequencer that hangs fails its checks and the bench
   // still ends. This limit only catches a bench that loses its way.
   initial begin
-    wait (cycles == 16 * (PULSE + SHORT_CYC));
+    wait (cycles == 20 * (PULSE + SHORT_CYC));
     $fatal(1, "jasmine_seq_model_tb did not finish in %0d cycles", cycles);
   end
 
