@@ -127,7 +127,7 @@ in signoff/ (core.toml, then jasmine.toml).
 | `make extract` | the core's extracted netlist (`signoff extract`) |
 | `make post` | offset, channel_hi and channel_lo at the three corners on the extracted core, written to doc/post_layout_table.md |
 | `make seq` | the sequencer's self-checking bench around the channel model, with its reset test (`signoff sim`) |
-| `make model flow datasheet` | not built yet (signoff/pending) |
+| `make flow datasheet` | not built yet (signoff/pending) |
 
 ## Files
 
