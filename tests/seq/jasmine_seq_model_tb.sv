@@ -167,10 +167,12 @@ module jasmine_seq_model_tb;
 
   // The model's current through one pulse whose auto-zero began at t_az: each phase's mean from
   // 10 us into the phase to its end, the interphase on the crossings of half the nominal
-  // current, and the net charge from the pre-cathodic start to the short's start.
+  // current, and the net charge from the pre-cathodic start to one cycle into the short. The
+  // model takes a clock edge's outputs at its next time step, so the net charge runs on past the
+  // short's first edge to take the anodic current's last step.
   task automatic measure_pulse(input realtime t_az, input logic r);
     realtime t_prec, t_cath, t_gap, t_anod, t_short, t_end, t_begin;
-    real inom, tol, q_prec, q_cath, q_cath_abs, q_cath_end, q_cath_end_abs, q_anod, q_short;
+    real inom, tol, q_prec, q_cath, q_cath_abs, q_cath_end, q_cath_end_abs, q_anod, q_short, q_after;
     real i_cath, i_anod, imbalance;
     t_prec = t_az + AT_PREC * T;
     t_cath = t_az + AT_CATH * T;
@@ -196,6 +198,8 @@ module jasmine_seq_model_tb;
     q_anod = charge_net();
     wait_until(t_short);
     q_short = charge_net();
+    wait_until(t_short + T);
+    q_after = charge_net();
 
     i_cath = (q_cath_end - q_cath) / ((t_gap - t_cath - SETTLED) * 1e-9);
     i_anod = (q_short - q_anod) / ((t_short - t_anod - SETTLED) * 1e-9);
@@ -210,7 +214,7 @@ module jasmine_seq_model_tb;
     end
 
     checks++;
-    imbalance = (q_short - q_prec) / (q_cath_end_abs - q_cath_abs);
+    imbalance = (q_after - q_prec) / (q_cath_end_abs - q_cath_abs);
     if (!(imbalance <= IMBALANCE_MAX && imbalance >= -IMBALANCE_MAX)) begin
       fail($sformatf("charge imbalance %g%% of the cathodic charge: want at most %g%%",
                      imbalance * 100, IMBALANCE_MAX * 100));
@@ -231,7 +235,7 @@ module jasmine_seq_model_tb;
                      (t_begin - t_end) / 1000.0, t_end / 1000.0, t_begin / 1000.0));
     end
     half = 0.0;
-    $display("pulse at %0.3f us, rng %b: cathodic %0.4g uA, anodic %0.4g uA, nominal %0.4g uA, interphase %0.4f us, imbalance %0.3g%%",
+    $display("pulse at %0.3f us, rng %b: cathodic %0.6g uA, anodic %0.6g uA, nominal %0.6g uA, interphase %0.4f us, imbalance %0.3g%%",
              t_az / 1000.0, r, i_cath * 1e6, i_anod * 1e6, inom * 1e6, (t_begin - t_end) / 1000.0, imbalance * 100);
   endtask
 
