@@ -137,9 +137,9 @@ post: layout rtl venv
 	  echo; python3 tools/crossing_table.py signoff/core.toml build/post/core/spec/values.csv; \
 	  echo; python3 tools/crossing_table.py $(CONFIG) build/post/channel/spec/values.csv; } > doc/post_layout_table.md
 
-# --- the sequencer through the kit's stock OpenROAD flow (bench flow)
-flow:
-	bash flow/run.sh
+# --- the sequencer's self-checking bench around the channel model
+seq:
+	signoff sim $(CONFIG) seq
 
-seq datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

@@ -132,7 +132,8 @@ in signoff/ (core.toml, then jasmine.toml).
 | `make flow` | the sequencer through the kit's stock OpenROAD flow (flow/run.sh, in build/flow/run); prints the routed block's slacks at the slow and fast corners and its violations |
 | `make model` | the model bench at tt (`signoff sim`): block runs, fit, one pulse of the real-number model and channel_hi beside it; prints the model's figures and agree_pct |
 | `make model-records` | the model bench at the three corners, then linearity, the offset with the auto-zero run once and the hold droop from the model, written to doc/model.md (outside CI) |
-| `make seq datasheet` | not built yet (signoff/pending) |
+| `make datasheet` | not built yet |
+| `make seq` | the sequencer's self-checking bench around the channel model, with its reset test (`signoff sim`) |
 
 ## Files
 
@@ -173,9 +174,12 @@ in signoff/ (core.toml, then jasmine.toml).
 | seq_rtl | the sequencer's Icarus bench, both builds of the short | failures, unknown_outputs | seq_rtl_failures, seq_rtl_unknown | sequencer |
 | flow | the sequencer through ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations, per-corner slacks, cell count and area | flow_setup, flow_hold, flow_violations | sequencer |
 | model | command (tools/model_bench.py): block runs model_blocks, model_offset and loop_hi at the corner, the fit, one pulse of the real-number model with the sequencer in Icarus, and channel_hi on the extracted core | agree_pct, err_pct, i_cath_ua, i_anod_ua, imbalance_pct, droop_uv_1ms (model) | model_agreement, model_error | core, bias_gen, out_driver, levelshift, hbridge |
+| seq | the sequencer driving the real-number model in Icarus, typical corner's parameters | checks, failures, unknown_outputs | seq_bench, seq_reset | sequencer, model |
 
-Planted faults: tests/faults/miller_cap_decimal.patch (row pm_hi must fail),
-tests/faults/r2hi_unit_dropped.patch (row model_error must fail)
-and tests/faults/layout_gm1_row.patch (LVS of the core must fail).
+Planted faults, each a patch applied to a copy by signoff:
+tests/faults/miller_cap_decimal.patch (row pm_hi must fail),
+tests/faults/r2hi_unit_dropped.patch (row model_error must fail),
+tests/faults/layout_gm1_row.patch (LVS of the core must fail) and
+tests/faults/seq_gap_length.patch (row seq_bench must fail).
 
 BENCH_TIMES
