@@ -116,7 +116,7 @@ module jasmine_channel (
   route_t route, route_last = OPEN;
 
   // Figures of one pulse
-  real t_phase, sum_cath, sum_anod, time_cath, time_anod, q_cath, q_net;
+  real t_phase, t_cath, t_anod, sum_cath, sum_anod, time_cath, time_anod, q_cath, q_net;
   bit  in_pulse = 0, cath_done = 0, anod_done = 0;
   real i_nom;
 
@@ -215,11 +215,21 @@ module jasmine_channel (
         q_cath = 0.0; q_net = 0.0;
         i_nom = iset * R1_NOM / (rng ? R2HI_NOM : R2LO_NOM);
       end
+      if (route_last == CATHODIC) begin
+        cath_done = 1;
+        t_cath = t - t_phase;
+      end
+      if (route_last == ANODIC) begin
+        anod_done = 1;
+        t_anod = t - t_phase;
+      end
       if (route == CATHODIC || route == ANODIC) t_phase = t;
-      if (route_last == CATHODIC) cath_done = 1;
-      if (route_last == ANODIC) anod_done = 1;
-      if (route == SHORTED && in_pulse && anod_done) begin
-        report();
+
+      // A reset shorts the electrode too: a pulse is reported only when its
+      // anodic phase lasted as long as its cathodic one
+      if (route == SHORTED && in_pulse) begin
+        if (cath_done && anod_done && t_anod >= 0.99 * t_cath) report();
+        else $display("jasmine_channel: pulse cut short at %0.3f us, no figures", t * 1.0e6);
         in_pulse = 0;
       end
     end
