@@ -21,7 +21,7 @@ import jasmine_measure as jm  # noqa: E402
 FIGURES = ["err_pct", "i_cath_ua", "i_anod_ua", "settle_us",
            "imbalance_pct", "iq_ua", "e_min_v", "e_max_v",
            "qstart_cath_nc", "qstart_anod_nc", "interphase_us",
-           "gap_i_max_ua"]
+           "gap_i_max_ua", "qpre_nc"]
 EDGE = 0.01      # us, the cases' 10 ns edges
 INOM = 1.0       # mA
 
@@ -91,6 +91,9 @@ PULSE_A = {
     "qstart_anod_nc": A_ANOD["qstart"],
     "interphase_us": interphase(A_CATH, 0.5, 1.030),       # 10.142
     "gap_i_max_ua": 10,   # the pre-anodic phase's -10 uA
+    # pre-cathodic: INOM from pc0 + 10 ns (a 10 ns ramp) to c0; both
+    # pre-phases at the idle 155 uA, 10 uA under the idle mean of 165
+    "qpre_nc": INOM * (4 - 0.015) - 0.010 * 4 * 2,
 }
 
 # pulse_b.dat: anodic worse, phase supply above idle, net positive, and the
@@ -116,6 +119,7 @@ PULSE_B = {
     "qstart_anod_nc": B_ANOD["qstart"],
     "interphase_us": interphase(B_CATH, 1.5, 1.060),       # 10.608
     "gap_i_max_ua": 25,   # the pre-anodic phase's 25 uA
+    "qpre_nc": INOM * (4 - 0.015),                        # idle flat at 105
 }
 
 # ngspice_pulse.dat: a source x through tau = 0.5 us; x steps to -0.985 mA
@@ -143,6 +147,10 @@ NGSPICE = {
     "interphase_us": 4 + TAU * (math.log(1.005 / 0.505) - math.log(0.985 / 0.5)),
     # the cathodic decay 0.5 us after it crossed half: 0.5 mA * exp(-1)
     "gap_i_max_ua": 500 * math.exp(-0.5 / TAU),
+    # 20 uA with n1 high over the 2 us pre-cathodic phase, and the cathodic
+    # decay (from c1 + 0.5 ns) over the 2 us pre-anodic phase
+    "qpre_nc": 0.020 * 2 + 0.985 * TAU * (math.exp(-1.9995 / TAU)
+                                          - math.exp(-3.9995 / TAU)),
 }
 # ngspice's own integration at its 0.1 us steps moves the settling time by
 # about 0.2%; the cathodic tail left at a0 (-0.33 uA) adds 0.17 pC to the
@@ -152,7 +160,7 @@ NGSPICE = {
 # current by 0.3%.
 NGSPICE_REL = {"settle_us": 5e-3, "imbalance_pct": 1e-3,
                "qstart_anod_nc": 1e-3, "iq_ua": 1e-4, "interphase_us": 1e-3,
-               "gap_i_max_ua": 5e-3}
+               "gap_i_max_ua": 5e-3, "qpre_nc": 5e-3}
 
 KNOWN = [("pulse_a.dat", PULSE_A), ("pulse_b.dat", PULSE_B),
          ("ngspice_pulse.dat", NGSPICE)]

@@ -240,6 +240,8 @@ def channel(w):
         qstart_*_nc     integral of inom - |ie| over a phase's first 10 us
         interphase_us   cathodic end to anodic start, on ie (interphase())
         gap_i_max_ua    largest |ie| from the cathodic end + 0.5 us to a0
+        qpre_nc         supply charge above iq_idle in the two pre-phases,
+                        which the electrode does not receive
     """
     t, ie = w["time"], w["ie"]
     a = np.abs(ie)
@@ -265,6 +267,8 @@ def channel(w):
     supply = w["idd"] + w["iddl"]
     iq_idle = mean(t, supply, e["pc0"] - IDLE_SPAN, e["pc0"])
     iq_phase = mean(t, supply - a, 0.5 * (cath[0] + cath[1]), cath[1])
+    qpre = sum(integral(t, supply, t0, t1)[0] - iq_idle * (t1 - t0)
+               for t0, t1 in ((e["pc0"], e["c0"]), (e["pa0"], e["a0"])))
     cath_end, anod_start, gap_i = interphase(t, ie, inom, e)
     el = np.concatenate((w["e1"], w["e2"]))
     figures = {
@@ -280,6 +284,7 @@ def channel(w):
         "qstart_anod_nc": qstart[1],
         "interphase_us": (anod_start - cath_end) * 1e6,
         "gap_i_max_ua": gap_i * 1e6,
+        "qpre_nc": qpre * 1e9,
     }
     bad = [k for k, v in figures.items() if not np.isfinite(v)]
     if bad:
