@@ -141,5 +141,8 @@ post: layout rtl venv
 seq:
 	signoff sim $(CONFIG) seq
 
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# --- the datasheet, from the last `make test` (its signoff runs) and the
+# recorded tables in doc/
+datasheet: venv
+	$(PYTHON) tools/datasheet.py --commit $$(git rev-parse --short HEAD) --out doc/datasheet.md \
+	  --plots doc build/signoff/jasmine build/signoff/core

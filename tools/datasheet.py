@@ -1,0 +1,336 @@
+#!/usr/bin/env python3
+"""Datasheet of the channel from sign-off runs and the recorded tables: see `make datasheet`."""
+import argparse
+import json
+import os
+import re
+import sys
+
+import crossing_table
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+MIXED = "extracted core, other blocks schematic"
+BENCH_SOURCES = {
+    "channel_hi": MIXED, "channel_lo": MIXED, "compliance": MIXED, "offset": MIXED,
+    "offset_comp": MIXED, "powerup": MIXED, "loop_hi": "schematic", "loop_lo": "schematic",
+    "loop_az": "schematic", "az_noise": "schematic", "hbridge_order": "schematic",
+    "seq_rtl": "RTL", "seq": "RTL and model", "flow": "routed sequencer",
+    "model": "model and " + MIXED, "rules": "core layout (GDS)",
+}
+SHORT_US = 1000     # the product's short after every pulse (SHORT_CYC, checked by seq_rtl)
+
+
+class DatasheetError(Exception):
+    """An input that cannot give the datasheet's figures."""
+
+
+def read_figures(run_dir):
+    """{(bench, where): {name: value}} from the `name = number` lines of each run's logs."""
+    spec = os.path.join(run_dir, "spec")
+    if not os.path.isdir(spec):
+        raise DatasheetError(f"{run_dir}: no spec folder (not a signoff run)")
+    figures = {}
+    for bench in sorted(os.listdir(spec)):
+        bench_dir = os.path.join(spec, bench)
+        if not os.path.isdir(bench_dir):
+            continue
+        for where in sorted(os.listdir(bench_dir)):
+            found = {}
+            for log in ("run.log", "post.log"):
+                path = os.path.join(bench_dir, where, log)
+                if os.path.isfile(path):
+                    with open(path, errors="replace") as f:
+                        for line in f:
+                            m = FIGURE_LINE.match(line.strip())
+                            if m:
+                                found[m.group(1)] = float(m.group(2))
+            if found:
+                figures[(bench, where)] = found
+    if not figures:
+        raise DatasheetError(f"{run_dir}: no figures in any run log")
+    return figures
+
+
+def pick(figures, bench, name, corner):
+    """Values of one figure at one corner, over its temperatures and samples."""
+    values = [found[name] for (b, where), found in figures.items()
+              if b == bench and name in found
+              and re.fullmatch(re.escape(corner) + r"(_(temp|vdd|sample|iset)_[^_]+)*", where)]
+    if not values:
+        raise DatasheetError(f"no figure {bench}.{name} at {corner}")
+    return values
+
+
+def worst(values, how):
+    return {"max": max(values), "min": min(values), "absmax": max(values, key=abs)}[how]
+
+
+def rows_table(config, run_dir):
+    """The rows of a configuration, worst at each corner, with their source."""
+    rows = crossing_table.read_rows(config)
+    values = crossing_table.read_values(os.path.join(run_dir, "spec", "values.csv"))
+    table = crossing_table.table(rows, values).splitlines()
+    table[0] += " source |"
+    table[1] += "---|"
+    for i, line in enumerate(table[2:], 2):
+        bench = rows[line.split("|")[1].strip()]["figure"].split(".")[0]
+        if config.endswith("core.toml"):
+            source = "extracted core, driver and bridge schematic"
+        elif bench not in BENCH_SOURCES:
+            raise DatasheetError(f"no source known for bench {bench}")
+        else:
+            source = BENCH_SOURCES[bench]
+        table[i] += f" {source} |"
+    return "\n".join(table)
+
+
+def md_table(text, heading):
+    """The first Markdown table under a heading, as a list of rows of cells."""
+    lines = text.splitlines()
+    try:
+        start = next(i for i, ln in enumerate(lines) if ln.strip() == heading)
+    except StopIteration:
+        raise DatasheetError(f"no heading {heading!r}") from None
+    rows = []
+    for line in lines[start + 1:]:
+        if line.startswith("#"):
+            break
+        if line.startswith("|"):
+            rows.append([c.strip() for c in line.strip().strip("|").split("|")])
+        elif rows:
+            break
+    if len(rows) < 3:
+        raise DatasheetError(f"no table under {heading!r}")
+    return rows[0], rows[2:]
+
+
+def figure_table(figures, entries):
+    lines = ["| figure | unit | " + " | ".join(CORNERS) + " | source |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for about, bench, name, unit, how, source in entries:
+        cells = [f"{worst(pick(figures, bench, name, c), how):.4g}" for c in CORNERS]
+        lines.append(f"| {about} ({bench}.{name}) | {unit} | " + " | ".join(cells)
+                     + f" | {source} |")
+    return "\n".join(lines)
+
+
+def pulse_rate(figures):
+    """Highest pulse rate (Hz) from the states' measured lengths and the product's short."""
+    names = ("start_lat_us", "az_us", "prec_us", "cath_us", "gap_us", "prea_us", "anod_us")
+    period = sum(pick(figures, "seq_cosim", n, "tt")[0] for n in names) + SHORT_US
+    return 1e6 / period, period
+
+
+EXTRA = [
+    ("Delivered current, cathodic", "channel_hi", "i_cath_ua", "uA", "max", "extracted core"),
+    ("Delivered current, anodic", "channel_hi", "i_anod_ua", "uA", "max", "extracted core"),
+    ("Interphase interval at the electrode", "channel_hi", "interphase_us", "us", "max",
+     "extracted core"),
+    ("Largest electrode current in the interphase", "channel_hi", "gap_i_max_ua", "uA", "max",
+     "extracted core"),
+    ("Quiescent supply current, delivered current excluded", "channel_hi", "iq_ua", "uA",
+     "max", "extracted core"),
+    ("Pre-phases' supply charge, not delivered", "channel_hi", "qpre_nc", "nC", "max",
+     "extracted core"),
+    ("Start-up charge, cathodic phase", "channel_hi", "qstart_cath_nc", "nC", "absmax",
+     "extracted core"),
+    ("Start-up charge, anodic phase", "channel_hi", "qstart_anod_nc", "nC", "absmax",
+     "extracted core"),
+    ("Input error at the end of a phase, worse end", "offset", "vos_res_uv", "uV", "max",
+     "extracted core"),
+    ("Input error at the compliance point", "offset_comp", "vos_res_uv", "uV", "max",
+     "extracted core"),
+    ("Input offset with auto-zero never run, worst sample", "offset_raw", "vos_raw_uv", "uV",
+     "absmax", "schematic"),
+    ("Noise sampled onto Ch, at the input (estimate from .noise)", "az_noise", "vn_in_uv",
+     "uV rms", "max", "schematic"),
+    ("Model against transistors, full-scale error", "model", "agree_pct", "% of FS", "max",
+     "model and extracted core"),
+    ("Hold droop over 1 ms", "model", "droop_uv_1ms", "uV", "max", "model"),
+]
+
+
+def plots(channel_run, values_csv, model_doc, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import jasmine_measure
+
+    # one pulse at the three corners
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=80)
+    for corner, color in zip(CORNERS, ("k", "b", "r")):
+        data = os.path.join(channel_run, "spec", "channel_hi", corner, "channel.dat")
+        try:
+            w = jasmine_measure.read_wrdata(data)
+        except jasmine_measure.MeasureError as e:
+            raise DatasheetError(f"{data}: {e}") from None
+        t = w["time"] * 1e6
+        top.plot(t, w["ie"] * 1e3, color, lw=0.8, label=corner)
+        bottom.plot(t, w["e1"], color, lw=0.8)
+        bottom.plot(t, w["e2"], color, lw=0.8, ls="--")
+    top.set_ylabel("electrode current (mA)")
+    top.legend(loc="upper right", fontsize=8)
+    bottom.set_ylabel("E1 solid, E2 dashed (V)")
+    bottom.set_xlabel("time (us)")
+    fig.tight_layout()
+    fig.savefig(os.path.join(folder, "pulse.png"))
+    plt.close(fig)
+
+    # residual offset under mismatch
+    samples = {c: [] for c in CORNERS}
+    for row, corner, value in crossing_table.read_values(values_csv):
+        if row == "offset_residual" and corner in samples:
+            samples[corner].append(value)
+    fig, ax = plt.subplots(figsize=(6, 3), dpi=80)
+    ax.hist([samples[c] for c in CORNERS], bins=10, label=list(CORNERS))
+    ax.set_xlabel("residual offset at a phase end (uV), extracted core")
+    ax.set_ylabel("samples")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(folder, "offset_mismatch.png"))
+    plt.close(fig)
+
+    # linearity and droop from the model's records
+    with open(model_doc) as f:
+        text = f.read()
+    fig, ax = plt.subplots(figsize=(6, 3), dpi=80)
+    for heading, style in (("### Linearity, high range (R2hi, 1 mA at 10 uA)", "-"),
+                           ("### Linearity, low range (R2lo, 100 uA at 10 uA)", "--")):
+        header, rows = md_table(text, heading)
+        for corner, color in zip(CORNERS, ("k", "b", "r")):
+            k = header.index(f"{corner} err (%)")
+            ax.plot([float(r[0]) for r in rows], [float(r[k]) for r in rows], color + style,
+                    lw=1, label=f"{corner} {'hi' if style == '-' else 'lo'}")
+    ax.set_xlabel("ISET (uA)")
+    ax.set_ylabel("error (%), model")
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(os.path.join(folder, "linearity.png"))
+    plt.close(fig)
+
+    header, rows = md_table(text, "### Offset with the auto-zero run once")
+    fig, ax = plt.subplots(figsize=(6, 3), dpi=80)
+    for corner, color in zip(CORNERS, ("k", "b", "r")):
+        k = header.index(f"{corner} offset (uV)")
+        ax.plot([float(r[0]) for r in rows], [float(r[k]) for r in rows], color, label=corner)
+    ax.set_xlabel("time since the hold (ms)")
+    ax.set_ylabel("input offset (uV), model")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(folder, "droop.png"))
+    plt.close(fig)
+
+
+def recorded(path):
+    """A recorded table's text without its first line, which names its run."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise DatasheetError(f"{path}: {e.strerror}") from None
+    if len(lines) < 3 or not lines[0].startswith("Generated by"):
+        raise DatasheetError(f"{path}: not a recorded table")
+    return lines[0], "\n".join(lines[1:]).strip()
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="datasheet of jasmine-stim")
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--plots", required=True, help="folder for the PNG plots")
+    parser.add_argument("channel_run", help="signoff run folder of signoff/jasmine.toml")
+    parser.add_argument("core_run", help="signoff run folder of signoff/core.toml")
+    args = parser.parse_args(argv[1:])
+    try:
+        figures = read_figures(args.channel_run)
+        rate, period = pulse_rate(figures)
+        with open(os.path.join(args.core_run, "report.json")) as f:
+            core = json.load(f)
+        area = core["figures"]["core.area_um2"]
+        crossing_run, crossings = recorded("doc/crossings_table.md")
+        mismatch_run, mismatch = recorded("doc/mismatch.md")
+        text = DATASHEET.format(
+            commit=args.commit,
+            rows=rows_table("signoff/jasmine.toml", args.channel_run),
+            core_rows=rows_table("signoff/core.toml", args.core_run),
+            core_verdict=core["verdict"], area=area,
+            extra=figure_table(figures, EXTRA),
+            rate=rate, period=period,
+            crossing_run=crossing_run, crossings=crossings,
+            mismatch_run=mismatch_run, mismatch=mismatch)
+        plots(args.channel_run, os.path.join(args.channel_run, "spec", "values.csv"),
+              "doc/model.md", args.plots)
+    except (DatasheetError, crossing_table.TableError, OSError, KeyError, ValueError) as e:
+        print(f"datasheet: {e}", file=sys.stderr)
+        return 1
+    with open(args.out, "w") as f:
+        f.write(text)
+    return 0
+
+
+DATASHEET = """# jasmine-stim datasheet
+
+Generated by `make datasheet` (tools/datasheet.py) from `signoff run` on
+signoff/jasmine.toml and signoff/core.toml at commit {commit}, and from the
+recorded tables that each section names. Each figure gives its source: the
+extracted core (with bias_gen, out_driver, the level shifters and the bridge
+on their schematics), a schematic, or the real-number model.
+
+The channel delivers I = ISET * R1/R2 (R1 = 20 kOhm, R2 = 200 Ohm or 2 kOhm)
+from VDD 3.0-3.6 V over -40 to 85 C. The driving DAC's output impedance at the
+iset pin must be at least 1 GOhm.
+
+## Specification rows
+
+The worst value at each corner, over its temperatures and mismatch samples.
+
+{rows}
+
+## The drawn core
+
+Area {area:.0f} um2; DRC, LVS and extraction in signoff/core.toml, verdict
+{core_verdict}.
+
+{core_rows}
+
+## Further figures
+
+{extra}
+
+The highest pulse rate is {rate:.0f} Hz: one pulse with its start latency lasts
+{period:.1f} us including the fixed 1 ms short (seq_cosim's measured state
+lengths, schematic of the sequencer's buffers, and the product's 1000-cycle
+short).
+
+![one pulse at the three corners](pulse.png)
+
+![residual offset under mismatch](offset_mismatch.png)
+
+## Linearity and hold, from the model
+
+![linearity](linearity.png)
+
+![offset after one auto-zero](droop.png)
+
+The tables behind these plots are in [model.md](model.md).
+
+## Crossings of the corners
+
+{crossing_run}
+
+{crossings}
+
+## Mismatch, 100 samples
+
+{mismatch_run}
+
+{mismatch}
+
+## Layout of the core
+
+![core layout](core_layout.png)
+"""
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
