@@ -161,7 +161,7 @@ in signoff/ (core.toml, then jasmine.toml).
 | channel_hi | whole channel, range hi, ISET 10 uA, electrode model, sequencer through d_cosim | err_pct, i_cath_ua, i_anod_ua, settle_us, imbalance_pct, iq_ua, interphase_us, gap_i_max_ua, e margins, qstart | main_tt, main, hi_error, charge_imbalance, settle_hi, quiescent, interphase, gap_current, electrode_high, electrode_low | all |
 | channel_lo | the same, range lo, ISET 1 uA | err_pct, settle_us | lo_error, settle_lo, lo_error_stretch | all |
 | compliance | the same into 2.2 kOhm at VDD 3.0 V | err_pct | compliance | all |
-| offset | core, driver and bridge into the electrode, one auto-zero then the pulse | vos_cath_uv, vos_anod_uv, vos_res_uv | offset_residual, offset_stretch, core_offset | core, out_driver, hbridge |
+| offset | core, driver and bridge into the electrode, controls through kit buffers and level shifters, one auto-zero then the pulse | vos_cath_uv, vos_anod_uv, vos_res_uv | offset_residual, offset_stretch, core_offset | core, out_driver, hbridge |
 | offset_comp | the same with 2.2 V across a 1.2 kOhm + 100 nF electrode at 3.0 V | vos_res_uv | offset_compliance_stretch | core, out_driver, hbridge |
 | loop_hi, loop_lo | current loop's gain at the driver gate, held state, loaded through the bridge's closed switches | pm_deg, ugf_hz, held_shift_mv | pm_hi, pm_lo, held_hi, held_lo | loop_amp, out_driver, bridge switches |
 | loop_az | nulling loop's gain in auto-zero | pm_deg | pm_autozero | loop_amp |
@@ -174,6 +174,7 @@ in signoff/ (core.toml, then jasmine.toml).
 | seq_rtl | the sequencer's Icarus bench, both builds of the short | failures, unknown_outputs | seq_rtl_failures, seq_rtl_unknown | sequencer |
 | flow | the sequencer through ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations, per-corner slacks, cell count and area | flow_setup, flow_hold, flow_violations | sequencer |
 | model | command (tools/model_bench.py): block runs model_blocks, model_offset and loop_hi at the corner, the fit, one pulse of the real-number model with the sequencer in Icarus, and channel_hi on the extracted core | agree_pct, err_pct, i_cath_ua, i_anod_ua, imbalance_pct, droop_uv_1ms (model) | model_agreement, model_error | core, bias_gen, out_driver, levelshift, hbridge |
+| rules | tools/layout_rules.py on the core's GDS | lu_b_violations, wide_space_violations | latchup_tie_distance, wide_metal_spacing | core layout |
 | seq | the sequencer driving the real-number model in Icarus, typical corner's parameters | checks, failures, unknown_outputs | seq_bench, seq_reset | sequencer, model |
 
 Planted faults, each a patch applied to a copy by signoff:

@@ -176,3 +176,15 @@ the fix (or that it is still open). Figures are from the runs named.
   keeps each held node away from its switch's other side, and equal space
   around the two capacitors. The row core_offset holds the extracted core;
   the rest of the difference from the schematic has not been traced.
+
+## Offset bench read higher than the channel it stands for
+- Symptom: with the electrode driven through the bridge, the offset bench
+  read -50 uV (cathodic end) and -33 uV (anodic end) at tt on the extracted
+  core, while a run of channel_hi that saved vset and sense read +3 and
+  +18 uV in the same phases.
+- Cause: the bench drove the core's switch controls at VDD levels behind
+  1 kOhm with 5 ns edges; in the channel they come from the level shifters.
+  The hold switches' charge follows the edges of their gates.
+- Fix: benches/offset.inc drives every control from 1.2 V logic through a
+  kit buffer and a level shifter, as the channel does. The model bench's
+  offset run includes the same bench.
