@@ -80,8 +80,10 @@ the same ISET gives 47 uA, and `make channel RANGE=lo ISET=4.7u` shows it.
 
 ## Results
 
-Every figure comes from `signoff run` on signoff/jasmine.toml and
-signoff/core.toml; the run and commit are named under the table. The core
+The full table, with every figure's source, is the datasheet
+([doc/datasheet.md](doc/datasheet.md)); the main figures are repeated here.
+They come from `signoff run` on signoff/jasmine.toml and signoff/core.toml;
+the run and commit are named under the table. The core
 (loop amplifier, mirror and resistor array) is simulated as its **extracted
 layout** in every channel bench; bias_gen, out_driver, the level shifters and
 the bridge are schematics. The loop benches (loop_hi, loop_lo, loop_az,
@@ -115,9 +117,9 @@ which CI prints.
     bash .ci/run                               # installs what is missing, then `make test`
     make channel RANGE=hi ISET=10u CORNER=tt   # one pulse of the whole channel
 
-`make test` is the test command: the project's pytest tests, the core's layout
-then `signoff run` on every configuration
-in signoff/ (core.toml, then jasmine.toml).
+`make test` is the test command: the project's pytest tests, the core's
+layout, then `signoff run` on every configuration in signoff/ (core.toml,
+then jasmine.toml). Its last line is signoff's verdict on jasmine.toml.
 
 | target | what it does |
 |---|---|
@@ -132,8 +134,8 @@ in signoff/ (core.toml, then jasmine.toml).
 | `make flow` | the sequencer through the kit's stock OpenROAD flow (flow/run.sh, in build/flow/run); prints the routed block's slacks at the slow and fast corners and its violations |
 | `make model` | the model bench at tt (`signoff sim`): block runs, fit, one pulse of the real-number model and channel_hi beside it; prints the model's figures and agree_pct |
 | `make model-records` | the model bench at the three corners, then linearity, the offset with the auto-zero run once and the hold droop from the model, written to doc/model.md (outside CI) |
-| `make datasheet` | not built yet |
 | `make seq` | the sequencer's self-checking bench around the channel model, with its reset test (`signoff sim`) |
+| `make datasheet` | doc/datasheet.md and its plots, from the signoff runs that `make test` left in build/signoff and the recorded tables in doc/ |
 
 ## Files
 
