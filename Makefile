@@ -77,7 +77,7 @@ build/rtl/jasmine_seq.vvp: rtl/jasmine_seq.sv
 
 # The channel benches start from a discharged electrode: their build of the
 # sequencer shortens the short after reset (the full length is tested in
-# tests/seq).
+# the seq bench).
 build/rtl/jasmine_seq_bench.vvp: rtl/jasmine_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -P jasmine_seq.SHORT_CYC=20 -o $@ $<

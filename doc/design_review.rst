@@ -86,7 +86,7 @@ results table and in the runs that the last column names.
      - Changing rng between phases gives 90 % imbalance and opens the loop.
      - high
      - range_in is an input of the sequencer, taken at start.
-     - tests/seq (range_in toggled mid-pulse), row seq_rtl_failures;
+     - tests/seq (range_in toggled mid-pulse), row seq_bench;
        seq_cosim
    * - DR-11
      - A stopped clock or a lost VDDL leaves the bridge undefined.
@@ -107,7 +107,7 @@ results table and in the runs that the last column names.
      - medium
      - The electrode is shorted for 1000 cycles after every pulse and after
        reset, with busy high and start refused.
-     - tests/seq, row seq_rtl_failures
+     - tests/seq, row seq_bench
    * - R2-3
      - The loop benches' .nodeset does not hold Ch.
      - medium

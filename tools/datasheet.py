@@ -15,10 +15,10 @@ BENCH_SOURCES = {
     "channel_hi": MIXED, "channel_lo": MIXED, "compliance": MIXED, "offset": MIXED,
     "offset_comp": MIXED, "powerup": MIXED, "loop_hi": "schematic", "loop_lo": "schematic",
     "loop_az": "schematic", "az_noise": "schematic", "hbridge_order": "schematic",
-    "seq_rtl": "RTL", "seq": "RTL and model", "flow": "routed sequencer",
+    "seq": "RTL and model", "flow": "routed sequencer",
     "model": "model and " + MIXED, "rules": "core layout (GDS)",
 }
-SHORT_US = 1000     # the product's short after every pulse (SHORT_CYC, checked by seq_rtl)
+SHORT_US = 1000     # the product's short after every pulse (SHORT_CYC, checked by the seq bench)
 
 
 class DatasheetError(Exception):

@@ -2,8 +2,9 @@
 `timescale 1ns / 1ps
 
 module jasmine_seq_model_tb;
+  parameter int SHORT_CYC = 1000;   // the product's; the channel benches' build uses 20
   localparam int T = 1000;          // clock period, ns (1 MHz); rising edges at T/2 + k*T
-  localparam int AZ = 20, PRE = 4, CATH = 100, GAP = 6, ANOD = 100, SHORT_CYC = 1000;
+  localparam int AZ = 20, PRE = 4, CATH = 100, GAP = 6, ANOD = 100;
   localparam int PULSE = AZ + PRE + CATH + GAP + PRE + ANOD;
 
   // Start of each state, cycles after the edge that takes the start
@@ -40,7 +41,7 @@ module jasmine_seq_model_tb;
   real ie, e1, e2;
   assign ctl = {azi, azs, drv, p1, p2, n1, n2};
 
-  jasmine_seq seq (.*);
+  jasmine_seq #(.SHORT_CYC(SHORT_CYC)) seq (.*);
   jasmine_channel channel (.*);
 
   always #(T / 2) clk = ~clk;

@@ -173,11 +173,10 @@ then jasmine.toml). Its last line is signoff's verdict on jasmine.toml.
 | hbridge_order | the bridge through one pulse with a bench sink | overlaps, order, drops, leakage | bridge_* | hbridge, levelshift |
 | powerup | the channel with VDDL off and VDDL late | gate levels, driver current | powerup_* | levelshift, hbridge, out_driver |
 | seq_cosim | the sequencer in d_cosim at its buffered outputs (no row) | state lengths, range, start handling | | sequencer |
-| seq_rtl | the sequencer's Icarus bench, both builds of the short | failures, unknown_outputs | seq_rtl_failures, seq_rtl_unknown | sequencer |
 | flow | the sequencer through ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations, per-corner slacks, cell count and area | flow_setup, flow_hold, flow_violations | sequencer |
 | model | command (tools/model_bench.py): block runs model_blocks, model_offset and loop_hi at the corner, the fit, one pulse of the real-number model with the sequencer in Icarus, and channel_hi on the extracted core | agree_pct, err_pct, i_cath_ua, i_anod_ua, imbalance_pct, droop_uv_1ms (model) | model_agreement, model_error | core, bias_gen, out_driver, levelshift, hbridge |
 | rules | tools/layout_rules.py on the core's GDS | lu_b_violations, wide_space_violations | latchup_tie_distance, wide_metal_spacing | core layout |
-| seq | the sequencer driving the real-number model in Icarus, typical corner's parameters | checks, failures, unknown_outputs | seq_bench, seq_reset | sequencer, model |
+| seq | the sequencer driving the real-number model in Icarus, typical corner's parameters, both builds of the short | checks, failures, unknown_outputs | seq_bench, seq_reset | sequencer, model |
 
 Planted faults, each a patch applied to a copy by signoff:
 tests/faults/miller_cap_decimal.patch (row pm_hi must fail),

@@ -4,7 +4,7 @@ Each failure met while building the channel: what was seen, its cause, and
 the fix (or that it is still open). Figures are from the runs named.
 
 ## Phase start pushed the floating electrode terminal above VDD
-- Symptom (found by reading the pulse plan; second review of the plan, case 1):
+- Symptom (found by reading the pulse plan, R2-1 in doc/design_review.rst):
   after a 1 mA cathodic phase the electrode's 100 nF holds about 1 V, E2
   positive. At an anodic start with the driver still off (its gate starts
   parked, the loop needs up to 2 us) E1 goes to VDD and E2 towards VDD + 1 V,
@@ -20,7 +20,7 @@ the fix (or that it is still open). Figures are from the runs named.
   3.677 V at ff_hot (3.6 V). Rows electrode_high and electrode_low hold it.
 
 ## Short of no fixed length let charge carry into the next pulse
-- Symptom (second review of the plan, case 2): a start straight after the
+- Symptom (R2-2): a start straight after the
   short, or a reset at the end of a phase, began a pulse with up to 1 V left
   on the electrode.
 - Cause: the short lasted only until the next start.
@@ -38,7 +38,7 @@ the fix (or that it is still open). Figures are from the runs named.
   both (a 300 ns start; a start just before and just after busy falls).
 
 ## Loop benches: .nodeset does not hold the auto-zero correction
-- Symptom (second review of the plan, case 3): in the held state Ch's nodes
+- Symptom (R2-3): in the held state Ch's nodes
   touch only off switches; .nodeset releases them after a first pass, so the
   operating point would put them where leakage and gmin take them.
 - Fix: loop_hi and loop_lo solve the auto-zero state first, then tie g2a and
