@@ -44,8 +44,8 @@ mismatch:
 	done
 
 # --- recorded 100-sample runs (outside CI): high-range error and residual
-# offset at tt and at each one's worst corner of the 10-sample rows
-MISMATCH_RUNS := channel_hi:tt channel_hi:ss_cold offset:tt offset:ff_hot
+# offset at tt and at ss_cold, where both read worst in the sign-off's runs
+MISMATCH_RUNS := channel_hi:tt channel_hi:ss_cold offset:tt offset:ss_cold
 mismatch-record: rtl venv
 	@mkdir -p build/mismatch
 	set -o pipefail; for run in $(MISMATCH_RUNS); do \
