@@ -97,14 +97,14 @@ three corners on the extracted core, and writes
 [post_layout_table.md](post_layout_table.md), which also gives the interphase
 interval and the largest electrode current in it.
 
-The residual offset reads higher on the extracted core than on the
-schematic. With the offset bench as it is now (the electrode driven through
-the bridge), `signoff sim signoff/core.toml offset` reads 49.9 uV at tt on the
-extracted core, and `signoff sim signoff/jasmine.toml offset --corner tt
---schematic --samples 0` reads 22.8 uV. The first cut of the layout read
-44 uV at tt on the earlier bench with a static load (schematic 2.8 uV), which
-doc/failures.md traces to unequal coupling into the held nodes. The rest of
-the difference has not been traced.
+The first cut of the layout read 44 uV at tt on the offset bench of that
+time (a static load, controls at VDD levels behind 1 kOhm), against 2.8 uV for
+the schematic; doc/failures.md traces most of it to unequal coupling into the
+held nodes. With the offset bench as it is now (the electrode driven through
+the bridge, the controls through kit buffers and level shifters), the
+extracted core reads 15.9 uV at tt (`signoff sim signoff/core.toml offset`)
+and the schematic 19.1 uV (`signoff sim signoff/jasmine.toml offset --corner
+tt --schematic --samples 0`).
 
 The loop benches (loop_hi, loop_lo, loop_az, az_noise, offset_raw,
 budget_hi) place the core's children one by one through
