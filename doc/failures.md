@@ -174,7 +174,7 @@ the fix (or that it is still open). Figures are from the runs named.
   switches' charge and the second stage's swing coupled unequally into Ch.
 - Fix: vss shield tracks on both sides of g2a and g2b, a stub order that
   keeps each held node away from its switch's other side, and equal space
-  around the two capacitors brought it to 29 uV. The rest came from the
+  around the two capacitors brought it to 29 uV. The rest of the difference went away with the
   bench's drive of the switches (the note below): with the controls through
   the level shifters, the extracted core reads 15.9 uV at tt and the
   schematic 19.1 uV. The row core_offset holds the extracted core.
