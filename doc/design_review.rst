@@ -132,8 +132,11 @@ results table and in the runs that the last column names.
        bench against 50 uV at the cathodic end in the channel (125 uV at a
        2.2 V swing).
      - medium
-     - The offset bench drives the electrode model through the bridge and
-       reports both phase ends; the ramp error has its own budget line.
+     - The offset bench drives the electrode model through the bridge, with
+       every control through a kit buffer and a level shifter as in the
+       channel, and reports both phase ends. The ramp error has its own
+       budget line (doc/budgets.md), and the driver was widened to 120 um to
+       stay near saturation at the compliance point.
      - offset (rows offset_residual, core_offset); offset_comp at the
        compliance point (stretch row offset_compliance_stretch)
    * - FC-3
