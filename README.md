@@ -184,4 +184,38 @@ tests/faults/r2hi_unit_dropped.patch (row model_error must fail),
 tests/faults/layout_gm1_row.patch (LVS of the core must fail) and
 tests/faults/seq_gap_length.patch (row seq_bench must fail).
 
-BENCH_TIMES
+## Bench run times
+
+Wall time of `signoff sim signoff/jasmine.toml BENCH --corner tt --samples 0
+-j 1` for each bench (one ngspice run at a time, four such commands side by
+side on this machine's 8 cores), 2026-12-25 at commit f4cdf50. It includes
+signoff's own set-up and the core's extraction. The budgets are a
+whole-channel transient of at most 60 s on one core, offset at most 15 s and
+loop runs at most 5 s.
+
+| bench | runs | s |
+|---|---|---|
+| channel_hi | 1 | 58.8 |
+| channel_lo | 1 | 54.0 |
+| compliance | 2 (-40 C, 85 C) | 113.0 |
+| offset | 1 | 19.5 |
+| offset_comp | 2 (-40 C, 85 C) | 49.9 |
+| loop_hi | 2 (four cases each) | 10.4 |
+| loop_lo | 2 (four cases each) | 11.8 |
+| loop_az | 2 | 2.7 |
+| az_noise | 1 | 1.8 |
+| offset_raw | 1 | 1.8 |
+| budget_hi | 1 | 1.7 |
+| hbridge_order | 1 | 6.2 |
+| powerup | 1 | 10.4 |
+| seq_cosim | 1 | 10.1 |
+| seq (Icarus, both builds) | 1 | 22.5 |
+| model (block runs, fit, model, channel_hi) | 1 | 53.9 |
+| flow (ORFS, its own cores) | 1 | 94.9 |
+| rules | 1 | 1.2 |
+
+The offset bench now drives the electrode through the bridge and its
+controls through the level shifters, and takes about 19 s, above its 15 s
+budget; the compliance runs sit at the 60 s budget.
+
+CI_TIME
