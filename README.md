@@ -188,7 +188,7 @@ tests/faults/seq_gap_length.patch (row seq_bench must fail).
 
 Wall time of `signoff sim signoff/jasmine.toml BENCH --corner tt --samples 0
 -j 1` for each bench (one ngspice run at a time, four such commands side by
-side on this machine's 8 cores), 2026-12-25 at commit f4cdf50. It includes
+side on this machine's 8 cores), 2026-12-25 at commit f002e0f. It includes
 signoff's own set-up and the core's extraction. The budgets are a
 whole-channel transient of at most 60 s on one core, offset at most 15 s and
 loop runs at most 5 s.
