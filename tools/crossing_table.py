@@ -36,8 +36,8 @@ def read_rows(config):
     return rows
 
 
-def read_values(path):
-    """[(row, corner, value)] of one values.csv; the corner is the first word of 'where'."""
+def read_csv(path):
+    """[(line, row, where, value, unit, netlist)] of one values.csv, checked."""
     try:
         with open(path, newline="", encoding="ascii") as f:
             lines = list(csv.DictReader(f))
@@ -57,10 +57,17 @@ def read_values(path):
                              "not a number") from None
         if not math.isfinite(value):
             raise TableError(f"{path}: line {n}: value is not finite")
-        values.append((line["row"], line["where"].split()[0], value))
+        values.append((n, line["row"], line["where"], value, line["unit"],
+                       line["netlist"]))
     if not values:
         raise TableError(f"{path}: no values")
     return values
+
+
+def read_values(path):
+    """[(row, corner, value)] of one values.csv; the corner is the first word of 'where'."""
+    return [(row, where.split()[0], value)
+            for _, row, where, value, _, _ in read_csv(path)]
 
 
 def worst(spec, values):

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Mismatch statistics of signoff's values.csv files, as a Markdown table."""
-import csv
 import math
 import sys
+
+import crossing_table
 
 LIMITS = {"hi_error": 2.0, "offset_residual": 300.0}
 
@@ -12,34 +13,19 @@ class StatsError(Exception):
 
 
 def read_samples(path):
-    """{(row, corner): [values]} of the mismatch rows in one values.csv."""
+    """{(row, corner, unit, netlist): [values]} of the mismatch rows in one values.csv."""
     try:
-        with open(path, newline="", encoding="ascii") as f:
-            rows = list(csv.DictReader(f))
-    except OSError as e:
-        raise StatsError(f"{path}: cannot read: {e.strerror}") from None
-    except (UnicodeDecodeError, csv.Error) as e:
-        raise StatsError(f"{path}: not a values.csv ({e})") from None
+        lines = crossing_table.read_csv(path)
+    except crossing_table.TableError as e:
+        raise StatsError(str(e)) from None
     samples = {}
-    for n, row in enumerate(rows, 2):
-        if None in row or any(v is None for v in row.values()) or \
-                set(row) != {"row", "where", "value", "unit", "netlist"}:
-            raise StatsError(f"{path}: line {n}: not a values.csv row")
-        if row["row"] not in LIMITS:
+    for n, row, where, value, unit, netlist in lines:
+        if row not in LIMITS:
             continue
-        corner, _, sample = row["where"].partition(" sample ")
+        corner, _, sample = where.partition(" sample ")
         if not sample.isdigit():
-            raise StatsError(f"{path}: line {n}: {row['where']!r} is not "
-                             "a mismatch sample")
-        try:
-            value = float(row["value"])
-        except ValueError:
-            raise StatsError(f"{path}: line {n}: value {row['value']!r} is "
-                             "not a number") from None
-        if not math.isfinite(value):
-            raise StatsError(f"{path}: line {n}: value is not finite")
-        key = (row["row"], corner, row["unit"], row["netlist"])
-        samples.setdefault(key, []).append(value)
+            raise StatsError(f"{path}: line {n}: {where!r} is not a mismatch sample")
+        samples.setdefault((row, corner, unit, netlist), []).append(value)
     if not samples:
         raise StatsError(f"{path}: no sample of {', '.join(LIMITS)}")
     return samples
