@@ -141,8 +141,11 @@ post: layout rtl venv
 seq: layout
 	signoff sim $(CONFIG) seq
 
-# --- the datasheet, from the last `make test` (its signoff runs) and the
-# recorded tables in doc/
-datasheet: venv
+# --- the datasheet, from the last `make test` (its signoff runs), runs of the
+# two benches with no row, and the recorded tables in doc/
+datasheet: venv rtl layout
+	signoff sim $(CONFIG) offset_raw --corner tt,ss_cold,ff_hot --samples 10 --out build/datasheet/offset_raw
+	signoff sim $(CONFIG) seq_cosim --corner tt --out build/datasheet/seq_cosim
 	$(PYTHON) tools/datasheet.py --commit $$(git rev-parse --short HEAD) --out doc/datasheet.md \
-	  --plots doc build/signoff/jasmine build/signoff/core
+	  --plots doc --extra build/datasheet/offset_raw --extra build/datasheet/seq_cosim \
+	  build/signoff/jasmine build/signoff/core

@@ -179,4 +179,5 @@ results table and in the runs that the last column names.
      - low
      - One-line openings, bare labels, reasons beside devices, each figure in
        one place, this table in doc/.
-     - Read of every cell, bench and tool file
+     - A read of every cell and of the openings of the benches, tools and
+       tests after the change; style is not checked in CI

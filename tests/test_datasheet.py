@@ -27,14 +27,14 @@ def test_figures_from_logs_and_the_worst_at_a_corner(tmp_path):
     })
     figures = ds.read_figures(run)
     assert figures[("offset", "tt_sample_1")] == {"vos_res_uv": 12.5}
-    assert sorted(ds.pick(figures, "offset", "vos_res_uv", "tt")) == [12.5, 30.25]
-    assert ds.worst(ds.pick(figures, "offset", "vos_res_uv", "tt"), "max") == 30.25
+    assert sorted(ds.pick(figures, "offset", "vos_res_uv", "tt", True)) == [12.5, 30.25]
+    assert ds.worst(ds.pick(figures, "offset", "vos_res_uv", "tt", True), "max") == 30.25
     assert ds.worst([12.5, -40.0, 30.25], "absmax") == -40.0
     assert ds.worst([-40.0, 30.25, 12.5], "absmax") == -40.0
     assert ds.worst([30.25, 12.5], "min") == 12.5
     assert ds.pick(figures, "channel_hi", "err_pct", "tt") == [0.03]
     with pytest.raises(ds.DatasheetError, match="no figure offset.vos_res_uv at ff_hot"):
-        ds.pick(figures, "offset", "vos_res_uv", "ff_hot")
+        ds.pick(figures, "offset", "vos_res_uv", "ff_hot", True)
 
 
 def test_a_corner_is_not_a_prefix_of_another(tmp_path):
@@ -83,3 +83,19 @@ def test_recorded_table_needs_its_run_line(tmp_path):
         ds.recorded(str(bad))
     with pytest.raises(ds.DatasheetError):
         ds.recorded(str(tmp_path / "missing.md"))
+
+
+def test_sigma_of_samples():
+    assert ds.worst([1.0, 2.0, 3.0, 4.0], "sigma") == pytest.approx((5 / 3) ** 0.5)
+    assert ds.worst([4.0, 1.0, 3.0, 2.0], "sigma") == pytest.approx((5 / 3) ** 0.5)
+    with pytest.raises(ds.DatasheetError):
+        ds.worst([1.0], "sigma")
+
+
+def test_samples_only_where_asked(tmp_path):
+    run = run_folder(tmp_path, {("offset", "tt", "run.log"): "vos_res_uv = 5\n",
+                                ("offset", "tt_sample_1", "run.log"): "vos_res_uv = 30\n",
+                                ("offset", "tt_temp_85", "run.log"): "vos_res_uv = 7\n"})
+    figures = ds.read_figures(run)
+    assert sorted(ds.pick(figures, "offset", "vos_res_uv", "tt")) == [5.0, 7.0]
+    assert sorted(ds.pick(figures, "offset", "vos_res_uv", "tt", samples=True)) == [5.0, 7.0, 30.0]

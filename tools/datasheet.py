@@ -16,7 +16,8 @@ BENCH_SOURCES = {
     "offset_comp": MIXED, "powerup": MIXED, "loop_hi": "schematic", "loop_lo": "schematic",
     "loop_az": "schematic", "az_noise": "schematic", "hbridge_order": "schematic",
     "seq": "RTL and model", "flow": "routed sequencer",
-    "model": "model and " + MIXED, "rules": "core layout (GDS)",
+    "model": "model and " + MIXED, "rules": "core layout (GDS)", "offset_raw": "schematic",
+    "budget_hi": "schematic", "seq_cosim": "RTL with the kit's buffers",
 }
 SHORT_US = 1000     # the product's short after every pulse (SHORT_CYC, checked by the seq bench)
 
@@ -37,7 +38,7 @@ def read_figures(run_dir):
             continue
         for where in sorted(os.listdir(bench_dir)):
             found = {}
-            for log in ("run.log", "post.log"):
+            for log in ("run.log", "post.log", "command.log"):
                 path = os.path.join(bench_dir, where, log)
                 if os.path.isfile(path):
                     with open(path, errors="replace") as f:
@@ -52,17 +53,24 @@ def read_figures(run_dir):
     return figures
 
 
-def pick(figures, bench, name, corner):
-    """Values of one figure at one corner, over its temperatures and samples."""
+def pick(figures, bench, name, corner, samples=False):
+    """Values of one figure at one corner, over its temperatures, and over its
+    mismatch samples where asked (else from the runs without mismatch)."""
+    kinds = "temp|vdd|iset|sample" if samples else "temp|vdd|iset"
     values = [found[name] for (b, where), found in figures.items()
               if b == bench and name in found
-              and re.fullmatch(re.escape(corner) + r"(_(temp|vdd|sample|iset)_[^_]+)*", where)]
+              and re.fullmatch(re.escape(corner) + rf"(_({kinds})_[^_]+)*", where)]
     if not values:
         raise DatasheetError(f"no figure {bench}.{name} at {corner}")
     return values
 
 
 def worst(values, how):
+    if how == "sigma":
+        if len(values) < 2:
+            raise DatasheetError("a sigma needs two samples or more")
+        mean = sum(values) / len(values)
+        return (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
     return {"max": max(values), "min": min(values), "absmax": max(values, key=abs)}[how]
 
 
@@ -108,10 +116,11 @@ def md_table(text, heading):
 def figure_table(figures, entries):
     lines = ["| figure | unit | " + " | ".join(CORNERS) + " | source |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for about, bench, name, unit, how, source in entries:
-        cells = [f"{worst(pick(figures, bench, name, c), how):.4g}" for c in CORNERS]
+    for about, bench, name, unit, how, *source in entries:
+        samples = how in ("sigma", "absmax")
+        cells = [f"{worst(pick(figures, bench, name, c, samples), how):.5g}" for c in CORNERS]
         lines.append(f"| {about} ({bench}.{name}) | {unit} | " + " | ".join(cells)
-                     + f" | {source} |")
+                     + f" | {source[0] if source else BENCH_SOURCES[bench]} |")
     return "\n".join(lines)
 
 
@@ -123,30 +132,24 @@ def pulse_rate(figures):
 
 
 EXTRA = [
-    ("Delivered current, cathodic", "channel_hi", "i_cath_ua", "uA", "max", "extracted core"),
-    ("Delivered current, anodic", "channel_hi", "i_anod_ua", "uA", "max", "extracted core"),
-    ("Interphase interval at the electrode", "channel_hi", "interphase_us", "us", "max",
-     "extracted core"),
-    ("Largest electrode current in the interphase", "channel_hi", "gap_i_max_ua", "uA", "max",
-     "extracted core"),
-    ("Quiescent supply current, delivered current excluded", "channel_hi", "iq_ua", "uA",
-     "max", "extracted core"),
-    ("Pre-phases' supply charge, not delivered", "channel_hi", "qpre_nc", "nC", "max",
-     "extracted core"),
-    ("Start-up charge, cathodic phase", "channel_hi", "qstart_cath_nc", "nC", "absmax",
-     "extracted core"),
-    ("Start-up charge, anodic phase", "channel_hi", "qstart_anod_nc", "nC", "absmax",
-     "extracted core"),
-    ("Input error at the end of a phase, worse end", "offset", "vos_res_uv", "uV", "max",
-     "extracted core"),
-    ("Input error at the compliance point", "offset_comp", "vos_res_uv", "uV", "max",
-     "extracted core"),
-    ("Input offset with auto-zero never run, worst sample", "offset_raw", "vos_raw_uv", "uV",
-     "absmax", "schematic"),
+    ("Delivered current, cathodic", "channel_hi", "i_cath_ua", "uA", "max"),
+    ("Delivered current, anodic", "channel_hi", "i_anod_ua", "uA", "max"),
+    ("Interphase interval at the electrode", "channel_hi", "interphase_us", "us", "max"),
+    ("Largest electrode current in the interphase", "channel_hi", "gap_i_max_ua", "uA", "max"),
+    ("Quiescent supply current, delivered current excluded", "channel_hi", "iq_ua", "uA", "max"),
+    ("Pre-phases' supply charge, not delivered", "channel_hi", "qpre_nc", "nC", "max"),
+    ("Start-up charge, cathodic phase", "channel_hi", "qstart_cath_nc", "nC", "max"),
+    ("Start-up charge, anodic phase", "channel_hi", "qstart_anod_nc", "nC", "max"),
+    ("Input error at the end of a phase, worse end", "offset", "vos_res_uv", "uV", "max"),
+    ("Input error at the compliance point, worse temperature", "offset_comp", "vos_res_uv", "uV",
+     "max"),
+    ("Input offset with auto-zero never run, worst of 10 samples", "offset_raw", "vos_raw_uv",
+     "uV", "absmax"),
+    ("Input offset with auto-zero never run, sigma of 10 samples", "offset_raw", "vos_raw_uv",
+     "uV", "sigma"),
     ("Noise sampled onto Ch, at the input (estimate from .noise)", "az_noise", "vn_in_uv",
-     "uV rms", "max", "schematic"),
-    ("Model against transistors, full-scale error", "model", "agree_pct", "% of FS", "max",
-     "model and extracted core"),
+     "uV rms", "max"),
+    ("Model against transistors, full-scale error", "model", "agree_pct", "% of FS", "max"),
     ("Hold droop over 1 ms", "model", "droop_uv_1ms", "uV", "max", "model"),
 ]
 
@@ -241,9 +244,13 @@ def main(argv):
     parser.add_argument("--plots", required=True, help="folder for the PNG plots")
     parser.add_argument("channel_run", help="signoff run folder of signoff/jasmine.toml")
     parser.add_argument("core_run", help="signoff run folder of signoff/core.toml")
+    parser.add_argument("--extra", action="append", default=[],
+                        help="signoff sim folders of the benches that have no row")
     args = parser.parse_args(argv[1:])
     try:
         figures = read_figures(args.channel_run)
+        for extra in [args.core_run] + args.extra:
+            figures.update(read_figures(extra))
         rate, period = pulse_rate(figures)
         with open(os.path.join(args.core_run, "report.json")) as f:
             core = json.load(f)
@@ -296,12 +303,15 @@ Area {area:.0f} um2; DRC, LVS and extraction in signoff/core.toml, verdict
 
 ## Further figures
 
+Runs without mismatch, except where a figure names its samples.
+
 {extra}
 
 The highest pulse rate is {rate:.0f} Hz: one pulse with its start latency lasts
 {period:.1f} us including the fixed 1 ms short (seq_cosim's measured state
-lengths, schematic of the sequencer's buffers, and the product's 1000-cycle
-short).
+lengths at tt, the sequencer in co-simulation with the kit's buffers, and the
+product's 1000-cycle short). The figures of offset_raw and seq_cosim, benches
+with no row, come from `signoff sim` runs that `make datasheet` makes itself.
 
 ![one pulse at the three corners](pulse.png)
 
