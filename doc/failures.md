@@ -190,3 +190,13 @@ the fix (or that it is still open). Figures are from the runs named.
 - Fix: benches/offset.inc drives every control from 1.2 V logic through a
   kit buffer and a level shifter, as the channel does. The model bench's
   offset run includes the same bench.
+
+## Loop bench: no operating point with the bridge's level shifters
+- Symptom: once the loop benches loaded the driver through the whole
+  hbridge, loop_lo's operating point at ss_cold failed and ngspice fell back
+  to a transient one; held_lo read 596 mV.
+- Cause: the level shifters' latches have two stable states, and the DC
+  solution found neither from the initial guess at the cold corner.
+- Fix: hbridge.sp holds its four switches in a subcircuit of their own
+  (hbridge_switches), and the loop benches place only that, with the gates
+  tied to their on and off levels.
