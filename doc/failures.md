@@ -195,8 +195,9 @@ the fix (or that it is still open). Figures are from the runs named.
 - Symptom: once the loop benches loaded the driver through the whole
   hbridge, loop_lo's operating point at ss_cold failed and ngspice fell back
   to a transient one; held_lo read 596 mV.
-- Cause: the level shifters' latches have two stable states, and the DC
-  solution found neither from the initial guess at the cold corner.
+- Cause: the operating point with the four level shifters' latches in the
+  circuit did not converge at that corner; their state does not matter to
+  the loop, whose switches only need their gates at the on and off levels.
 - Fix: hbridge.sp holds its four switches in a subcircuit of their own
   (hbridge_switches), and the loop benches place only that, with the gates
   tied to their on and off levels.
