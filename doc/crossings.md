@@ -25,7 +25,7 @@ only on the process and the supply.
 loop_lo, loop_az, az_noise, hbridge_order, powerup) and one pulse of each
 range (channel_hi, channel_lo, compliance) once at every crossing, outside
 CI, and writes [crossings_table.md](crossings_table.md). The run of commit
-8ee109a (extracted core, the other blocks on their schematics) met every
+d6afafd (extracted core, the other blocks on their schematics) met every
 row at every crossing, so no block was changed and no crossing was added to
 the sign-off configuration. The low range's error moves most. It is
 largest at ff_hot_wcs (3.6 V, 85 C), as at the sign-off corner ff_hot, and
