@@ -58,10 +58,10 @@ last unit returns on that sense strap. R1 thus returns on the mean of R2hi's
 return pads, not on a point of the strap that carries the 1 mA.
 
 The metal resistance of the 1 mA path is a hand figure, because extraction
-is capacitance only. It is worked out in [layout/README.md](../layout/README.md):
-3.3 Ohm of metal in the force path (3.3 mV of headroom at 1 mA), outside the
-Kelvin taps, and 17 Ohm in series with R1, which raises the high range's
-current by 0.08 % against the schematic.
+is capacitance only. It is worked out in [layout/README.md](../layout/README.md),
+both for the force path outside the Kelvin taps (headroom only) and for the
+metal left in series with R1, which shifts the high range's current against
+the schematic.
 
 ## Sign-off of the core
 
