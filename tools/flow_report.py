@@ -55,14 +55,20 @@ def route_drc_count(text):
     return len(entries)
 
 
-def route_metrics(text, source="route metrics"):
-    """The router's DRC count and antenna-violating nets from its metrics."""
+def load_metrics(text, source):
+    """A flow metrics file's table, checked."""
     try:
         metrics = json.loads(text)
     except json.JSONDecodeError as error:
         raise ReportError(f"{source}: {error}") from None
     if not isinstance(metrics, dict):
         raise ReportError(f"{source}: not a table of metrics")
+    return metrics
+
+
+def route_metrics(text, source="route metrics"):
+    """The router's DRC count and antenna-violating nets from its metrics."""
+    metrics = load_metrics(text, source)
     counts = []
     for key in ("detailedroute__route__drc_errors",
                 "detailedroute__antenna__violating__nets"):
@@ -75,12 +81,7 @@ def route_metrics(text, source="route metrics"):
 
 def design_size(text, source="final metrics"):
     """Standard cells (fill aside) and their area in um2."""
-    try:
-        metrics = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{source}: {error}") from None
-    if not isinstance(metrics, dict):
-        raise ReportError(f"{source}: not a table of metrics")
+    metrics = load_metrics(text, source)
     count = metrics.get("finish__design__instance__count__stdcell")
     area = metrics.get("finish__design__instance__area__stdcell")
     if not isinstance(count, int) or isinstance(count, bool) or count <= 0:
