@@ -18,8 +18,8 @@ def case(name):
 
 
 def run_cli(*args):
-    return subprocess.run([sys.executable, TOOL, *args], capture_output=True,
-                          text=True, timeout=60)
+    return subprocess.run([sys.executable, TOOL, *args], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
 
 
 # 0.1 0.2 0.3 0.4: mean 0.25, sample sigma sqrt(0.05/3)

@@ -7,6 +7,7 @@ import re
 import sys
 
 import crossing_table
+import mismatch_stats
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -67,10 +68,10 @@ def pick(figures, bench, name, corner, samples=False):
 
 def worst(values, how):
     if how == "sigma":
-        if len(values) < 2:
-            raise DatasheetError("a sigma needs two samples or more")
-        mean = sum(values) / len(values)
-        return (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
+        try:
+            return mismatch_stats.stats(values)[1]
+        except mismatch_stats.StatsError as e:
+            raise DatasheetError(f"sigma: {e}") from None
     return {"max": max(values), "min": min(values), "absmax": max(values, key=abs)}[how]
 
 
@@ -160,6 +161,14 @@ def plots(channel_run, values_csv, model_doc, folder):
     import matplotlib.pyplot as plt
     import jasmine_measure
 
+    def save(fig, ax, xlabel, ylabel, name, legend=8, columns=1):
+        ax.set_xlabel(xlabel)
+        ax.set_ylabel(ylabel)
+        ax.legend(fontsize=legend, ncol=columns)
+        fig.tight_layout()
+        fig.savefig(os.path.join(folder, name))
+        plt.close(fig)
+
     # one pulse at the three corners
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=80)
     for corner, color in zip(CORNERS, ("k", "b", "r")):
@@ -187,12 +196,8 @@ def plots(channel_run, values_csv, model_doc, folder):
             samples[corner].append(value)
     fig, ax = plt.subplots(figsize=(6, 3), dpi=80)
     ax.hist([samples[c] for c in CORNERS], bins=10, label=list(CORNERS))
-    ax.set_xlabel("residual offset at a phase end (uV), extracted core")
-    ax.set_ylabel("samples")
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(folder, "offset_mismatch.png"))
-    plt.close(fig)
+    save(fig, ax, "residual offset at a phase end (uV), extracted core", "samples",
+         "offset_mismatch.png")
 
     # linearity and droop from the model's records
     with open(model_doc) as f:
@@ -205,24 +210,14 @@ def plots(channel_run, values_csv, model_doc, folder):
             k = header.index(f"{corner} err (%)")
             ax.plot([float(r[0]) for r in rows], [float(r[k]) for r in rows], color + style,
                     lw=1, label=f"{corner} {'hi' if style == '-' else 'lo'}")
-    ax.set_xlabel("ISET (uA)")
-    ax.set_ylabel("error (%), model")
-    ax.legend(fontsize=7, ncol=2)
-    fig.tight_layout()
-    fig.savefig(os.path.join(folder, "linearity.png"))
-    plt.close(fig)
+    save(fig, ax, "ISET (uA)", "error (%), model", "linearity.png", legend=7, columns=2)
 
     header, rows = md_table(text, "### Offset with the auto-zero run once")
     fig, ax = plt.subplots(figsize=(6, 3), dpi=80)
     for corner, color in zip(CORNERS, ("k", "b", "r")):
         k = header.index(f"{corner} offset (uV)")
         ax.plot([float(r[0]) for r in rows], [float(r[k]) for r in rows], color, label=corner)
-    ax.set_xlabel("time since the hold (ms)")
-    ax.set_ylabel("input offset (uV), model")
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(folder, "droop.png"))
-    plt.close(fig)
+    save(fig, ax, "time since the hold (ms)", "input offset (uV), model", "droop.png")
 
 
 def recorded(path):

@@ -5,7 +5,8 @@ import sys
 
 import crossing_table
 
-LIMITS = {"hi_error": 2.0, "offset_residual": 300.0}
+ROWS = ("hi_error", "offset_residual")
+CONFIG = "signoff/jasmine.toml"     # from the project's root, as signoff reads it
 
 
 class StatsError(Exception):
@@ -20,14 +21,14 @@ def read_samples(path):
         raise StatsError(str(e)) from None
     samples = {}
     for n, row, where, value, unit, netlist in lines:
-        if row not in LIMITS:
+        if row not in ROWS:
             continue
         corner, _, sample = where.partition(" sample ")
         if not sample.isdigit():
             raise StatsError(f"{path}: line {n}: {where!r} is not a mismatch sample")
         samples.setdefault((row, corner, unit, netlist), []).append(value)
     if not samples:
-        raise StatsError(f"{path}: no sample of {', '.join(LIMITS)}")
+        raise StatsError(f"{path}: no sample of {', '.join(ROWS)}")
     return samples
 
 
@@ -49,6 +50,7 @@ def main(paths):
              "mean + 3 sigma | limit | unit |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     try:
+        limits = crossing_table.read_rows(CONFIG)
         for path in paths:
             for (row, corner, unit, netlist), values in \
                     read_samples(path).items():
@@ -56,8 +58,8 @@ def main(paths):
                 lines.append(f"| {row} | {corner} | {netlist} | "
                              f"{len(values)} | {mean:.4g} | {sigma:.4g} | "
                              f"{worst:.4g} | {three:.4g} | "
-                             f"{LIMITS[row]:g} | {unit} |")
-    except StatsError as e:
+                             f"{limits[row]['max']:g} | {unit} |")
+    except (StatsError, crossing_table.TableError) as e:
         print(f"mismatch_stats: {e}", file=sys.stderr)
         return 1
     print("\n".join(lines))
