@@ -137,6 +137,10 @@ post: layout rtl venv
 	  echo; python3 tools/crossing_table.py signoff/core.toml build/post/core/spec/values.csv; \
 	  echo; python3 tools/crossing_table.py $(CONFIG) build/post/channel/spec/values.csv; } > doc/post_layout_table.md
 
+# --- the sequencer through the kit's stock OpenROAD flow (bench flow)
+flow:
+	bash flow/run.sh
+
 # --- the sequencer's self-checking bench around the channel model
 seq: layout
 	signoff sim $(CONFIG) seq
