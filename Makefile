@@ -14,6 +14,7 @@ CORNER_tt := tt
 CORNER_ss := ss_cold
 CORNER_ff := ff_hot
 VVP := build/rtl/jasmine_seq.vvp build/rtl/jasmine_seq_bench.vvp
+CONFIG_NAMES := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
 .PHONY: channel mismatch mismatch-record crossings test test-measure test-seq rtl venv \
         layout layout-png rules extract post model model-records seq flow datasheet
@@ -107,7 +108,8 @@ test: test-measure rtl layout
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
-	done
+	done; \
+	python3 tools/run_record.py write build/signoff $(CONFIG_NAMES)
 
 test-measure: venv
 	$(PYTHON) -m pytest -q tests
@@ -147,9 +149,11 @@ seq: layout
 
 # --- the datasheet, from the last `make test` (its signoff runs), runs of the
 # two benches with no row, and the recorded tables in doc/
-datasheet: venv rtl layout
+datasheet: venv
+	$(PYTHON) tools/datasheet.py --check build/signoff/jasmine build/signoff/core
+	$(MAKE) -s rtl layout
 	signoff sim $(CONFIG) offset_raw --corner tt,ss_cold,ff_hot --samples 10 --out build/datasheet/offset_raw
 	signoff sim $(CONFIG) seq_cosim --corner tt --out build/datasheet/seq_cosim
-	$(PYTHON) tools/datasheet.py --commit $$(git rev-parse --short HEAD) --out doc/datasheet.md \
+	$(PYTHON) tools/datasheet.py --out doc/datasheet.md \
 	  --plots doc --extra build/datasheet/offset_raw --extra build/datasheet/seq_cosim \
 	  build/signoff/jasmine build/signoff/core

@@ -8,6 +8,7 @@ import sys
 
 import crossing_table
 import mismatch_stats
+import run_record
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -232,17 +233,41 @@ def recorded(path):
     return lines[0], "\n".join(lines[1:]).strip()
 
 
+RECORDED = {"doc/crossings_table.md": "make crossings", "doc/mismatch.md": "make mismatch-record",
+            "doc/model.md": "make model-records"}
+
+
+def check_inputs(runs):
+    """The commit of the sign-off runs, once they and the recorded tables are in place."""
+    folders = {os.path.dirname(os.path.normpath(run)) for run in runs}
+    if len(folders) != 1:
+        raise DatasheetError(f"the runs {', '.join(runs)} are not in one folder")
+    commit = run_record.check(folders.pop(), [os.path.basename(os.path.normpath(r)) for r in runs])
+    for path, target in RECORDED.items():
+        if not os.path.isfile(path):
+            raise DatasheetError(f"{path} is missing: run `{target}` first")
+        recorded(path)
+    return commit
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="datasheet of jasmine-stim")
-    parser.add_argument("--commit", required=True)
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--plots", required=True, help="folder for the PNG plots")
+    parser.add_argument("--check", action="store_true",
+                        help="only check the runs' record and the recorded tables")
+    parser.add_argument("--out")
+    parser.add_argument("--plots", help="folder for the PNG plots")
     parser.add_argument("channel_run", help="signoff run folder of signoff/jasmine.toml")
     parser.add_argument("core_run", help="signoff run folder of signoff/core.toml")
     parser.add_argument("--extra", action="append", default=[],
                         help="signoff sim folders of the benches that have no row")
     args = parser.parse_args(argv[1:])
+    if not args.check and not (args.out and args.plots):
+        parser.error("--out and --plots are needed unless --check is given")
     try:
+        commit = check_inputs([args.channel_run, args.core_run])
+        if args.check:
+            print(f"datasheet: the runs of commit {commit} and the recorded tables are in place")
+            return 0
         figures = read_figures(args.channel_run)
         for extra in [args.core_run] + args.extra:
             figures.update(read_figures(extra))
@@ -253,7 +278,7 @@ def main(argv):
         crossing_run, crossings = recorded("doc/crossings_table.md")
         mismatch_run, mismatch = recorded("doc/mismatch.md")
         text = DATASHEET.format(
-            commit=args.commit,
+            commit=commit,
             rows=rows_table("signoff/jasmine.toml", args.channel_run),
             core_rows=rows_table("signoff/core.toml", args.core_run),
             core_verdict=core["verdict"], area=area,
@@ -263,7 +288,8 @@ def main(argv):
             mismatch_run=mismatch_run, mismatch=mismatch)
         plots(args.channel_run, os.path.join(args.channel_run, "spec", "values.csv"),
               "doc/model.md", args.plots)
-    except (DatasheetError, crossing_table.TableError, OSError, KeyError, ValueError) as e:
+    except (DatasheetError, run_record.RecordError, crossing_table.TableError, OSError, KeyError,
+            ValueError) as e:
         print(f"datasheet: {e}", file=sys.stderr)
         return 1
     with open(args.out, "w") as f:
