@@ -77,9 +77,7 @@ def main(argv):
         return 2
     try:
         if argv[1] == "write":
-            record = write(argv[2], argv[3:])
-            print(f"run record: commit {record['commit']}"
-                  f"{' with changes' if record['changes'] else ''}")
+            write(argv[2], argv[3:])
         else:
             print(check(argv[2], argv[3:]))
     except RecordError as e:

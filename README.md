@@ -145,6 +145,8 @@ which CI prints.
 `make test` is the test command: the project's pytest tests, the core's
 layout, then `signoff run` on every configuration in signoff/ (core.toml,
 then jasmine.toml). Its last line is signoff's verdict on jasmine.toml.
+It then records the commit behind the runs (build/signoff/record.json), and
+`make datasheet` refuses runs of another commit or of a tree with changes.
 
 | target | what it does |
 |---|---|
@@ -160,7 +162,7 @@ then jasmine.toml). Its last line is signoff's verdict on jasmine.toml.
 | `make model` | the model bench at tt (`signoff sim`): block runs, fit, one pulse of the real-number model and channel_hi beside it; prints the model's figures and agree_pct |
 | `make model-records` | the model bench at the three corners, then linearity, the offset with the auto-zero run once and the hold droop from the model, written to doc/model.md (outside CI) |
 | `make seq` | the sequencer's self-checking bench around the channel model, with its reset test (`signoff sim`) |
-| `make datasheet` | doc/datasheet.md and its plots, from the signoff runs that `make test` left in build/signoff and the recorded tables in doc/ |
+| `make datasheet` | doc/datasheet.md and its plots, from the signoff runs that `make test` left in build/signoff and the recorded tables in doc/; it checks both before it simulates and names the missing step |
 
 ## Files
 
