@@ -1,11 +1,14 @@
-"""Tests of the deck assembly in tools/model_bench.py."""
+"""Tests of the deck assembly and the log checks in tools/model_bench.py."""
 import os
+import re
 import sys
+from pathlib import Path
 
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECKS = os.path.join(ROOT, "tests", "cases", "model_deck")
+CASES = os.path.join(ROOT, "tests", "cases")
+DECKS = os.path.join(CASES, "model_deck")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import model_bench  # noqa: E402
 
@@ -47,3 +50,50 @@ def test_garbled_figure_fails(tmp_path):
     log.write_text("err_pct = 0.0x5\n")
     with pytest.raises(model_bench.model_fit.FitError, match="not a number for err_pct"):
         model_bench.figures(log, ("err_pct",))
+
+
+def channel_inputs(work):
+    work.mkdir(parents=True)
+    header = work / "header.spice"
+    header.write_text("* Header of the Corner\n")
+    netlist = work / "cells.spice"
+    netlist.write_text(".subckt core vdd vss\n.ends core\n")
+    return header, netlist
+
+
+def test_deck_in_upper_case_folder_names_the_build_ngspice_opens(tmp_path):
+    work = tmp_path / "Model-Check" / "Run"
+    header, netlist = channel_inputs(work)
+    vvp = work / "jasmine_seq_bench.vvp"
+    vvp.write_text("")
+    deck = model_bench.write_deck("channel", "channel_hi", work, header, netlist, vvp)
+
+    # ngspice lowercases the deck, quoted strings included, and runs in work
+    read = deck.read_text().lower()
+    builds = re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)"', read)
+    assert builds == ["jasmine_seq_bench.vvp"]
+    assert (work / builds[0]).is_file()
+    assert f".include {netlist}" in deck.read_text()
+
+
+@pytest.mark.parametrize("build", ["Jasmine_Seq_Bench.vvp", "../jasmine_seq_bench.vvp"])
+def test_build_ngspice_cannot_open_fails(tmp_path, build):
+    work = tmp_path / "run"
+    header, netlist = channel_inputs(work)
+    with pytest.raises(model_bench.BenchError, match="lower-case name"):
+        model_bench.write_deck("channel", "channel_hi", work, header, netlist, work / build)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("model_ngspice_lowercased.log", "Unable to open input file"),
+    ("model_ngspice_mismatched.log", "mismatched XSPICE/co-simulator input counts"),
+])
+def test_cosimulator_that_never_started_fails(log, message):
+    text = Path(CASES, log).read_text()
+    with pytest.raises(model_bench.BenchError, match=re.escape(message)):
+        model_bench.check_log("channel_hi", text, log)
+
+
+def test_clean_log_passes():
+    model_bench.check_log("channel_hi", Path(CASES, "model_ngspice_clean.log").read_text(),
+                          "model_ngspice_clean.log")

@@ -99,8 +99,13 @@ def write_deck(name, deck, work, header, netlist, vvp):
     if any("sg13g2_buf_1" in line for line in body) and "sg13g2_buf_1" not in replaced \
             and not any(STDCELL in line for line in body):
         text.append(f".include {os.path.expandvars(STDCELL)}")
-    text += [line.replace("$ROOT/build/rtl/jasmine_seq_bench.vvp", str(vvp))
-             for line in body]
+
+    # ngspice lowercases d_cosim's sim_args, so the sequencer's build is named
+    # relative to the folder where ngspice runs, in lower case
+    build = os.path.relpath(vvp, work)
+    if build != build.lower() or build.startswith(".."):
+        raise BenchError(f"{vvp}: the sequencer's build must lie in {work} under a lower-case name")
+    text += [line.replace("$ROOT/build/rtl/jasmine_seq_bench.vvp", build) for line in body]
     if any("$ROOT" in line for line in text):
         raise BenchError(f"{deck}: a $ROOT path other than the sequencer's build")
     text.append(".end")
@@ -109,26 +114,27 @@ def write_deck(name, deck, work, header, netlist, vvp):
     return path
 
 
-def start_ngspice(deck, work):
-    log = deck.with_suffix(".log")
-    handle = open(log, "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=work,
-                               stdout=handle, stderr=subprocess.STDOUT)
-    return process, handle, log
+# ngspice runs on after these, with the sequencer frozen
+LOG_ERRORS = (r"^\s*Error\b", r"simulation\(s\) aborted", r"Transient op failed",
+              r"doAnalyses: TRAN:  Timestep too small", r"Unable to open input file",
+              r"mismatched XSPICE/co-simulator input counts")
 
 
-def finish(name, job):
-    process, handle, log = job
-    code = process.wait()
-    handle.close()
-    text = log.read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"{name}: ngspice exit {code}; see {log}")
-    for pattern in (r"^\s*Error\b", r"simulation\(s\) aborted", r"Transient op failed",
-                    r"doAnalyses: TRAN:  Timestep too small"):
+def check_log(name, text, log):
+    for pattern in LOG_ERRORS:
         found = re.search(pattern, text, re.I | re.M)
         if found:
             raise BenchError(f"{name}: ngspice reports '{found.group(0).strip()}'; see {log}")
+
+
+def ngspice(name, deck, work):
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", deck.name], cwd=work,
+                              stdout=handle, stderr=subprocess.STDOUT).returncode
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exit {code}; see {log}")
+    check_log(name, log.read_text(errors="replace"), log)
     return log
 
 
@@ -174,15 +180,8 @@ def main():
     run(["iverilog", "-g2012", "-P", "jasmine_seq.SHORT_CYC=20", "-o", str(vvp),
          str(ROOT / "rtl/jasmine_seq.sv")], work, "iverilog (sequencer)")
 
-    # Transistor channel beside the block runs
-    channel = start_ngspice(write_deck("channel", CHANNEL_DECK, work, header, netlist, vvp), work)
-    try:
-        model = model_run(work, header, netlist, vvp, corner, vdd)
-        finish(CHANNEL_DECK, channel)
-    finally:
-        if channel[0].poll() is None:
-            channel[0].kill()
-            channel[0].wait()
+    model = model_run(work, header, netlist, vvp, corner, vdd)
+    ngspice(CHANNEL_DECK, write_deck("channel", CHANNEL_DECK, work, header, netlist, vvp), work)
 
     # Transistors
     measured = run([sys.executable, str(ROOT / "tools/jasmine_measure.py"), "channel",
@@ -205,8 +204,7 @@ def model_run(work, header, netlist, vvp, corner, vdd):
     """Block runs, the fit and one pulse of the model: the model's figures."""
     logs = []
     for deck in BLOCK_DECKS:
-        job = start_ngspice(write_deck(deck, deck, work, header, netlist, vvp), work)
-        logs.append(finish(deck, job))
+        logs.append(ngspice(deck, write_deck(deck, deck, work, header, netlist, vvp), work))
 
     # Fit
     params = work / f"params_{corner}.txt"
