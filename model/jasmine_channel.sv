@@ -6,10 +6,15 @@
 // Ch drifts at the droop rate from the moment azs falls. The bridge routes the driver's current
 // through the electrode (Rs in series with Cdl, shunted by Rshunt), which is integrated with a
 // fixed step, and the current falls when VDD less the electrode's voltage cannot carry it.
+// Each instance reads its fitted parameters at time 0 from the file given as +PARAMS_PLUSARG=FILE.
 `timescale 1ns / 1ps
 
-module jasmine_channel (
+module jasmine_channel #(
+  parameter string PARAMS_PLUSARG = "params"
+) (
   input  logic azs, azi, drv, p1, p2, n1, n2, rng,   // the sequencer's outputs (p = 1: top off; n = 1: bottom on)
+  input  real  iset,      // A, set current sunk at the ISET pin
+  input  real  vdd,       // V, analog supply
   output real  ie,        // A, electrode current from E1 to E2, negative when cathodic
   output real  e1, e2     // V, electrode terminals
 );
@@ -21,38 +26,36 @@ module jasmine_channel (
   localparam real ISET_FS  = 10.0e-6;
   localparam real SETTLED  = 10.0e-6;   // error window starts 10 us into a phase
 
-  localparam int NPARAM = 18;
+  localparam int NPARAM = 16;
 
   // Parameters, read at time 0
-  real iset, vdd, mirror_1u, mirror_10u, r1, r2hi, r2lo, vos, vos_raw, loop_gain, crossover, droop;
+  real mirror_1u, mirror_10u, r1, r2hi, r2lo, vos, vos_raw, loop_gain, crossover, droop;
   real headroom_hi, headroom_lo, rs, cdl, rshunt, step_ns;
   bit  given [NPARAM];
 
   function automatic int set_param(string name, real value);
-    if      (name == "iset_a")        begin iset = value;        return 0; end
-    else if (name == "vdd_v")         begin vdd = value;         return 1; end
-    else if (name == "mirror_1u")     begin mirror_1u = value;   return 2; end
-    else if (name == "mirror_10u")    begin mirror_10u = value;  return 3; end
-    else if (name == "r1_ohm")        begin r1 = value;          return 4; end
-    else if (name == "r2hi_ohm")      begin r2hi = value;        return 5; end
-    else if (name == "r2lo_ohm")      begin r2lo = value;        return 6; end
-    else if (name == "vos_v")         begin vos = value;         return 7; end
-    else if (name == "vos_raw_v")     begin vos_raw = value;     return 8; end
-    else if (name == "loop_gain")     begin loop_gain = value;   return 9; end
-    else if (name == "crossover_hz")  begin crossover = value;   return 10; end
-    else if (name == "droop_v_s")     begin droop = value;       return 11; end
-    else if (name == "headroom_hi_v") begin headroom_hi = value; return 12; end
-    else if (name == "headroom_lo_v") begin headroom_lo = value; return 13; end
-    else if (name == "rs_ohm")        begin rs = value;          return 14; end
-    else if (name == "cdl_f")         begin cdl = value;         return 15; end
-    else if (name == "rshunt_ohm")    begin rshunt = value;      return 16; end
-    else if (name == "step_ns")       begin step_ns = value;     return 17; end
+    if      (name == "mirror_1u")     begin mirror_1u = value;   return 0; end
+    else if (name == "mirror_10u")    begin mirror_10u = value;  return 1; end
+    else if (name == "r1_ohm")        begin r1 = value;          return 2; end
+    else if (name == "r2hi_ohm")      begin r2hi = value;        return 3; end
+    else if (name == "r2lo_ohm")      begin r2lo = value;        return 4; end
+    else if (name == "vos_v")         begin vos = value;         return 5; end
+    else if (name == "vos_raw_v")     begin vos_raw = value;     return 6; end
+    else if (name == "loop_gain")     begin loop_gain = value;   return 7; end
+    else if (name == "crossover_hz")  begin crossover = value;   return 8; end
+    else if (name == "droop_v_s")     begin droop = value;       return 9; end
+    else if (name == "headroom_hi_v") begin headroom_hi = value; return 10; end
+    else if (name == "headroom_lo_v") begin headroom_lo = value; return 11; end
+    else if (name == "rs_ohm")        begin rs = value;          return 12; end
+    else if (name == "cdl_f")         begin cdl = value;         return 13; end
+    else if (name == "rshunt_ohm")    begin rshunt = value;      return 14; end
+    else if (name == "step_ns")       begin step_ns = value;     return 15; end
     return -1;
   endfunction
 
   function automatic string param_name(int index);
     string names [NPARAM] = '{
-      "iset_a", "vdd_v", "mirror_1u", "mirror_10u", "r1_ohm", "r2hi_ohm", "r2lo_ohm",
+      "mirror_1u", "mirror_10u", "r1_ohm", "r2hi_ohm", "r2lo_ohm",
       "vos_v", "vos_raw_v", "loop_gain", "crossover_hz", "droop_v_s",
       "headroom_hi_v", "headroom_lo_v", "rs_ohm", "cdl_f", "rshunt_ohm", "step_ns"};
     return names[index];
@@ -62,10 +65,10 @@ module jasmine_channel (
     string file, line, text, name, value, extra;
     int fd, number, fields, index;
     real v;
-    if (!$value$plusargs("params=%s", file))
-      $fatal(1, "jasmine_channel: no parameter file (give +params=FILE)");
+    if (!$value$plusargs({PARAMS_PLUSARG, "=%s"}, file))
+      $fatal(1, "%m: no parameter file (give +%s=FILE)", PARAMS_PLUSARG);
     fd = $fopen(file, "r");
-    if (fd == 0) $fatal(1, "jasmine_channel: cannot open parameter file %s", file);
+    if (fd == 0) $fatal(1, "%m: cannot open parameter file %s", file);
     number = 0;
     while ($fgets(line, fd) > 0) begin
       number++;
@@ -80,31 +83,37 @@ module jasmine_channel (
       fields = $sscanf(text, "%s %s %s", name, value, extra);
       if (fields <= 0) continue;
       if (fields != 2)
-        $fatal(1, "jasmine_channel: %s line %0d: want 'name value', got '%s'", file, number, text);
+        $fatal(1, "%m: %s line %0d: want 'name value', got '%s'", file, number, text);
       if ($sscanf(value, "%f%s", v, extra) != 1 || v != v)
-        $fatal(1, "jasmine_channel: %s line %0d: '%s' is not a number for %s", file, number, value, name);
+        $fatal(1, "%m: %s line %0d: '%s' is not a number for %s", file, number, value, name);
       index = set_param(name, v);
       if (index < 0)
-        $fatal(1, "jasmine_channel: %s line %0d: unknown parameter '%s'", file, number, name);
+        $fatal(1, "%m: %s line %0d: unknown parameter '%s'", file, number, name);
       if (given[index])
-        $fatal(1, "jasmine_channel: %s line %0d: '%s' given twice", file, number, name);
+        $fatal(1, "%m: %s line %0d: '%s' given twice", file, number, name);
       given[index] = 1;
     end
     $fclose(fd);
     for (int k = 0; k < NPARAM; k++)
-      if (!given[k]) $fatal(1, "jasmine_channel: %s: parameter '%s' is missing", file, param_name(k));
-    if (iset <= 0.0 || vdd <= 0.0 || mirror_1u <= 0.0 || mirror_10u <= 0.0 || r1 <= 0.0 ||
+      if (!given[k]) $fatal(1, "%m: %s: parameter '%s' is missing", file, param_name(k));
+    if (mirror_1u <= 0.0 || mirror_10u <= 0.0 || r1 <= 0.0 ||
         r2hi <= 0.0 || r2lo <= 0.0 || loop_gain <= 0.0 || crossover <= 0.0 || headroom_hi <= 0.0 ||
         headroom_lo <= 0.0 || rs <= 0.0 || cdl <= 0.0 || rshunt <= 0.0 || step_ns <= 0.0)
-      $fatal(1, "jasmine_channel: %s: every parameter but the offsets and the droop must be positive", file);
+      $fatal(1, "%m: %s: every parameter but the offsets and the droop must be positive", file);
   endtask
 
-  // Held correction
-  bit  nulled = 0;
-  real t_hold = 0.0;
-  always @(negedge azs) begin
-    nulled = 1;
-    t_hold = $realtime * 1.0e-9;
+  // Held correction. Only a fall from 1 holds one: azs leaves x at reset before any auto-zero.
+  // A level that the bench gives azs at its declaration counts as the level before.
+  bit   nulled = 0;
+  real  t_hold = 0.0;
+  logic azs_last;
+  initial azs_last = azs;
+  always @(azs) begin
+    if (azs_last === 1'b1 && azs === 1'b0) begin
+      nulled = 1;
+      t_hold = $realtime * 1.0e-9;
+    end
+    azs_last = azs;
   end
 
   // Channel state
@@ -134,7 +143,7 @@ module jasmine_channel (
   endfunction
 
   function automatic real offset(real time_s);
-    if (azs) return vos;
+    if (azs === 1'b1) return vos;
     if (!nulled) return vos_raw;
     return vos + droop * (time_s - t_hold);
   endfunction
@@ -144,7 +153,7 @@ module jasmine_channel (
 
     // Current set by the loop
     r2   = rng ? r2hi : r2lo;
-    vset = iset * mirror(iset) * r1;
+    vset = iset > 0.0 ? iset * mirror(iset) * r1 : 0.0;
     gain = loop_gain / (1.0 + loop_gain);
     i_set = (vset + offset(t)) / r2 * gain;
     if (i_set < 0.0) i_set = 0.0;
@@ -229,7 +238,7 @@ module jasmine_channel (
       // anodic phase lasted as long as its cathodic one
       if (route == SHORTED && in_pulse) begin
         if (cath_done && anod_done && t_anod >= 0.99 * t_cath) report();
-        else $display("jasmine_channel: pulse cut short at %0.3f us, no figures", t * 1.0e6);
+        else $display("%m: pulse cut short at %0.3f us, no figures", t * 1.0e6);
         in_pulse = 0;
       end
     end
@@ -251,7 +260,7 @@ module jasmine_channel (
   task automatic report();
     real i_cath, i_anod, err_cath, err_anod;
     if (!cath_done || time_cath <= 0.0 || time_anod <= 0.0 || q_cath <= 0.0)
-      $fatal(1, "jasmine_channel: a pulse ended without both phases longer than 10 us");
+      $fatal(1, "%m: a pulse ended without both phases longer than 10 us");
     i_cath = sum_cath / time_cath;
     i_anod = sum_anod / time_anod;
     err_cath = magnitude(i_cath - i_nom) / i_nom * 100.0;

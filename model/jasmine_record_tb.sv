@@ -11,9 +11,9 @@ module jasmine_record_tb #(
 );
 
   logic azs = 1, azi = 1, drv = 0, p1 = 0, p2 = 0, n1 = 0, n2 = 0, rng = RANGE_HI;
-  real  ie, e1, e2;
+  real  iset, vdd, ie, e1, e2;
 
-  jasmine_channel channel (.azs, .azi, .drv, .p1, .p2, .n1, .n2, .rng, .ie, .e1, .e2);
+  jasmine_channel channel (.azs, .azi, .drv, .p1, .p2, .n1, .n2, .rng, .iset, .vdd, .ie, .e1, .e2);
 
   task automatic state(input logic [6:0] bits, input int us);
     {azs, azi, drv, p1, p2, n1, n2} = bits;
@@ -33,6 +33,10 @@ module jasmine_record_tb #(
   initial begin
     real period_us, hold_us;
     int pulses;
+    if (!$value$plusargs("iset=%f", iset) || !(iset > 0.0))
+      $fatal(1, "jasmine_record_tb: give +iset=A, the set current");
+    if (!$value$plusargs("vdd=%f", vdd) || !(vdd > 0.0))
+      $fatal(1, "jasmine_record_tb: give +vdd=V, the supply");
     if (!$value$plusargs("period_us=%f", period_us) || period_us < 1300.0)
       $fatal(1, "jasmine_record_tb: give +period_us=P, at least 1300");
     if (!$value$plusargs("pulses=%d", pulses) || pulses < 1)

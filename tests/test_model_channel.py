@@ -23,13 +23,26 @@ def builds(tmp_path_factory):
     return out
 
 
-def pulse(builds, params, range_hi=1):
+def read_figures(text):
+    return dict((m.group(1), float(m.group(2))) for m in
+                re.finditer(r"^(\w+) = (\S+)$", text, re.M))
+
+
+def pulse(builds, params, range_hi=1, iset=10e-6, vdd=3.3):
     result = subprocess.run(["vvp", "-n", str(builds[range_hi]),
-                             f"+params={os.path.join(CASES, params)}"],
+                             f"+params={os.path.join(CASES, params)}", f"+iset={iset}",
+                             f"+vdd={vdd}"],
                             capture_output=True, text=True, timeout=120)
-    figures = dict((m.group(1), float(m.group(2))) for m in
-                   re.finditer(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return result, figures
+    return result, read_figures(result.stdout)
+
+
+def bench(tmp_path, top, *plusargs):
+    vvp = tmp_path / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), SOURCES[1],
+                    os.path.join(CASES, f"{top}.sv")], check=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(vvp), *plusargs],
+                            capture_output=True, text=True, timeout=120)
+    return result, read_figures(result.stdout)
 
 
 def test_mirror_term(builds):
@@ -46,7 +59,7 @@ def test_mirror_term(builds):
 def test_mirror_between_its_two_points(builds):
     # M = ratio + i_offset / ISET through 1.02 at 1 uA and 1.002 at 10 uA:
     # i_offset 20 nA, ratio 1.000, so M = 1.004 at 5 uA
-    _, f = pulse(builds, "model_params_mirror.txt")
+    _, f = pulse(builds, "model_params_mirror.txt", iset=5e-6)
     assert f["i_cath_ua"] == pytest.approx(5 * 1.004 * 100, abs=0.01)
     assert f["err_pct"] == pytest.approx(0.4, abs=1e-3)
 
@@ -77,7 +90,7 @@ def test_droop_raises_the_later_phase(builds):
 def test_compliance_limits_the_current(builds):
     # 2.0 V less 1 V of Cdl at the phase end leaves 1 V for 1 kOhm and the
     # path's 0.5 V / 1 mA: 0.67 mA
-    _, f = pulse(builds, "model_params_compliance.txt")
+    _, f = pulse(builds, "model_params_compliance.txt", vdd=2.0)
     assert 700 < f["i_cath_ua"] < 950
     assert f["err_pct"] > 5
     # Cdl enters the anodic phase charged the other way, which helps it
@@ -98,3 +111,50 @@ def test_bad_parameter_file_is_fatal(builds, params, message):
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
     assert "err_pct" not in f
+
+
+def test_hold_only_where_azs_falls_from_1(tmp_path):
+    # 200 mV + 2 mV of raw offset over 200 Ohm until the first auto-zero, 200 mV after it
+    result, f = bench(tmp_path, "model_hold_tb", f"+params={os.path.join(CASES, 'model_params_raw_offset.txt')}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert f["before_autozero_ua"] == pytest.approx(1010, abs=0.01)
+    assert f["after_autozero_ua"] == pytest.approx(1000, abs=0.01)
+
+
+def test_two_instances_read_two_parameter_files(tmp_path):
+    # 200 mV * 1.002 over 200 Ohm, 200 mV over 400 Ohm
+    result, f = bench(tmp_path, "model_two_channels_tb",
+                      f"+params_a={os.path.join(CASES, 'model_params_mirror.txt')}",
+                      f"+params_b={os.path.join(CASES, 'model_params_r2hi_400.txt')}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert f["i_a_ua"] == pytest.approx(1002, abs=0.01)
+    assert f["i_b_ua"] == pytest.approx(500, abs=0.01)
+
+    result, f = bench(tmp_path, "model_two_channels_tb",
+                      f"+params_b={os.path.join(CASES, 'model_params_mirror.txt')}",
+                      f"+params_a={os.path.join(CASES, 'model_params_r2hi_400.txt')}")
+    assert f["i_a_ua"] == pytest.approx(500, abs=0.01)
+    assert f["i_b_ua"] == pytest.approx(1002, abs=0.01)
+
+
+def test_instance_without_its_parameter_file_is_fatal(tmp_path):
+    result, f = bench(tmp_path, "model_two_channels_tb",
+                      f"+params_a={os.path.join(CASES, 'model_params_mirror.txt')}",
+                      f"+params={os.path.join(CASES, 'model_params_r2hi_400.txt')}")
+    assert result.returncode != 0
+    assert "channel_b" in result.stdout + result.stderr
+    assert "give +params_b=FILE" in result.stdout + result.stderr
+    assert not f
+
+
+@pytest.mark.parametrize("plusargs, message", [
+    (["+vdd=3.3"], "give +iset=A"),
+    (["+iset=10e-6"], "give +vdd=V"),
+])
+def test_pulse_without_iset_or_vdd_is_fatal(builds, plusargs, message):
+    result = subprocess.run(["vvp", "-n", str(builds[1]),
+                             f"+params={os.path.join(CASES, 'model_params_ideal.txt')}", *plusargs],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+    assert "err_pct" not in read_figures(result.stdout)

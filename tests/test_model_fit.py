@@ -26,7 +26,7 @@ def params(text):
 
 def fit_files(*names):
     values = model_fit.read_figures([case(n) for n in names])
-    return model_fit.fit(values, corner="tt", vdd=3.3, iset=10e-6, runs=list(names))
+    return model_fit.fit(values, corner="tt", vdd=3.3, runs=list(names))
 
 
 def run_cli(out, *logs):
@@ -51,8 +51,7 @@ def test_known_answer(blocks):
     assert p["headroom_hi_v"] == 0.35
     assert p["headroom_lo_v"] == 0.25
     assert p["vos_raw_v"] == -9e-5
-    assert p["vdd_v"] == 3.3
-    assert p["iset_a"] == 10e-6
+    assert "vdd_v" not in p and "iset_a" not in p
 
 
 def test_header_names_runs_and_corner():

@@ -3,6 +3,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOOL = os.path.join(ROOT, "tools", "model_records.py")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
@@ -25,3 +27,12 @@ def test_run_without_parameter_files_fails(tmp_path):
     assert result.returncode == 1
     assert "no single parameter file of corner tt" in result.stderr
     assert doc.read_text() == "# Model\n\n## Records\n"
+
+
+def test_supplies_of_the_corners():
+    assert model_records.supplies() == {"tt": 3.3, "ss_cold": 3.0, "ff_hot": 3.6}
+
+
+def test_corner_without_supply_fails():
+    with pytest.raises(model_records.RecordError, match="no vdd of corner ff_hot"):
+        model_records.supplies(os.path.join(ROOT, "tests", "cases", "model_corners_no_ff_vdd.toml"))

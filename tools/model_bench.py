@@ -209,7 +209,7 @@ def model_run(work, header, netlist, vvp, corner, vdd):
     # Fit
     params = work / f"params_{corner}.txt"
     values = model_fit.read_figures(logs)
-    text = model_fit.fit(values, corner=corner, vdd=vdd, iset=FULL_SCALE_ISET,
+    text = model_fit.fit(values, corner=corner, vdd=vdd,
                          runs=[f"{p.stem} ({BLOCK_DECKS[p.stem]})" for p in logs],
                          source=source())
     params.write_text(text)
@@ -218,7 +218,8 @@ def model_run(work, header, netlist, vvp, corner, vdd):
     model_vvp = work / "jasmine_pulse.vvp"
     run(["iverilog", "-g2012", "-o", str(model_vvp)] + [str(ROOT / f) for f in MODEL_FILES],
         work, "iverilog (model)")
-    out = run(["vvp", "-n", str(model_vvp), f"+params={params}"], work, "model run")
+    out = run(["vvp", "-n", str(model_vvp), f"+params={params}", f"+iset={FULL_SCALE_ISET:g}",
+               f"+vdd={vdd:g}"], work, "model run")
     (work / "model.log").write_text(out)
     return figures(work / "model.log",
                    ("i_cath_ua", "i_anod_ua", "err_pct", "imbalance_pct", "droop_uv_1ms"))

@@ -64,7 +64,7 @@ def read_figures(paths, names=NEEDED):
     return values
 
 
-def fit(values, corner, vdd, iset, runs, source=""):
+def fit(values, corner, vdd, runs, source=""):
     """The parameter file's text."""
     missing = [n for n in NEEDED if n not in values]
     if missing:
@@ -82,8 +82,6 @@ def fit(values, corner, vdd, iset, runs, source=""):
              + v["k_b"] * v["leak_b_a"] / v["cap_b_f"])
 
     params = {
-        "iset_a": iset,
-        "vdd_v": vdd,
         "mirror_1u": v["mirror_1u"],
         "mirror_10u": v["mirror_10u"],
         "r1_ohm": v["r1_ohm"],
@@ -110,7 +108,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", required=True)
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--iset", type=float, default=10e-6)
     parser.add_argument("--run", action="append", default=[],
                         help="name of a block run for the header (default: the files)")
     parser.add_argument("--source", default="", help="words on the run for the header")
@@ -119,7 +116,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         values = read_figures(args.logs)
-        text = fit(values, args.corner, args.vdd, args.iset,
+        text = fit(values, args.corner, args.vdd,
                    args.run or [Path(p).name for p in args.logs], args.source)
     except FitError as error:
         print(f"model_fit: {error}", file=sys.stderr)

@@ -13,6 +13,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +23,7 @@ HOLD_PERIOD_US = 100_000
 HOLD_PULSES = 11
 HOLD_STEP_NS = 1000
 MARK = "## Records"
+LIMITS = ROOT / "signoff" / "jasmine.limits.toml"
 
 
 class RecordError(Exception):
@@ -39,6 +41,20 @@ def write_params(values, path, **changes):
     merged = dict(values)
     merged.update({k: repr(v) for k, v in changes.items()})
     Path(path).write_text("".join(f"{k} {v}\n" for k, v in merged.items()))
+
+
+def supplies(path=LIMITS):
+    """VDD of each corner, as signoff runs the model bench there."""
+    try:
+        with open(path, "rb") as handle:
+            corners = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"cannot read the corners of {path}: {error}") from None
+    vdd = {c.get("name"): c.get("vdd") for c in corners}
+    missing = [c for c in CORNERS if not isinstance(vdd.get(c), (int, float))]
+    if missing:
+        raise RecordError(f"{path}: no vdd of corner {', '.join(missing)}")
+    return {c: float(vdd[c]) for c in CORNERS}
 
 
 def build(work, top, sources, **overrides):
@@ -85,12 +101,13 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     run_dir, doc = Path(argv[1]), Path(argv[2])
+    vdd = supplies()
     runs, agreement = {}, {}
     for corner in CORNERS:
         found = list(run_dir.glob(f"spec/model/{corner}*/params_{corner}.txt"))
         if len(found) != 1:
             raise RecordError(f"{run_dir}: no single parameter file of corner {corner}")
-        runs[corner] = parameters(found[0])
+        runs[corner] = found[0], *parameters(found[0])
         figures = {}
         for log in ("model.log", "channel_figures.log"):
             path = found[0].parent / log
@@ -104,20 +121,21 @@ def main(argv):
         record_vvp = build(work, "jasmine_record_tb",
                            ("model/jasmine_channel.sv", "model/jasmine_record_tb.sv"))
         linearity, hold, droop = {}, {}, {}
-        for corner, (_, values) in runs.items():
+        for corner, (fitted, _, values) in runs.items():
+            supply = f"+vdd={vdd[corner]:g}"
             for hi in (1, 0):
                 for iset in ISETS_UA:
-                    params = Path(work) / f"{corner}_{hi}_{iset}.txt"
-                    write_params(values, params, iset_a=iset * 1e-6)
-                    got = pulses(simulate(pulse_vvp[hi], f"+params={params}"), "i_cath_ua")
+                    got = pulses(simulate(pulse_vvp[hi], f"+params={fitted}", f"+iset={iset}e-6",
+                                          supply), "i_cath_ua")
                     if len(got) != 1 or "err_pct" not in got[0]:
                         raise RecordError(f"{corner} ISET {iset} uA: no single pulse")
                     linearity[corner, hi, iset] = got[0]
             droop[corner] = linearity[corner, 1, 10]["droop_uv_1ms"]
             params = Path(work) / f"{corner}_hold.txt"
             write_params(values, params, step_ns=HOLD_STEP_NS)
-            got = pulses(simulate(record_vvp, f"+params={params}", f"+period_us={HOLD_PERIOD_US}",
-                                  f"+pulses={HOLD_PULSES}"), "since_hold_us")
+            got = pulses(simulate(record_vvp, f"+params={params}", "+iset=10e-6", supply,
+                                  f"+period_us={HOLD_PERIOD_US}", f"+pulses={HOLD_PULSES}"),
+                         "since_hold_us")
             if len(got) != HOLD_PULSES or any("vos_end_uv" not in g for g in got):
                 raise RecordError(f"{corner}: {len(got)} of {HOLD_PULSES} pulses with the auto-zero off")
             hold[corner] = got
@@ -130,7 +148,7 @@ def main(argv):
            "Every figure here is the model's, except the transistors' errors in the agreement "
            "table, which channel_hi gave on the extracted core in the same bench runs. "
            "The parameter files' headers read:", ""]
-    out += [f"- {c}: {runs[c][0][0].lstrip('# ')}" for c in CORNERS]
+    out += [f"- {c}: {runs[c][1][0].lstrip('# ')}" for c in CORNERS]
     out += ["", "### Agreement", "",
             "The model bench's own runs: the model's full-scale error (high range, ISET 10 uA) "
             "beside that of channel_hi on the extracted core, and agree_pct.", ""]

@@ -51,7 +51,7 @@ module jasmine_seq_model_tb;
   initial #0 rst_n = 1'b0;
 
   int checks = 0, failures = 0, unknown_outputs = 0, cycles = 0;
-  real iset;
+  real iset = 10.0e-6, vdd = 3.3;                   // full scale at the typical corner's supply
   realtime t_rst_fall = -1, t_rst_rise = 0, t_start = 0, t_busy_rise = 0, t_busy_fall = 0;
   realtime t_azs_fall = 0, t_azi_fall = 0;
 
@@ -338,35 +338,7 @@ module jasmine_seq_model_tb;
     expect_seg($sformatf("idle after reset in %s", name), C_SHORT, 1'b0, 1'b0, 10);
   endtask
 
-  // ISET from the model's parameter file (lines 'name value', '#' starts a comment)
-  task automatic read_iset();
-    string file, line, name, value;
-    int fd, fields;
-    bit found = 0;
-    if (!$value$plusargs("params=%s", file)) $fatal(1, "jasmine_seq_model_tb: no +params=FILE");
-    fd = $fopen(file, "r");
-    if (fd == 0) $fatal(1, "jasmine_seq_model_tb: cannot open %s", file);
-    while ($fgets(line, fd) > 0) begin
-      for (int k = 0; k < line.len(); k++) begin
-        if (line[k] == "#") begin
-          line = line.substr(0, k - 1);
-          break;
-        end
-      end
-      name = "";
-      fields = $sscanf(line, "%s %s", name, value);
-      if (fields == 2 && name == "iset_a") begin
-        if ($sscanf(value, "%f", iset) != 1 || !(iset > 0.0)) $fatal(1, "jasmine_seq_model_tb: %s: iset_a is '%s'", file, value);
-        found = 1;
-      end
-    end
-    $fclose(fd);
-    if (!found) $fatal(1, "jasmine_seq_model_tb: %s: no iset_a", file);
-  endtask
-
   initial begin
-    read_iset();
-
     // Power-up with rst_n low, then the short after reset with refused starts
     @(negedge clk);
     expect_seg("reset at power-up", C_SAFE, 1'b1, 1'b0, 3);
