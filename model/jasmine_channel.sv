@@ -2,10 +2,12 @@
 // for records too long for the transistors.
 //
 // The loop forces vset + Vos across R2, so the driver carries I = (ISET*M*R1 + Vos)/R2, less the
-// loop's finite gain, and reaches it first order at the loop's crossover. The correction held on
-// Ch drifts at the droop rate from the moment azs falls. The bridge routes the driver's current
-// through the electrode (Rs in series with Cdl, shunted by Rshunt), which is integrated with a
-// fixed step, and the current falls when VDD less the electrode's voltage cannot carry it.
+// loop's finite gain, and reaches it first order at the loop's crossover. Vos is the residual
+// offset of the cathodic or the anodic phase, whose difference makes the pulse's charge
+// imbalance. The correction held on Ch drifts at the droop rate from the moment azs falls. The
+// bridge routes the driver's current through the electrode (Rs in series with Cdl, shunted by
+// Rshunt), which is integrated with a fixed step, and the current falls when VDD less the
+// electrode's voltage cannot carry it.
 // Each instance reads its fitted parameters at time 0 from the file given as +PARAMS_PLUSARG=FILE.
 `timescale 1ns / 1ps
 
@@ -26,10 +28,10 @@ module jasmine_channel #(
   localparam real ISET_FS  = 10.0e-6;
   localparam real SETTLED  = 10.0e-6;   // error window starts 10 us into a phase
 
-  localparam int NPARAM = 16;
+  localparam int NPARAM = 17;
 
   // Parameters, read at time 0
-  real mirror_1u, mirror_10u, r1, r2hi, r2lo, vos, vos_raw, loop_gain, crossover, droop;
+  real mirror_1u, mirror_10u, r1, r2hi, r2lo, vos_cath, vos_anod, vos_raw, loop_gain, crossover, droop;
   real headroom_hi, headroom_lo, rs, cdl, rshunt, step_ns;
   bit  given [NPARAM];
 
@@ -39,24 +41,25 @@ module jasmine_channel #(
     else if (name == "r1_ohm")        begin r1 = value;          return 2; end
     else if (name == "r2hi_ohm")      begin r2hi = value;        return 3; end
     else if (name == "r2lo_ohm")      begin r2lo = value;        return 4; end
-    else if (name == "vos_v")         begin vos = value;         return 5; end
-    else if (name == "vos_raw_v")     begin vos_raw = value;     return 6; end
-    else if (name == "loop_gain")     begin loop_gain = value;   return 7; end
-    else if (name == "crossover_hz")  begin crossover = value;   return 8; end
-    else if (name == "droop_v_s")     begin droop = value;       return 9; end
-    else if (name == "headroom_hi_v") begin headroom_hi = value; return 10; end
-    else if (name == "headroom_lo_v") begin headroom_lo = value; return 11; end
-    else if (name == "rs_ohm")        begin rs = value;          return 12; end
-    else if (name == "cdl_f")         begin cdl = value;         return 13; end
-    else if (name == "rshunt_ohm")    begin rshunt = value;      return 14; end
-    else if (name == "step_ns")       begin step_ns = value;     return 15; end
+    else if (name == "vos_cath_v")    begin vos_cath = value;    return 5; end
+    else if (name == "vos_anod_v")    begin vos_anod = value;    return 6; end
+    else if (name == "vos_raw_v")     begin vos_raw = value;     return 7; end
+    else if (name == "loop_gain")     begin loop_gain = value;   return 8; end
+    else if (name == "crossover_hz")  begin crossover = value;   return 9; end
+    else if (name == "droop_v_s")     begin droop = value;       return 10; end
+    else if (name == "headroom_hi_v") begin headroom_hi = value; return 11; end
+    else if (name == "headroom_lo_v") begin headroom_lo = value; return 12; end
+    else if (name == "rs_ohm")        begin rs = value;          return 13; end
+    else if (name == "cdl_f")         begin cdl = value;         return 14; end
+    else if (name == "rshunt_ohm")    begin rshunt = value;      return 15; end
+    else if (name == "step_ns")       begin step_ns = value;     return 16; end
     return -1;
   endfunction
 
   function automatic string param_name(int index);
     string names [NPARAM] = '{
-      "mirror_1u", "mirror_10u", "r1_ohm", "r2hi_ohm", "r2lo_ohm",
-      "vos_v", "vos_raw_v", "loop_gain", "crossover_hz", "droop_v_s",
+      "mirror_1u", "mirror_10u", "r1_ohm", "r2hi_ohm", "r2lo_ohm", "vos_cath_v",
+      "vos_anod_v", "vos_raw_v", "loop_gain", "crossover_hz", "droop_v_s",
       "headroom_hi_v", "headroom_lo_v", "rs_ohm", "cdl_f", "rshunt_ohm", "step_ns"};
     return names[index];
   endfunction
@@ -118,6 +121,7 @@ module jasmine_channel #(
 
   // Channel state
   real i_drv = 0.0;   // driver current, A
+  bit  anodic = 0;    // side of the last phase, whose residual offset applies
   real v_c = 0.0;     // Cdl, V from its Rs side to E2
   real dt, t;
 
@@ -143,15 +147,19 @@ module jasmine_channel #(
   endfunction
 
   function automatic real offset(real time_s);
-    if (azs === 1'b1) return vos;
+    real residual;
+    residual = anodic ? vos_anod : vos_cath;
+    if (azs === 1'b1) return residual;
     if (!nulled) return vos_raw;
-    return vos + droop * (time_s - t_hold);
+    return residual + droop * (time_s - t_hold);
   endfunction
 
   task automatic step();
     real r2, vset, gain, i_set, tau, i_target, headroom, r_limit, i_limit, sign, i_s, v_el;
 
     // Current set by the loop
+    if (n1 && !n2) anodic = 0;
+    if (n2 && !n1) anodic = 1;
     r2   = rng ? r2hi : r2lo;
     vset = iset > 0.0 ? iset * mirror(iset) * r1 : 0.0;
     gain = loop_gain / (1.0 + loop_gain);

@@ -97,3 +97,41 @@ def test_cosimulator_that_never_started_fails(log, message):
 def test_clean_log_passes():
     model_bench.check_log("channel_hi", Path(CASES, "model_ngspice_clean.log").read_text(),
                           "model_ngspice_clean.log")
+
+
+def currents(cathodic, anodic):
+    return {"i_cath_ua": cathodic, "i_anod_ua": anodic}
+
+
+@pytest.mark.parametrize("model, transistor, full_scale, agree", [
+    # model 0.4 % low, transistors 0.4 % high
+    (currents(996, 996), currents(1004, 1004), 1e-3, 0.8),
+    (currents(1004, 1004), currents(996, 996), 1e-3, 0.8),
+    # the worse phase, either way round
+    (currents(1000, 1003), currents(1001, 1000), 1e-3, 0.3),
+    (currents(1003, 1000), currents(1000, 1001), 1e-3, 0.3),
+    # low range at ISET 1 uA against its 100 uA full scale
+    (currents(10.2, 10.0), currents(10.0, 10.1), 100e-6, 0.2),
+])
+def test_agreement_on_phase_currents(model, transistor, full_scale, agree):
+    assert model_bench.agreement(model, transistor, full_scale) == pytest.approx(agree, abs=1e-9)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    ({"i_cath_ua": 1000}, currents(1000, 1000)),
+    (currents(-1000, 1000), currents(1000, 1000)),
+    (currents(1000, 1000), currents(1000, 0)),
+])
+def test_agreement_without_two_positive_phases_fails(model, transistor):
+    with pytest.raises(model_bench.BenchError, match="no positive"):
+        model_bench.agreement(model, transistor, 1e-3)
+
+
+def test_channel_decks_set_range_and_iset():
+    assert model_bench.deck_setting("channel_hi") == (1, pytest.approx(10e-6))
+    assert model_bench.deck_setting("channel_lo") == (0, pytest.approx(1e-6))
+
+
+def test_deck_without_setting_fails():
+    with pytest.raises(model_bench.BenchError, match="no .param rhi"):
+        model_bench.deck_setting("model_offset")

@@ -75,6 +75,16 @@ def test_offset_and_range(builds):
     assert f["err_pct"] == pytest.approx(1.0, abs=1e-3)
 
 
+def test_each_phase_takes_its_own_offset(builds):
+    # (200 mV - 1 mV) / 200 Ohm cathodic, (200 mV + 1 mV) / 200 Ohm anodic;
+    # net charge 10 uA * 100 us over the cathodic 99.5 nC
+    _, f = pulse(builds, "model_params_phase_offsets.txt")
+    assert f["i_cath_ua"] == pytest.approx(995, abs=0.01)
+    assert f["i_anod_ua"] == pytest.approx(1005, abs=0.01)
+    assert f["err_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert f["imbalance_pct"] == pytest.approx(1.005, abs=0.01)
+
+
 def test_droop_raises_the_later_phase(builds):
     # 10 V/s from azs falling: the cathodic window (phase start + 10 us to its
     # end) is centred 60 us after the hold, the anodic one 170 us after it

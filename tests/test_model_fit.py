@@ -41,7 +41,8 @@ def run_cli(out, *logs):
 def test_known_answer(blocks):
     p = params(fit_files(blocks, OFFSET, LOOP))
     assert p["droop_v_s"] == pytest.approx(-4e-5, rel=1e-9)
-    assert p["vos_v"] == pytest.approx(-30e-6, rel=1e-9)
+    assert p["vos_cath_v"] == -40e-6
+    assert p["vos_anod_v"] == -20e-6
     assert p["mirror_1u"] == 1.003
     assert p["mirror_10u"] == 1.001
     assert p["r2hi_ohm"] == 201

@@ -18,16 +18,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import iset_arg  # noqa: E402
 import model_fit  # noqa: E402
 
 # Block runs and the view of the core that each simulates
 BLOCK_DECKS = {"model_blocks": "core's children as schematics",
                "model_offset": "extracted core, controls through the level shifters",
                "loop_hi": "core's children as schematics"}
-CHANNEL_DECK = "channel_hi"
+CHANNEL_DECKS = {"hi": "channel_hi", "lo": "channel_lo"}
 MODEL_FILES = ("rtl/jasmine_seq.sv", "model/jasmine_channel.sv",
                "model/jasmine_pulse_tb.sv")
 FULL_SCALE_ISET = 10e-6
+R1_NOM, R2HI_NOM, R2LO_NOM = 20e3, 200.0, 2e3
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -168,6 +170,43 @@ def run(command, work, what):
     return result.stdout
 
 
+def deck_setting(deck):
+    """(range_hi, ISET in A) from the deck's .param line."""
+    path = ROOT / "benches" / f"{deck}.sp"
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise BenchError(f"cannot read {path}: {e.strerror}") from None
+    setting = {}
+    for line in re.findall(r"^\.param\b(.*)$", text, re.I | re.M):
+        setting.update((k.lower(), v) for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", line))
+    if setting.get("rhi") not in ("0", "1") or "iset" not in setting:
+        raise BenchError(f"{path}: no .param rhi=0|1 and iset=")
+    try:
+        return int(setting["rhi"]), iset_arg.parse(setting["iset"])
+    except ValueError as e:
+        raise BenchError(f"{path}: {e}") from None
+
+
+def full_scale(range_hi):
+    """The range's full-scale current (A): 10 uA * R1 / R2."""
+    return FULL_SCALE_ISET * R1_NOM / (R2HI_NOM if range_hi else R2LO_NOM)
+
+
+def agreement(model, transistor, scale):
+    """The larger over the two phases of |I_model - I_transistor| in % of the
+    full-scale current scale (A). Both give a phase's current as the mean of
+    |ie|, so that the two currents of a phase carry the same sign and their
+    difference is signed."""
+    difference = []
+    for phase in ("i_cath_ua", "i_anod_ua"):
+        for side in (model, transistor):
+            if phase not in side or not side[phase] > 0:
+                raise BenchError(f"no positive {phase} to compare")
+        difference.append(abs(model[phase] - transistor[phase]))
+    return max(difference) * 1e-6 / scale * 100
+
+
 def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -180,49 +219,56 @@ def main():
     run(["iverilog", "-g2012", "-P", "jasmine_seq.SHORT_CYC=20", "-o", str(vvp),
          str(ROOT / "rtl/jasmine_seq.sv")], work, "iverilog (sequencer)")
 
-    model = model_run(work, header, netlist, vvp, corner, vdd)
-    ngspice(CHANNEL_DECK, write_deck("channel", CHANNEL_DECK, work, header, netlist, vvp), work)
+    # Block runs and the fit
+    logs = [ngspice(deck, write_deck(deck, deck, work, header, netlist, vvp), work)
+            for deck in BLOCK_DECKS]
+    params = work / f"params_{corner}.txt"
+    params.write_text(model_fit.fit(model_fit.read_figures(logs), corner=corner, vdd=vdd,
+                                    runs=[f"{p.stem} ({BLOCK_DECKS[p.stem]})" for p in logs],
+                                    source=source()))
 
-    # Transistors
-    measured = run([sys.executable, str(ROOT / "tools/jasmine_measure.py"), "channel",
-                    str(work / "channel.dat")], work, "jasmine_measure (channel)")
-    (work / "channel_figures.log").write_text(measured)
-    transistor = figures(work / "channel_figures.log", ("err_pct", "i_cath_ua", "i_anod_ua"))
+    # Model and transistors on each range
+    printed = {}
+    for name, deck in CHANNEL_DECKS.items():
+        range_hi, iset = deck_setting(deck)
+        model = model_pulse(work, name, params, range_hi, iset, vdd)
+        transistor = channel_pulse(work, deck, header, netlist, vvp)
+        prefix = "" if name == "hi" else f"{name}_"
+        printed.update({f"{prefix}{k}": v for k, v in model.items()})
+        printed.update({f"transistor_{prefix}{k}": v for k, v in transistor.items()})
+        printed[f"agree_{prefix}pct"] = agreement(model, transistor, full_scale(range_hi))
 
-    # Agreement on the full-scale error
-    agree = abs(model["err_pct"] - transistor["err_pct"])
-    for name, value in model.items():
+    for name, value in printed.items():
         print(f"{name} = {value:.6g}")
-    for name, value in transistor.items():
-        print(f"transistor_{name} = {value:.6g}")
-    print(f"agree_pct = {agree:.6g}")
-    if not all(math.isfinite(v) for v in list(model.values()) + [agree]):
+    if not all(math.isfinite(v) for v in printed.values()):
         raise BenchError("a figure is not finite")
 
 
-def model_run(work, header, netlist, vvp, corner, vdd):
-    """Block runs, the fit and one pulse of the model: the model's figures."""
-    logs = []
-    for deck in BLOCK_DECKS:
-        logs.append(ngspice(deck, write_deck(deck, deck, work, header, netlist, vvp), work))
+def model_pulse(work, name, params, range_hi, iset, vdd):
+    """One pulse of the sequencer into the model: the model's figures."""
+    model_vvp = work / f"jasmine_pulse_{name}.vvp"
+    run(["iverilog", "-g2012", "-P", f"jasmine_pulse_tb.RANGE_HI={range_hi}", "-o",
+         str(model_vvp)] + [str(ROOT / f) for f in MODEL_FILES], work, "iverilog (model)")
+    out = run(["vvp", "-n", str(model_vvp), f"+params={params}", f"+iset={iset:g}",
+               f"+vdd={vdd:g}"], work, f"model run ({name})")
+    log = work / f"model_{name}.log"
+    log.write_text(out)
+    return figures(log, ("i_cath_ua", "i_anod_ua", "err_pct", "imbalance_pct", "droop_uv_1ms"))
 
-    # Fit
-    params = work / f"params_{corner}.txt"
-    values = model_fit.read_figures(logs)
-    text = model_fit.fit(values, corner=corner, vdd=vdd,
-                         runs=[f"{p.stem} ({BLOCK_DECKS[p.stem]})" for p in logs],
-                         source=source())
-    params.write_text(text)
 
-    # Model, one pulse on the high range
-    model_vvp = work / "jasmine_pulse.vvp"
-    run(["iverilog", "-g2012", "-o", str(model_vvp)] + [str(ROOT / f) for f in MODEL_FILES],
-        work, "iverilog (model)")
-    out = run(["vvp", "-n", str(model_vvp), f"+params={params}", f"+iset={FULL_SCALE_ISET:g}",
-               f"+vdd={vdd:g}"], work, "model run")
-    (work / "model.log").write_text(out)
-    return figures(work / "model.log",
-                   ("i_cath_ua", "i_anod_ua", "err_pct", "imbalance_pct", "droop_uv_1ms"))
+def channel_pulse(work, deck, header, netlist, vvp):
+    """One pulse of the transistor channel: its figures."""
+    data = work / "channel.dat"
+    data.unlink(missing_ok=True)
+    ngspice(deck, write_deck(deck, deck, work, header, netlist, vvp), work)
+    if not data.is_file():
+        raise BenchError(f"{deck}: ngspice wrote no channel.dat")
+    kept = data.rename(work / f"{deck}.dat")
+    measured = run([sys.executable, str(ROOT / "tools/jasmine_measure.py"), "channel",
+                    str(kept)], work, f"jasmine_measure ({deck})")
+    log = work / f"{deck}_figures.log"
+    log.write_text(measured)
+    return figures(log, ("err_pct", "i_cath_ua", "i_anod_ua", "imbalance_pct"))
 
 
 if __name__ == "__main__":
