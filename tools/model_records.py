@@ -175,8 +175,8 @@ def main(argv):
             "imbalance of each.", ""]
     rows = []
     for (corner, name), (m, t, agree) in agreement.items():
-        rows.append([corner, name, f"{m['i_cath_ua']:.4f}", f"{m['i_anod_ua']:.4f}",
-                     f"{t['i_cath_ua']:.4f}", f"{t['i_anod_ua']:.4f}", f"{agree:.4f}",
+        rows.append([corner, name, f"{m['i_cath_ua']:.6g}", f"{m['i_anod_ua']:.6g}",
+                     f"{t['i_cath_ua']:.6g}", f"{t['i_anod_ua']:.6g}", f"{agree:.4f}",
                      f"{m['imbalance_pct']:.4f}", f"{t['imbalance_pct']:.4f}"])
     out.append(table(["corner", "range", "model cathodic (uA)", "model anodic (uA)",
                       "transistors cathodic (uA)", "transistors anodic (uA)", "agreement (%)",
