@@ -13,15 +13,21 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import model_bench  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 ISETS_UA = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10)
 HOLD_PERIOD_US = 100_000
 HOLD_PULSES = 11
 HOLD_STEP_NS = 1000
 MARK = "## Records"
+LIMITS = ROOT / "signoff" / "jasmine.limits.toml"
 
 
 class RecordError(Exception):
@@ -39,6 +45,20 @@ def write_params(values, path, **changes):
     merged = dict(values)
     merged.update({k: repr(v) for k, v in changes.items()})
     Path(path).write_text("".join(f"{k} {v}\n" for k, v in merged.items()))
+
+
+def supplies(path=LIMITS):
+    """VDD of each corner, as signoff runs the model bench there."""
+    try:
+        with open(path, "rb") as handle:
+            corners = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"cannot read the corners of {path}: {error}") from None
+    vdd = {c.get("name"): c.get("vdd") for c in corners}
+    missing = [c for c in CORNERS if not isinstance(vdd.get(c), (int, float))]
+    if missing:
+        raise RecordError(f"{path}: no vdd of corner {', '.join(missing)}")
+    return {c: float(vdd[c]) for c in CORNERS}
 
 
 def build(work, top, sources, **overrides):
@@ -74,6 +94,19 @@ def pulses(figures, first):
     return groups
 
 
+def bench_figures(path):
+    """A model or channel run's figures, as the model bench left them."""
+    names = ("i_cath_ua", "i_anod_ua", "imbalance_pct")
+    try:
+        got = dict(re_figures(path.read_text()))
+    except OSError as e:
+        raise RecordError(f"cannot read {path}: {e.strerror}") from None
+    missing = [n for n in names if n not in got]
+    if missing:
+        raise RecordError(f"{path}: no figure {', '.join(missing)}")
+    return got
+
+
 def table(head, rows):
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
@@ -85,18 +118,19 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     run_dir, doc = Path(argv[1]), Path(argv[2])
+    vdd = supplies()
     runs, agreement = {}, {}
     for corner in CORNERS:
         found = list(run_dir.glob(f"spec/model/{corner}*/params_{corner}.txt"))
         if len(found) != 1:
             raise RecordError(f"{run_dir}: no single parameter file of corner {corner}")
-        runs[corner] = parameters(found[0])
-        figures = {}
-        for log in ("model.log", "channel_figures.log"):
-            path = found[0].parent / log
-            figures[log] = dict(pulses(re_figures(path.read_text()), "i_cath_ua")[0])
-        agreement[corner] = (figures["model.log"]["err_pct"],
-                             figures["channel_figures.log"]["err_pct"])
+        runs[corner] = found[0], *parameters(found[0])
+        for name, deck in model_bench.CHANNEL_DECKS.items():
+            model = bench_figures(found[0].parent / f"model_{name}.log")
+            transistor = bench_figures(found[0].parent / f"{deck}_figures.log")
+            full_scale = model_bench.full_scale(model_bench.deck_setting(deck)[0])
+            agreement[corner, name] = (model, transistor,
+                                       model_bench.agreement(model, transistor, full_scale))
 
     with tempfile.TemporaryDirectory() as work:
         pulse_sources = ("rtl/jasmine_seq.sv", "model/jasmine_channel.sv", "model/jasmine_pulse_tb.sv")
@@ -104,20 +138,21 @@ def main(argv):
         record_vvp = build(work, "jasmine_record_tb",
                            ("model/jasmine_channel.sv", "model/jasmine_record_tb.sv"))
         linearity, hold, droop = {}, {}, {}
-        for corner, (_, values) in runs.items():
+        for corner, (fitted, _, values) in runs.items():
+            supply = f"+vdd={vdd[corner]:g}"
             for hi in (1, 0):
                 for iset in ISETS_UA:
-                    params = Path(work) / f"{corner}_{hi}_{iset}.txt"
-                    write_params(values, params, iset_a=iset * 1e-6)
-                    got = pulses(simulate(pulse_vvp[hi], f"+params={params}"), "i_cath_ua")
+                    got = pulses(simulate(pulse_vvp[hi], f"+params={fitted}", f"+iset={iset}e-6",
+                                          supply), "i_cath_ua")
                     if len(got) != 1 or "err_pct" not in got[0]:
                         raise RecordError(f"{corner} ISET {iset} uA: no single pulse")
                     linearity[corner, hi, iset] = got[0]
             droop[corner] = linearity[corner, 1, 10]["droop_uv_1ms"]
             params = Path(work) / f"{corner}_hold.txt"
             write_params(values, params, step_ns=HOLD_STEP_NS)
-            got = pulses(simulate(record_vvp, f"+params={params}", f"+period_us={HOLD_PERIOD_US}",
-                                  f"+pulses={HOLD_PULSES}"), "since_hold_us")
+            got = pulses(simulate(record_vvp, f"+params={params}", "+iset=10e-6", supply,
+                                  f"+period_us={HOLD_PERIOD_US}", f"+pulses={HOLD_PULSES}"),
+                         "since_hold_us")
             if len(got) != HOLD_PULSES or any("vos_end_uv" not in g for g in got):
                 raise RecordError(f"{corner}: {len(got)} of {HOLD_PULSES} pulses with the auto-zero off")
             hold[corner] = got
@@ -127,16 +162,25 @@ def main(argv):
     out = [MARK, "",
            f"Generated by `make model-records` (tools/model_records.py) at commit {commit}, "
            "from the model with the parameter files that the model bench fitted at each corner. "
-           "Every figure here is the model's, except the transistors' errors in the agreement "
-           "table, which channel_hi gave on the extracted core in the same bench runs. "
+           "Every figure here is the model's, except the transistors' currents and imbalance in "
+           "the agreement table, which channel_hi and channel_lo gave on the extracted core in "
+           "the same bench runs. "
            "The parameter files' headers read:", ""]
-    out += [f"- {c}: {runs[c][0][0].lstrip('# ')}" for c in CORNERS]
+    out += [f"- {c}: {runs[c][1][0].lstrip('# ')}" for c in CORNERS]
     out += ["", "### Agreement", "",
-            "The model bench's own runs: the model's full-scale error (high range, ISET 10 uA) "
-            "beside that of channel_hi on the extracted core, and agree_pct.", ""]
-    out.append(table(["corner", "model err (%)", "transistors err (%)", "agree_pct"],
-                     [[c, f"{m:.4f}", f"{t:.4f}", f"{abs(m - t):.4f}"]
-                      for c, (m, t) in agreement.items()]))
+            "The model bench's own runs: each phase's current of the model beside that of the "
+            "transistor channel, on the high range at ISET 10 uA (channel_hi) and the low range "
+            "at ISET 1 uA (channel_lo), the agreement (the larger difference of the two phases, "
+            "in % of the range's full scale, agree_pct and agree_lo_pct) and the charge "
+            "imbalance of each.", ""]
+    rows = []
+    for (corner, name), (m, t, agree) in agreement.items():
+        rows.append([corner, name, f"{m['i_cath_ua']:.6g}", f"{m['i_anod_ua']:.6g}",
+                     f"{t['i_cath_ua']:.6g}", f"{t['i_anod_ua']:.6g}", f"{agree:.4f}",
+                     f"{m['imbalance_pct']:.4f}", f"{t['imbalance_pct']:.4f}"])
+    out.append(table(["corner", "range", "model cathodic (uA)", "model anodic (uA)",
+                      "transistors cathodic (uA)", "transistors anodic (uA)", "agreement (%)",
+                      "model imbalance (%)", "transistors imbalance (%)"], rows))
     for hi, name in ((1, "high range (R2hi, 1 mA at 10 uA)"), (0, "low range (R2lo, 100 uA at 10 uA)")):
         out += ["", f"### Linearity, {name}", "",
                 "Delivered current of the cathodic phase and the error of the worse phase "
@@ -177,6 +221,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
-    except (RecordError, OSError) as error:
+    except (RecordError, model_bench.BenchError, OSError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         sys.exit(1)
