@@ -37,7 +37,7 @@ RNOM nom 0 {20000/(200*rhi + 2000*(1-rhi))}
 RSETV setv 0 {iset}
 * the supply's value, for the electrode's margins to the rails
 RVP vp 0 {vdd}
-.save v(e1) v(e2) v(n1) v(n2) v(p1) v(p2) i(vie) i(vdd) i(vddl)
+.save v(e1) v(e2) v(n1) v(n2) v(p1) v(p2) i(vie) i(vdd) i(vddl) v(xch.r2hi) v(xch.r2lo)
 .control
 set num_threads=1
 let inomv = @rnom[resistance]*@rsetv[resistance]
@@ -48,12 +48,14 @@ tran 10n 278u 0 50n uic
 let idd = -i(vdd)
 let iddl = -i(vddl)
 let ie = i(vie)
+* the driver's current through R2, nominal values; the other range's R2 carries none
+let idrv = v(xch.r2hi)/200 + v(xch.r2lo)/2000
 let inom = $inom + 0*time
 set wr_singlescale
 set wr_vecnames
-* electrode margins to vdd + 0.3 V and vss - 0.3 V, positive when inside
+* electrode margin to vdd + 0.3 V, positive when inside; the one to vss - 0.3 V is
+* measured from 30 us on by the post step
 let e_hi_margin_v = @rvp[resistance] + 0.3 - max(vecmax(v(e1)), vecmax(v(e2)))
-let e_lo_margin_v = min(vecmin(v(e1)), vecmin(v(e2))) + 0.3
-print e_hi_margin_v e_lo_margin_v
-wrdata channel.dat time ie v(e1) v(e2) v(n1) v(n2) v(p1) v(p2) idd iddl inom
+print e_hi_margin_v
+wrdata channel.dat time ie idrv v(e1) v(e2) v(n1) v(n2) v(p1) v(p2) idd iddl inom
 .endc

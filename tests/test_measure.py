@@ -19,8 +19,8 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import jasmine_measure as jm  # noqa: E402
 
 FIGURES = ["err_pct", "i_cath_ua", "i_anod_ua", "settle_us",
-           "imbalance_pct", "iq_ua", "e_min_v", "e_max_v",
-           "qstart_cath_nc", "qstart_anod_nc", "interphase_us",
+           "settle_loop_us", "imbalance_pct", "iq_ua", "e_min_v", "e_max_v",
+           "e_lo_margin_v", "qstart_cath_nc", "qstart_anod_nc", "interphase_us",
            "gap_i_max_ua", "qpre_nc"]
 EDGE = 0.01      # us, the cases' 10 ns edges
 INOM = 1.0       # mA
@@ -57,6 +57,12 @@ def phase(tr, peak, tf, i0, i1, length=100.0):
     }
 
 
+def drive(tr, peak, tf, i0, i1):
+    """Settling of the driver's current of the same shape, from the
+    pre-phase's start to the phase end (104 us)."""
+    return phase(tr, peak, tf, i0, i1, length=104.0)["settle"]
+
+
 def interphase(cath, anod_tr, anod_peak, gap=10.0, tail=0.2):
     """Hand figure of the interphase (us): c1 to a0 (gap), less the
     cathodic current's ramp from its end value to half of it over tail's
@@ -75,18 +81,22 @@ def net_charge(cath, anod, i_pc, i_pa, after_a1=0.0):
 # pulse_a.dat: cathodic worse, idle supply above phase supply, net negative.
 A_CATH = phase(1.0, 1.050, 1.0, 1.012, 1.008)
 A_ANOD = phase(0.5, 1.030, 0.5, 0.997, 0.995)
+A_DRV = (drive(1.0, 1.040, 1.6, 1.003, 1.002),     # cathodic, 2.211
+         drive(0.3, 1.020, 0.4, 0.996, 0.995))     # anodic, 0.548
 A_NET = net_charge(A_CATH, A_ANOD, i_pc=0.020, i_pa=-0.010)
 PULSE_A = {
     "err_pct": max(A_CATH["err"], A_ANOD["err"]),        # cathodic, 0.984
     "i_cath_ua": A_CATH["mean"] * 1e3,
     "i_anod_ua": A_ANOD["mean"] * 1e3,
     "settle_us": max(A_CATH["settle"], A_ANOD["settle"]),  # cathodic, 1.839
+    "settle_loop_us": max(A_DRV),                         # cathodic
     "imbalance_pct": abs(A_NET) / A_CATH["charge"] * 100,  # net < 0
     # idle 155 uA with 50 uA more over 1 of the last 5 us before pc0;
     # the cathodic second half has 135 uA above |ie|
     "iq_ua": max(155 + 50 * 1 / 5, 135),                  # idle, 165
-    "e_min_v": -0.12,     # e1, in the short
+    "e_min_v": -0.25,     # e2 at 29.9 us
     "e_max_v": 3.41,      # e2, in idle
+    "e_lo_margin_v": -0.12 + 0.3,   # e1 in the short; 29.9 us is too early
     "qstart_cath_nc": A_CATH["qstart"],
     "qstart_anod_nc": A_ANOD["qstart"],
     "interphase_us": interphase(A_CATH, 0.5, 1.030),       # 10.142
@@ -101,6 +111,8 @@ PULSE_A = {
 # -0.3 mA over 10 ns at a1, then ramps to 0 in 4 us.
 B_CATH = phase(0.5, 1.020, 0.5, 0.997, 0.995)
 B_ANOD = phase(1.5, 1.060, 1.5, 1.015, 1.012)
+B_DRV = (drive(0.4, 1.030, 0.3, 0.998, 0.997),     # cathodic, 0.616
+         drive(1.5, 1.060, 3.5, 1.004, 1.003))     # anodic, 4.436
 B_SHORT_AT_S0 = -0.3 * (1 - (1 - EDGE) / 4)
 B_AFTER_A1 = ((1.012 - 0.3) / 2 * EDGE
               + (-0.3 + B_SHORT_AT_S0) / 2 * (1 - EDGE))
@@ -111,10 +123,13 @@ PULSE_B = {
     "i_cath_ua": B_CATH["mean"] * 1e3,
     "i_anod_ua": B_ANOD["mean"] * 1e3,
     "settle_us": max(B_CATH["settle"], B_ANOD["settle"]),  # anodic, 2.762
+    # anodic: past the hand-over at pa0 + 4 us
+    "settle_loop_us": max(B_DRV),
     "imbalance_pct": abs(B_NET) / B_CATH["charge"] * 100,  # net > 0
     "iq_ua": max(105, 175),                               # phase, 175
-    "e_min_v": -0.2,      # e2, in the short
+    "e_min_v": -0.29,     # e2 at 3 us, at power-up
     "e_max_v": 3.52,      # e1, in the anodic phase
+    "e_lo_margin_v": -0.26 + 0.3,   # e1 at 30.5 us
     "qstart_cath_nc": B_CATH["qstart"],
     "qstart_anod_nc": B_ANOD["qstart"],
     "interphase_us": interphase(B_CATH, 1.5, 1.060),       # 10.608
@@ -136,11 +151,14 @@ NGSPICE = {
     "i_cath_ua": 985.0,
     "i_anod_ua": 1005.0,
     "settle_us": TAU * math.log(100) + 0.0005,
+    # the driver's current steps 0.5 ns after pc0 through 0.8 us
+    "settle_loop_us": 0.8 * math.log(100) + 0.0005,
     "imbalance_pct": abs(NG_NET) / NG_QC * 100,
     # idle 125 + 5 uA; phase: 20 uA more while n1 is high, 125 + 20 + 5
     "iq_ua": max(130, 150),
     "e_min_v": 1.65 - 1.005,
     "e_max_v": 1.65 + 1.005,
+    "e_lo_margin_v": 1.65 - 1.005 + 0.3,
     "qstart_cath_nc": INOM * 10 - 0.985 * (10 - 0.0005 - TAU),
     "qstart_anod_nc": INOM * 10 - 1.005 * (10 - 0.0005 - TAU),
     # the RC's decay to half and its rise to half, 4 us apart
@@ -158,7 +176,7 @@ NGSPICE = {
 # 2.5 nA off the phase supply; crossings and the interphase window's start
 # interpolated between those steps move the interphase by 1.6 ns and its
 # current by 0.3%.
-NGSPICE_REL = {"settle_us": 5e-3, "imbalance_pct": 1e-3,
+NGSPICE_REL = {"settle_us": 5e-3, "settle_loop_us": 5e-3, "imbalance_pct": 1e-3,
                "qstart_anod_nc": 1e-3, "iq_ua": 1e-4, "interphase_us": 1e-3,
                "gap_i_max_ua": 5e-3, "qpre_nc": 5e-3}
 
@@ -198,6 +216,8 @@ def test_the_cases_pick_each_worst_both_ways():
     assert A_CATH["err"] > A_ANOD["err"] and B_ANOD["err"] > B_CATH["err"]
     assert A_CATH["settle"] > A_ANOD["settle"]
     assert B_ANOD["settle"] > B_CATH["settle"]
+    assert A_DRV[0] > 2 * A_DRV[1] and B_DRV[1] > 2 * B_DRV[0]
+    assert B_DRV[1] > 4.0   # after the anodic hand-over
     assert A_NET < 0 < B_NET
     assert NGSPICE["err_pct"] == pytest.approx(1.5)   # the worse is below
     # both phases' figures differ, so a swap of phases shows
@@ -232,6 +252,17 @@ def test_unsettled_phase_counts_whole():
     assert got["settle_us"] == pytest.approx(100, rel=1e-9)
     assert got["qstart_cath_nc"] == pytest.approx(INOM * 10 - (1.0 / 2 + 9),
                                                   rel=1e-5)
+
+
+def test_ringing_loop_reads_to_its_last_swing():
+    """loop_ringing.dat is pulse_a with the driver's current ringing +-3%
+    about 1 mA in a 1 us triangle from pa0 + 1 us to the anodic end. Its
+    phase-end mean is 1 mA, and it comes back inside 1% for the last time
+    on the swing from 0.97 mA at pa0 + 103.75 us up to 1.0 mA at the end."""
+    got = jm.channel(jm.read_wrdata(case("loop_ringing.dat")))
+    assert got["settle_loop_us"] == pytest.approx(103.75 + 0.5 * 2 / 6,
+                                                  rel=1e-6)
+    assert got["settle_us"] == pytest.approx(PULSE_A["settle_us"], rel=1e-6)
 
 
 # Cases built on pulse_a: (interphase_us, gap_i_max_ua).

@@ -66,3 +66,37 @@ def test_nominal_current_not_positive(tmp_path):
     text = open(PULSE).read().replace("1.000000e-03    \n", "0.000000e+00    \n")
     path.write_text(text)
     fails(str(path), "inom is not one positive")
+
+
+def without_column(tmp_path, column, scale=None):
+    """pulse_a.dat with a column dropped, or scaled when scale is given."""
+    lines = [ln.split() for ln in open(PULSE).read().splitlines()[1:]]
+    k = lines[0].index(column)
+    for fields in lines[1:]:
+        if scale is None:
+            del fields[k]
+        else:
+            fields[k] = f"{float(fields[k]) * scale:.6e}"
+    if scale is None:
+        del lines[0][k]
+    path = tmp_path / "column.dat"
+    path.write_text("".join(" ".join(f) + "\n" for f in lines))
+    return str(path)
+
+
+def test_no_driver_current(tmp_path):
+    fails(without_column(tmp_path, "idrv"), "idrv; header")
+
+
+def test_driver_current_of_the_wrong_sign(tmp_path):
+    fails(without_column(tmp_path, "idrv", scale=-1),
+          "idrv is not positive at the cathodic end")
+
+
+def test_driver_current_scaled_keeps_its_settling(tmp_path):
+    """The band is relative to the phase-end value: a scaled copy settles
+    at the same time."""
+    w = jm.read_wrdata(PULSE)
+    scaled = jm.read_wrdata(without_column(tmp_path, "idrv", scale=3))
+    assert jm.channel(scaled)["settle_loop_us"] == pytest.approx(
+        jm.channel(w)["settle_loop_us"], rel=1e-5)

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-CHANNEL_COLUMNS = ("time", "ie", "e1", "e2", "n1", "n2", "p1", "p2",
+CHANNEL_COLUMNS = ("time", "ie", "idrv", "e1", "e2", "n1", "n2", "p1", "p2",
                    "idd", "iddl", "inom")
 SETTLED_FROM = 10e-6  # error window and start-up charge: 10 us from phase start
 FINAL_SPAN = 1e-6     # phase-end current: mean over the last 1 us
@@ -12,6 +12,8 @@ SETTLE_BAND = 0.01    # settling band: 1% of the phase-end current
 IDLE_SPAN = 5e-6      # idle supply: the last 5 us before pc0
 MIN_PRE = 1e-6        # a pre-phase lasts at least one 1 MHz clock period
 GAP_SETTLE = 0.5e-6   # interphase current: from the cathodic end + 0.5 us
+MARGIN_FROM = 30e-6   # low electrode margin: from 30 us, after power-up
+MARGIN = 0.3          # electrode margin: to vss - 0.3 V
 
 
 class MeasureError(Exception):
@@ -226,17 +228,23 @@ def interphase(t, ie, inom, e):
 def channel(w):
     """The channel bench's figures from its columns, as {name: value}.
 
-    ie is the electrode current from E1 to E2 (negative when cathodic), inom
-    the nominal ISET * R1/R2. Means and charges are trapezoid integrals.
+    ie is the electrode current from E1 to E2 (negative when cathodic), idrv
+    the driver's current through R2, inom the nominal ISET * R1/R2. Means and
+    charges are trapezoid integrals.
 
         err_pct         |mean |ie| from phase start + 10 us to its end - inom|
                         / inom * 100, the worse phase (i_cath_ua, i_anod_ua)
         settle_us       last time |ie| leaves 1% of its phase-end value (mean
                         of the last 1 us), from phase start, the worse phase
+        settle_loop_us  last time idrv, the driver's current, leaves 1% of its
+                        phase-end value, from the pre-phase's start (pc0,
+                        pa0), the worse phase; the whole window, to the
+                        phase end, when it never settles
         imbalance_pct   |integral of ie over pc0..s0| / charge of c0..c1 * 100
         iq_ua           the larger of idd + iddl over the 5 us before pc0 and
                         idd + iddl - |ie| over the cathodic phase's second half
         e_min_v e_max_v extremes of e1 and e2
+        e_lo_margin_v   lowest of e1 and e2 from 30 us on, + 0.3 V
         qstart_*_nc     integral of inom - |ie| over a phase's first 10 us
         interphase_us   cathodic end to anodic start, on ie (interphase())
         gap_i_max_ua    largest |ie| from the cathodic end + 0.5 us to a0
@@ -250,7 +258,7 @@ def channel(w):
         raise MeasureError("inom is not one positive constant")
     e = phases(w)
     cath, anod = (e["c0"], e["c1"]), (e["a0"], e["a1"])
-    current, err, settle, qstart = [], [], [], []
+    current, err, settle, qstart, loop = [], [], [], [], []
     for name, (t0, t1), sign in (("cathodic", cath, -1), ("anodic", anod, 1)):
         if sign * mean(t, ie, t0 + SETTLED_FROM, t1) <= 0:
             raise MeasureError(f"the {name} current has the wrong sign "
@@ -260,6 +268,12 @@ def channel(w):
         err.append(abs(i - inom) / inom * 100)
         final = mean(t, a, t1 - FINAL_SPAN, t1)
         settle.append(settle_time(t, a, t0, t1, final) * 1e6)
+        start = e["pc0"] if sign < 0 else e["pa0"]
+        drive = mean(t, w["idrv"], t1 - FINAL_SPAN, t1)
+        if not drive > 0:
+            raise MeasureError(f"the driver's current idrv is not positive at "
+                               f"the {name} end")
+        loop.append(settle_time(t, w["idrv"], start, t1, drive) * 1e6)
         drawn = integral(t, a, t0, t0 + SETTLED_FROM)[0]
         qstart.append((inom * SETTLED_FROM - drawn) * 1e9)
     qc = integral(t, a, *cath)[0]
@@ -271,15 +285,21 @@ def channel(w):
                for t0, t1 in ((e["pc0"], e["c0"]), (e["pa0"], e["a0"])))
     cath_end, anod_start, gap_i = interphase(t, ie, inom, e)
     el = np.concatenate((w["e1"], w["e2"]))
+    later = t >= MARGIN_FROM
+    if not later.any():
+        raise MeasureError(f"the file ends before {MARGIN_FROM * 1e6:g} us")
+    e_low = min(w["e1"][later].min(), w["e2"][later].min())
     figures = {
         "err_pct": max(err),
         "i_cath_ua": current[0],
         "i_anod_ua": current[1],
         "settle_us": max(settle),
+        "settle_loop_us": max(loop),
         "imbalance_pct": abs(net) / qc * 100,
         "iq_ua": max(iq_idle, iq_phase) * 1e6,
         "e_min_v": el.min(),
         "e_max_v": el.max(),
+        "e_lo_margin_v": e_low + MARGIN,
         "qstart_cath_nc": qstart[0],
         "qstart_anod_nc": qstart[1],
         "interphase_us": (anod_start - cath_end) * 1e6,
