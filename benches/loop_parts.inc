@@ -21,6 +21,9 @@ Xgm vdd 0 vset sense amp g2a g2b vref azi azib pb pbc nb nbc loop_amp_gm
 Xh vdd 0 outh vref g2a g2b azs azsb loop_amp_hold
 Xd vdd 0 ampd sink r2hi r2lo sense drv drvb rng rngb out_driver
 
+* The schematics carry no wire loads: the drawn core's, from its extracted netlist.
+.include benches/loop_loads.inc
+
 * --- load as in the cathodic phase: VDD, SP2, the electrode's resistor RL
 * (its capacitor is open at DC), SN1, the driver; VIL reads the current.
 * The bridge's switches alone, gates at their on and off levels: operating
