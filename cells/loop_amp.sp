@@ -10,9 +10,10 @@ Xh vdd vss out vref g2a g2b azs azsb loop_amp_hold
 * --- Gm1 tail, 10 uA PMOS unit copy, cascoded
 XMPT1 t1c pb vdd vdd sg13_hv_pmos w=20u l=2u ng=4
 XMPT1C tail1 pbc t1c t1c sg13_hv_pmos w=10u l=1u ng=2
-* --- Gm1 pair, W/L 20 in moderate inversion at 5 uA: gm ~95 uS for 3 MHz
-* with Cc 5 pF; 320 um2 a side for the 1/f noise sampled onto Ch; bulk at
-* the common source for headroom down to 20 mV inputs
+* --- Gm1 pair, W/L 20 in moderate inversion at 5 uA: gm 55-71 uS over the
+* corners, 1.8-2.3 MHz of gain-bandwidth with Cc 5 pF (operating point of
+* loop_hi's held state, schematic); 320 um2 a side for the 1/f noise sampled
+* onto Ch; bulk at the common source for headroom down to 20 mV inputs
 XM1A fa g1n tail1 tail1 sg13_hv_pmos w=80u l=4u ng=8
 XM1B fb inp tail1 tail1 sg13_hv_pmos w=80u l=4u ng=8
 * --- input shorting (azi), minimum NMOS near ground for least charge
@@ -31,17 +32,21 @@ XMPLB lb ca vdd vdd sg13_hv_pmos w=32u l=8u ng=2
 XMPLCA ca pbc la la sg13_hv_pmos w=4u l=1u
 XMPLCB o1 pbc lb lb sg13_hv_pmos w=4u l=1u
 * --- Gm2 nulling pair, 1 uA tail, W/L 0.1: Gm2/Gm1 ~1/36 puts the nulling
-* loop near 50 kHz, and a 6 mV Gm1 offset (3 sigma) needs ~220 mV across
-* the Ch pair, inside its ~0.7 V linear range
+* loop at 41-71 kHz (loop_az, schematic), and a raw offset of 1.8 mV (3
+* sigma at ff_hot, offset_raw's 10 samples a corner, schematic) needs ~65 mV
+* across the Ch pair, inside its ~0.7 V linear range
 XMPT2 tail2 pb vdd vdd sg13_hv_pmos w=2u l=2u
 XM2A fa g2a tail2 tail2 sg13_hv_pmos w=2u l=20u
 XM2B fb g2b tail2 tail2 sg13_hv_pmos w=2u l=20u
-* --- reference for g2b, NMOS diode at 5 uA: ~0.9 V, between the driver's
-* working gate voltages on the low (~0.6 V) and high (~1.2 V) range
+* --- reference for g2b, NMOS diode at 5 uA: 0.86-1.0 V over the corners,
+* within the driver's working gate voltages, 0.42 V at 10 uA on the low range
+* to 1.21 V at 1 mA on the high one (operating points of loop_lo's and
+* loop_hi's held states, schematic)
 XMPR vref pb vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 XMNR vref vref vss vss sg13_hv_nmos w=2u l=2u
-* --- second stage, 20 uA: gm ~190 uS puts its pole far above 3 MHz with
-* the driver gate as load; PMOS source swings to vdd - 0.25 V
+* --- second stage, 20 uA: gm 173-206 uS puts its pole far above the
+* current loop's crossing (0.34-1.6 MHz in loop_hi and loop_lo, schematic)
+* with the driver gate as load; PMOS source swings to vdd - 0.25 V
 XM6 out o1 vss vss sg13_hv_nmos w=10u l=1u ng=2
 XMP7 out pb vdd vdd sg13_hv_pmos w=40u l=2u ng=8
 * --- Miller compensation: Cc 5 pF, Rz ~8 kOhm (~1.5/gm6) moves the RHP zero
