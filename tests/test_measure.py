@@ -254,15 +254,26 @@ def test_unsettled_phase_counts_whole():
                                                   rel=1e-5)
 
 
-def test_ringing_loop_reads_to_its_last_swing():
+def test_ringing_loop_reads_its_whole_window():
     """loop_ringing.dat is pulse_a with the driver's current ringing +-3%
     about 1 mA in a 1 us triangle from pa0 + 1 us to the anodic end. Its
-    phase-end mean is 1 mA, and it comes back inside 1% for the last time
-    on the swing from 0.97 mA at pa0 + 103.75 us up to 1.0 mA at the end."""
+    phase-end mean is 1 mA, and 0.1 us before the end, where the window
+    ends, it is still on its swing up from 0.97 mA at pa0 + 103.75 us: 1.2%
+    low. It reads the whole window."""
     got = jm.channel(jm.read_wrdata(case("loop_ringing.dat")))
-    assert got["settle_loop_us"] == pytest.approx(103.75 + 0.5 * 2 / 6,
-                                                  rel=1e-6)
+    assert got["settle_loop_us"] == pytest.approx(104 - 0.1, rel=1e-9)
     assert got["settle_us"] == pytest.approx(PULSE_A["settle_us"], rel=1e-6)
+
+
+@pytest.mark.parametrize("name, settle", [
+    # 103.8 us after pc0, down from 1.05 mA through 1.01 * 1.0001 mA in 2 ns;
+    # the spike's 0.1 pC lifts the phase-end mean to 1.0001 mA
+    ("loop_late_spike.dat", 103.8 + 0.002 * (1.05 - 1.01 * 1.0001) / 0.05),
+    # inside the last 0.1 us: only the rise to 0.99 * 1.0001 mA in 1 us counts
+    ("loop_end_spike.dat", 0.99 * 1.0001)])
+def test_loop_window_ends_before_the_phase(name, settle):
+    got = jm.channel(jm.read_wrdata(case(name)))
+    assert got["settle_loop_us"] == pytest.approx(settle, rel=1e-6)
 
 
 # Cases built on pulse_a: (interphase_us, gap_i_max_ua).

@@ -267,6 +267,17 @@ def main():
           numbers(pulse(**dict(base, drv_anod=ringing(PA0, A1, 1e-3, 30e-6,
                                                        1 * US))), COLUMNS),
           ": the driver's current rings +-3% through the anodic phase")
+    # A 5% spike of the driver's current 0.2 us and 0.05 us before the
+    # cathodic end, on a current that rises straight to 1 mA in 1 us.
+    for name, before in (("loop_late_spike.dat", 0.2 * US),
+                         ("loop_end_spike.dat", 0.05 * US)):
+        at = C1 - before
+        flat = [(PC0, 0), (PC0 + 1 * US, 1e-3), (at - 2e-9, 1e-3),
+                (at, 1.05e-3), (at + 2e-9, 1e-3), (C1, 1e-3)]
+        write(name, COLUMNS,
+              numbers(pulse(**dict(base, drv_cath=flat)), COLUMNS),
+              f": the driver's current 5% high for 4 ns {before / US:g} us "
+              "before the cathodic end")
     write("no_anodic.dat", COLUMNS,
           numbers(pulse(**base, anodic=False), COLUMNS), ": n2 never rises")
     write("swapped_sign.dat", COLUMNS,
