@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of a channel bench from its wrdata file: `jasmine_measure.py channel FILE`."""
+"""Figures of a bench from its wrdata file: `jasmine_measure.py channel|bridge FILE`."""
 import sys
 
 import numpy as np
@@ -15,6 +15,10 @@ GAP_SETTLE = 0.5e-6   # interphase current: from the cathodic end + 0.5 us
 LOOP_GUARD = 0.1e-6   # loop settling: the window ends 0.1 us before the phase
 MARGIN_FROM = 30e-6   # low electrode margin: from 30 us, after power-up
 MARGIN = 0.3          # electrode margin: to vss - 0.3 V
+BRIDGE_COLUMNS = ("time", "isp1", "isp2", "isn1", "isn2", "n1", "n2", "p1",
+                  "p2", "inom")
+CONDUCTS = 0.01       # a switch conducts above 1% of inom
+SWITCHING = 300e-9    # switch order: within 300 ns of each edge
 
 
 class MeasureError(Exception):
@@ -316,12 +320,96 @@ def channel(w):
     return figures
 
 
+def conducting(t, i, level, t0, t1):
+    """Intervals of [t0, t1] where |i| is above level, as (start, end)."""
+    a = np.abs(i)
+    up, down = edges(t, a, level)
+    cuts = np.concatenate(([t0], up[(up > t0) & (up < t1)],
+                           down[(down > t0) & (down < t1)], [t1]))
+    cuts = np.unique(cuts)
+    middle = 0.5 * (cuts[1:] + cuts[:-1])
+    above = np.interp(middle, t, a) > level
+    return [(b, e) for b, e, on in zip(cuts[:-1], cuts[1:], above) if on]
+
+
+def bridge(w):
+    """The bridge bench's switch order from its columns, as {name: value}.
+
+    isp1 isp2 isn1 isn2 are the switches' channel currents (either sign); a
+    switch conducts while |i| > 1% of inom. Each figure looks at the 300 ns
+    after an edge of phases(); a switch starts conducting at its first
+    instant above 1% there (the edge itself if it already conducts) and
+    stops at its last (the edge if it never conducts there). A switch that
+    never starts, or still conducts when the 300 ns end, is an error.
+
+        tb_overlap_ns   longest time a top and the bottom of its side conduct
+                        together after pc0, c0, c1, pa0, a0 and s0, less the
+                        pre-phases' own overlaps (SP1-SN1 at pc0 and c0,
+                        SP2-SN2 at pa0 and a0)
+        mbb_cath_ns     SP1 stops after c0 less SP2 starts after c0
+        mbb_anod_ns     SP2 stops after a0 less SP1 starts after a0
+        bbm_gap_ns      SP2 starts after s0 less SN2 stops after a1
+        order_viol_ns   SN1 starts after pc0 less SP2 stops after pc0, or 0
+                        when SN1 starts first
+    """
+    t = w["time"]
+    inom = w["inom"][0]
+    if not inom > 0 or np.any(w["inom"] != inom):
+        raise MeasureError("inom is not one positive constant")
+    e = phases(w)
+    level = CONDUCTS * inom
+
+    def spans(switch, edge):
+        return conducting(t, w[switch], level, e[edge], e[edge] + SWITCHING)
+
+    def starts(switch, edge):
+        on = spans(switch, edge)
+        if not on:
+            raise MeasureError(f"{switch[1:].upper()} never conducts within "
+                               f"{SWITCHING * 1e9:g} ns of {edge}")
+        return on[0][0]
+
+    def stops(switch, edge):
+        on = spans(switch, edge)
+        if not on:
+            return e[edge]
+        if on[-1][1] >= e[edge] + SWITCHING:
+            raise MeasureError(f"{switch[1:].upper()} still conducts "
+                               f"{SWITCHING * 1e9:g} ns after {edge}")
+        return on[-1][1]
+
+    def together(top, bottom, edge):
+        both = 0.0
+        for b0, b1 in spans(bottom, edge):
+            for a0, a1 in spans(top, edge):
+                both += max(0.0, min(a1, b1) - max(a0, b0))
+        return both
+
+    overlaps = [together("isp2", "isn2", "pc0"), together("isp2", "isn2", "c0"),
+                together("isp1", "isn1", "c1"), together("isp2", "isn2", "c1"),
+                together("isp1", "isn1", "pa0"), together("isp1", "isn1", "a0"),
+                together("isp1", "isn1", "s0"), together("isp2", "isn2", "s0")]
+    late = starts("isn1", "pc0") - stops("isp2", "pc0")
+    return {
+        "tb_overlap_ns": max(overlaps) * 1e9,
+        "mbb_cath_ns": (stops("isp1", "c0") - starts("isp2", "c0")) * 1e9,
+        "mbb_anod_ns": (stops("isp2", "a0") - starts("isp1", "a0")) * 1e9,
+        "bbm_gap_ns": (starts("isp2", "s0") - stops("isn2", "a1")) * 1e9,
+        "order_viol_ns": max(0.0, late) * 1e9,
+    }
+
+
+BENCHES = {"channel": (channel, CHANNEL_COLUMNS),
+           "bridge": (bridge, BRIDGE_COLUMNS)}
+
+
 def main(argv):
-    if len(argv) != 3 or argv[1] != "channel":
-        print("usage: jasmine_measure.py channel FILE", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in BENCHES:
+        print("usage: jasmine_measure.py channel|bridge FILE", file=sys.stderr)
         return 2
+    figure, columns = BENCHES[argv[1]]
     try:
-        figures = channel(read_wrdata(argv[2]))
+        figures = figure(read_wrdata(argv[2], columns))
     except MeasureError as e:
         print(f"jasmine_measure: {argv[2]}: {e}", file=sys.stderr)
         return 1

@@ -216,6 +216,63 @@ wrdata out.dat time ie idrv e1 e2 n1 n2 p1 p2 idd iddl inom
         f.write(text)
 
 
+BRIDGE = ["time", "isp1", "isp2", "isn1", "isn2", "n1", "n2", "p1", "p2",
+          "inom"]
+NS = 1e-9
+
+
+def bridge(steps):
+    """The bridge bench's columns: each switch's current (A) moves in 1 ns
+    ramps, steps[switch] listing (edge time, ns after it, new value), on the
+    channel's control timeline with the short starting at a1."""
+    corners = {}
+    for switch, moves in steps.items():
+        pts, now = [(0, 0.0)], 0.0
+        for edge, delay, value in moves:
+            start = edge + delay * NS
+            if start < pts[-1][0]:
+                sys.exit(f"{switch}: a ramp at {start / US:.4f} us starts "
+                         "before the last one ends")
+            pts += [(start, now), (start + NS, value)]
+            now = value
+        corners[switch] = pts + [(END, now)]
+    corners.update(n1=control([(PC0, C1)]), n2=control([(PA0, A1)]),
+                   p1=control([(C0, A0)]), p2=control([(PC0, C0), (A0, A1)]))
+    grid = [np.arange(0, END + US / 2, 2 * US)]
+    grid += [[t for t, _ in pts] for pts in corners.values()]
+    t = np.unique(np.round(np.concatenate(grid), 13))
+    w = {"time": t[(t >= 0) & (t <= END)]}
+    for name, pts in corners.items():
+        w[name] = np.interp(w["time"], *zip(*pts))
+    w["inom"] = np.full_like(w["time"], INOM)
+    return w
+
+
+# Bridge A: SP2's current from its own gate's edge outlasts SN1's start at
+# pc0, the tops overlap at both phase starts, and SN1 carries a blip while
+# SP1 still conducts at the short (1.6 ns), the worst of two overlaps.
+# Bridge B: SP2 stops before SN1 starts (1.21 ns late), the tops leave a
+# gap at the anodic start, and SN2's blip at c1 (1.29 ns) is the worse.
+# Both have the pre-phases' own overlaps, which do not count.
+MA = 1e-3
+BRIDGE_A = {
+    "isp1": [(PC0, 5, MA), (C0, 14, 0), (A0, 7, MA), (A1, 1, 0),
+             (A1, 8, 0.1 * MA)],
+    "isp2": [(PC0, 1, 0.05 * MA), (PC0, 9, 0), (C0, 8, MA), (C1, 1, 0),
+             (PA0, 5, MA), (A0, 14, 0), (A1, 8, 0.1 * MA)],
+    "isn1": [(PC0, 5, MA), (C1, 0, 0), (A1, 0, 0.05 * MA), (A1, 1, 0)],
+    "isn2": [(C1, 1, 0.05 * MA), (C1, 2, 0), (PA0, 5, MA), (A1, 0, 0)],
+}
+BRIDGE_B = {
+    "isp1": [(PC0, 5, MA), (C0, 9, 0), (A0, 12, MA), (A1, 1, 0),
+             (A1, 20, 0.1 * MA)],
+    "isp2": [(PC0, 1, 0.05 * MA), (PC0, 3, 0), (C0, 6, MA), (C1, 0.5, 0),
+             (PA0, 5, MA), (A0, 10, 0), (A1, 20, 0.1 * MA)],
+    "isn1": [(PC0, 5, MA), (C1, 0, 0), (A1, 1, 0.05 * MA), (A1, 2, 0)],
+    "isn2": [(C1, 0, 0.05 * MA), (C1, 1, 0), (PA0, 5, MA), (A1, 0, 0)],
+}
+
+
 # Case A: the cathodic phase is worse in error and settling, idle supply is
 # above phase supply, the net charge is negative, the short starts as n2
 # falls. Case B: the anodic phase is worse, phase supply above idle, the net
@@ -325,6 +382,18 @@ def main():
                                             (PA0 + 30e-9, -450e-6))),
                   COLUMNS),
           ": +302 uA, then -450 uA at the pre-anodic entry")
+
+    write("bridge_a.dat", BRIDGE, numbers(bridge(BRIDGE_A), BRIDGE))
+    write("bridge_b.dat", BRIDGE, numbers(bridge(BRIDGE_B), BRIDGE))
+    stuck = dict(BRIDGE_A, isp1=[(PC0, 5, MA), (A1, 8, 0.1 * MA)])
+    write("bridge_sp1_stuck.dat", BRIDGE, numbers(bridge(stuck), BRIDGE),
+          ": SP1 never stops conducting after c0")
+    quiet = dict(BRIDGE_A, isp2=BRIDGE_A["isp2"][:-1])
+    write("bridge_quiet_short.dat", BRIDGE, numbers(bridge(quiet), BRIDGE),
+          ": SP2 carries nothing at the short")
+    write("bridge_no_isn2.dat", BRIDGE[:4] + BRIDGE[5:],
+          numbers(bridge(BRIDGE_A), BRIDGE[:4] + BRIDGE[5:]),
+          ": no isn2 column")
 
     head = numbers(pulse(**base), COLUMNS)[:6]
     write("empty.dat", [], [], ": no header, no rows")
