@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Figures of a channel bench from its wrdata file: `jasmine_measure.py channel FILE`."""
+"""Figures of a bench from its wrdata file: `jasmine_measure.py channel|bridge FILE`."""
 import sys
 
 import numpy as np
 
-CHANNEL_COLUMNS = ("time", "ie", "e1", "e2", "n1", "n2", "p1", "p2",
+CHANNEL_COLUMNS = ("time", "ie", "idrv", "e1", "e2", "n1", "n2", "p1", "p2",
                    "idd", "iddl", "inom")
 SETTLED_FROM = 10e-6  # error window and start-up charge: 10 us from phase start
 FINAL_SPAN = 1e-6     # phase-end current: mean over the last 1 us
@@ -12,6 +12,13 @@ SETTLE_BAND = 0.01    # settling band: 1% of the phase-end current
 IDLE_SPAN = 5e-6      # idle supply: the last 5 us before pc0
 MIN_PRE = 1e-6        # a pre-phase lasts at least one 1 MHz clock period
 GAP_SETTLE = 0.5e-6   # interphase current: from the cathodic end + 0.5 us
+LOOP_GUARD = 0.1e-6   # loop settling: the window ends 0.1 us before the phase
+MARGIN_FROM = 30e-6   # low electrode margin: from 30 us, after power-up
+MARGIN = 0.3          # electrode margin: to vss - 0.3 V
+BRIDGE_COLUMNS = ("time", "isp1", "isp2", "isn1", "isn2", "n1", "n2", "p1",
+                  "p2", "inom")
+CONDUCTS = 0.01       # a switch conducts above 1% of inom
+SWITCHING = 300e-9    # switch order: within 300 ns of each edge
 
 
 class MeasureError(Exception):
@@ -226,17 +233,25 @@ def interphase(t, ie, inom, e):
 def channel(w):
     """The channel bench's figures from its columns, as {name: value}.
 
-    ie is the electrode current from E1 to E2 (negative when cathodic), inom
-    the nominal ISET * R1/R2. Means and charges are trapezoid integrals.
+    ie is the electrode current from E1 to E2 (negative when cathodic), idrv
+    the driver's current through R2, inom the nominal ISET * R1/R2. Means and
+    charges are trapezoid integrals.
 
         err_pct         |mean |ie| from phase start + 10 us to its end - inom|
                         / inom * 100, the worse phase (i_cath_ua, i_anod_ua)
         settle_us       last time |ie| leaves 1% of its phase-end value (mean
                         of the last 1 us), from phase start, the worse phase
+        settle_loop_us  last time idrv, the driver's current, leaves 1% of its
+                        phase-end value, from the pre-phase's start (pc0,
+                        pa0) to 0.1 us before the phase end, the worse phase;
+                        the whole window when it never settles. The edges
+                        that end a phase couple into R2's node (1.1% at
+                        10 uA, ff_hot) just before their midpoint.
         imbalance_pct   |integral of ie over pc0..s0| / charge of c0..c1 * 100
         iq_ua           the larger of idd + iddl over the 5 us before pc0 and
                         idd + iddl - |ie| over the cathodic phase's second half
         e_min_v e_max_v extremes of e1 and e2
+        e_lo_margin_v   lowest of e1 and e2 from 30 us on, + 0.3 V
         qstart_*_nc     integral of inom - |ie| over a phase's first 10 us
         interphase_us   cathodic end to anodic start, on ie (interphase())
         gap_i_max_ua    largest |ie| from the cathodic end + 0.5 us to a0
@@ -250,7 +265,7 @@ def channel(w):
         raise MeasureError("inom is not one positive constant")
     e = phases(w)
     cath, anod = (e["c0"], e["c1"]), (e["a0"], e["a1"])
-    current, err, settle, qstart = [], [], [], []
+    current, err, settle, qstart, loop = [], [], [], [], []
     for name, (t0, t1), sign in (("cathodic", cath, -1), ("anodic", anod, 1)):
         if sign * mean(t, ie, t0 + SETTLED_FROM, t1) <= 0:
             raise MeasureError(f"the {name} current has the wrong sign "
@@ -260,6 +275,13 @@ def channel(w):
         err.append(abs(i - inom) / inom * 100)
         final = mean(t, a, t1 - FINAL_SPAN, t1)
         settle.append(settle_time(t, a, t0, t1, final) * 1e6)
+        start = e["pc0"] if sign < 0 else e["pa0"]
+        drive = mean(t, w["idrv"], t1 - FINAL_SPAN, t1)
+        if not drive > 0:
+            raise MeasureError(f"the driver's current idrv is not positive at "
+                               f"the {name} end")
+        loop.append(settle_time(t, w["idrv"], start, t1 - LOOP_GUARD, drive)
+                    * 1e6)
         drawn = integral(t, a, t0, t0 + SETTLED_FROM)[0]
         qstart.append((inom * SETTLED_FROM - drawn) * 1e9)
     qc = integral(t, a, *cath)[0]
@@ -271,15 +293,21 @@ def channel(w):
                for t0, t1 in ((e["pc0"], e["c0"]), (e["pa0"], e["a0"])))
     cath_end, anod_start, gap_i = interphase(t, ie, inom, e)
     el = np.concatenate((w["e1"], w["e2"]))
+    later = t >= MARGIN_FROM
+    if not later.any():
+        raise MeasureError(f"the file ends before {MARGIN_FROM * 1e6:g} us")
+    e_low = min(w["e1"][later].min(), w["e2"][later].min())
     figures = {
         "err_pct": max(err),
         "i_cath_ua": current[0],
         "i_anod_ua": current[1],
         "settle_us": max(settle),
+        "settle_loop_us": max(loop),
         "imbalance_pct": abs(net) / qc * 100,
         "iq_ua": max(iq_idle, iq_phase) * 1e6,
         "e_min_v": el.min(),
         "e_max_v": el.max(),
+        "e_lo_margin_v": e_low + MARGIN,
         "qstart_cath_nc": qstart[0],
         "qstart_anod_nc": qstart[1],
         "interphase_us": (anod_start - cath_end) * 1e6,
@@ -292,12 +320,96 @@ def channel(w):
     return figures
 
 
+def conducting(t, i, level, t0, t1):
+    """Intervals of [t0, t1] where |i| is above level, as (start, end)."""
+    a = np.abs(i)
+    up, down = edges(t, a, level)
+    cuts = np.concatenate(([t0], up[(up > t0) & (up < t1)],
+                           down[(down > t0) & (down < t1)], [t1]))
+    cuts = np.unique(cuts)
+    middle = 0.5 * (cuts[1:] + cuts[:-1])
+    above = np.interp(middle, t, a) > level
+    return [(b, e) for b, e, on in zip(cuts[:-1], cuts[1:], above) if on]
+
+
+def bridge(w):
+    """The bridge bench's switch order from its columns, as {name: value}.
+
+    isp1 isp2 isn1 isn2 are the switches' channel currents (either sign); a
+    switch conducts while |i| > 1% of inom. Each figure looks at the 300 ns
+    after an edge of phases(); a switch starts conducting at its first
+    instant above 1% there (the edge itself if it already conducts) and
+    stops at its last (the edge if it never conducts there). A switch that
+    never starts, or still conducts when the 300 ns end, is an error.
+
+        tb_overlap_ns   longest time a top and the bottom of its side conduct
+                        together after pc0, c0, c1, pa0, a0 and s0, less the
+                        pre-phases' own overlaps (SP1-SN1 at pc0 and c0,
+                        SP2-SN2 at pa0 and a0)
+        mbb_cath_ns     SP1 stops after c0 less SP2 starts after c0
+        mbb_anod_ns     SP2 stops after a0 less SP1 starts after a0
+        bbm_gap_ns      SP2 starts after s0 less SN2 stops after a1
+        order_viol_ns   SN1 starts after pc0 less SP2 stops after pc0, or 0
+                        when SN1 starts first
+    """
+    t = w["time"]
+    inom = w["inom"][0]
+    if not inom > 0 or np.any(w["inom"] != inom):
+        raise MeasureError("inom is not one positive constant")
+    e = phases(w)
+    level = CONDUCTS * inom
+
+    def spans(switch, edge):
+        return conducting(t, w[switch], level, e[edge], e[edge] + SWITCHING)
+
+    def starts(switch, edge):
+        on = spans(switch, edge)
+        if not on:
+            raise MeasureError(f"{switch[1:].upper()} never conducts within "
+                               f"{SWITCHING * 1e9:g} ns of {edge}")
+        return on[0][0]
+
+    def stops(switch, edge):
+        on = spans(switch, edge)
+        if not on:
+            return e[edge]
+        if on[-1][1] >= e[edge] + SWITCHING:
+            raise MeasureError(f"{switch[1:].upper()} still conducts "
+                               f"{SWITCHING * 1e9:g} ns after {edge}")
+        return on[-1][1]
+
+    def together(top, bottom, edge):
+        both = 0.0
+        for b0, b1 in spans(bottom, edge):
+            for a0, a1 in spans(top, edge):
+                both += max(0.0, min(a1, b1) - max(a0, b0))
+        return both
+
+    overlaps = [together("isp2", "isn2", "pc0"), together("isp2", "isn2", "c0"),
+                together("isp1", "isn1", "c1"), together("isp2", "isn2", "c1"),
+                together("isp1", "isn1", "pa0"), together("isp1", "isn1", "a0"),
+                together("isp1", "isn1", "s0"), together("isp2", "isn2", "s0")]
+    late = starts("isn1", "pc0") - stops("isp2", "pc0")
+    return {
+        "tb_overlap_ns": max(overlaps) * 1e9,
+        "mbb_cath_ns": (stops("isp1", "c0") - starts("isp2", "c0")) * 1e9,
+        "mbb_anod_ns": (stops("isp2", "a0") - starts("isp1", "a0")) * 1e9,
+        "bbm_gap_ns": (starts("isp2", "s0") - stops("isn2", "a1")) * 1e9,
+        "order_viol_ns": max(0.0, late) * 1e9,
+    }
+
+
+BENCHES = {"channel": (channel, CHANNEL_COLUMNS),
+           "bridge": (bridge, BRIDGE_COLUMNS)}
+
+
 def main(argv):
-    if len(argv) != 3 or argv[1] != "channel":
-        print("usage: jasmine_measure.py channel FILE", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in BENCHES:
+        print("usage: jasmine_measure.py channel|bridge FILE", file=sys.stderr)
         return 2
+    figure, columns = BENCHES[argv[1]]
     try:
-        figures = channel(read_wrdata(argv[2]))
+        figures = figure(read_wrdata(argv[2], columns))
     except MeasureError as e:
         print(f"jasmine_measure: {argv[2]}: {e}", file=sys.stderr)
         return 1
