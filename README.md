@@ -88,7 +88,9 @@ the run and commit are named under the table. The core
 layout** in every channel bench; bias_gen, out_driver, the level shifters and
 the bridge are schematics. The loop benches (loop_hi, loop_lo, loop_az,
 az_noise, offset_raw, budget_hi) place the core's children one by one to reach
-Ch's nodes and therefore run on the core's schematic.
+Ch's nodes and therefore run on the core's schematic, with the extracted
+core's capacitances on its internal nodes (benches/loop_loads.inc, written
+from the extraction by tools/core_loads.py).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -187,8 +189,8 @@ It then records the commit behind the runs (build/signoff/record.json), and
 
 | bench | what it drives | figures | rows | blocks exercised |
 |---|---|---|---|---|
-| channel_hi | whole channel, range hi, ISET 10 uA, electrode model, sequencer through d_cosim | err_pct, i_cath_ua, i_anod_ua, settle_us, imbalance_pct, iq_ua, interphase_us, gap_i_max_ua, e margins, qstart | main_tt, main, hi_error, charge_imbalance, settle_hi, quiescent, interphase, gap_current, electrode_high, electrode_low | all |
-| channel_lo | the same, range lo, ISET 1 uA | err_pct, settle_us | lo_error, settle_lo, lo_error_stretch | all |
+| channel_hi | whole channel, range hi, ISET 10 uA, electrode model, sequencer through d_cosim | err_pct, i_cath_ua, i_anod_ua, settle_us, settle_loop_us, imbalance_pct, iq_ua, interphase_us, gap_i_max_ua, e margins, qstart | main_tt, main, hi_error, charge_imbalance, settle_hi, settle_loop_hi, quiescent, interphase, gap_current, electrode_high, electrode_low | all |
+| channel_lo | the same, range lo, ISET 1 uA | err_pct, settle_us, settle_loop_us | lo_error, settle_lo, settle_loop_lo, lo_error_stretch | all |
 | compliance | the same into 2.2 kOhm at VDD 3.0 V | err_pct | compliance | all |
 | offset | core, driver and bridge into the electrode, controls through kit buffers and level shifters, one auto-zero then the pulse | vos_cath_uv, vos_anod_uv, vos_res_uv | offset_residual, offset_stretch, core_offset | core, out_driver, hbridge |
 | offset_comp | the same with 2.2 V across a 1.2 kOhm + 100 nF electrode at 3.0 V | vos_res_uv | offset_compliance_stretch | core, out_driver, hbridge |
@@ -197,11 +199,11 @@ It then records the commit behind the runs (build/signoff/record.json), and
 | az_noise | noise sampled onto Ch (estimate from .noise) | vn_in_uv, k_g2, held_shift_mv | sampled_noise, held_noise | loop_amp |
 | offset_raw | input offset with auto-zero never run (no row) | vos_raw_uv | | loop_amp |
 | budget_hi | the high range's error split into its budget terms (no row) | mirror, ratio, offset and gain terms | | input_mirror, res_array, loop_amp |
-| hbridge_order | the bridge through one pulse with a bench sink | overlaps, order, drops, leakage | bridge_* | hbridge, levelshift |
+| hbridge_order | the bridge through one pulse, driven by the core and out_driver with its controls through kit buffers and level shifters; a switch conducts above 1 % of the phase current | overlaps, order, drops, leakage | bridge_* | hbridge, levelshift, out_driver, core |
 | powerup | the channel with VDDL off and VDDL late | gate levels, driver current | powerup_* | levelshift, hbridge, out_driver |
 | seq_cosim | the sequencer in d_cosim at its buffered outputs (no row) | state lengths, range, start handling | | sequencer |
 | flow | the sequencer through ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations, per-corner slacks, cell count and area | flow_setup, flow_hold, flow_violations | sequencer |
-| model | command (tools/model_bench.py): block runs model_blocks, model_offset and loop_hi at the corner, the fit, one pulse of the real-number model with the sequencer in Icarus, and channel_hi on the extracted core | agree_pct, err_pct, i_cath_ua, i_anod_ua, imbalance_pct, droop_uv_1ms (model) | model_agreement, model_error | core, bias_gen, out_driver, levelshift, hbridge |
+| model | command (tools/model_bench.py): block runs model_blocks, model_offset and loop_hi at the corner, the fit, then on each range one pulse of the real-number model with the sequencer in Icarus beside channel_hi (ISET 10 uA) or channel_lo (1 uA) on the extracted core, one ngspice at a time | agree_pct, agree_lo_pct, err_pct, i_cath_ua, i_anod_ua, imbalance_pct, droop_uv_1ms (model), the transistors' currents | model_agreement, model_agreement_lo, model_error | core, bias_gen, out_driver, levelshift, hbridge |
 | rules | tools/layout_rules.py on the core's GDS | lu_b_violations, wide_space_violations | latchup_tie_distance, wide_metal_spacing | core layout |
 | seq | the sequencer driving the real-number model in Icarus, typical corner's parameters, both builds of the short | checks, failures, unknown_outputs | seq_bench, seq_reset | sequencer, model |
 

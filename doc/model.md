@@ -2,8 +2,9 @@
 
 model/jasmine_channel.sv is the channel in real numbers, for the
 sequencer's bench and for records too long for the transistors. Its ports are
-the sequencer's outputs in (azs, azi, drv, p1, p2, n1, n2, rng) and the
-electrode out (ie, e1, e2). It steps in time with a fixed step and prints the
+the sequencer's outputs in (azs, azi, drv, p1, p2, n1, n2, rng), the set
+current and the supply in as reals (iset, vdd), and the electrode out (ie, e1,
+e2). It steps in time with a fixed step and prints the
 pulse's figures when the short after an anodic phase begins.
 
 ## Equations
@@ -21,12 +22,16 @@ from the two measured points M(1 uA) and M(10 uA). The driver's current i
 reaches I first order at the loop's crossover fc (time constant
 1/(2 pi fc)) while drv = 1, and is zero while the gate is parked (drv = 0).
 
-The offset is Vos while the nulling loop runs (azs = 1). When azs falls the
-correction is held, and its leakage over Ch moves the offset at a constant rate:
+The offset is Vos while the nulling loop runs (azs = 1). It takes one value
+in the cathodic route and another in the anodic one (Vos_c, Vos_a), since the
+electrode's voltage differs between the phases, and their difference is the
+model's charge imbalance. When azs falls from 1 to 0 the correction is held,
+and its leakage over Ch moves the offset at a constant rate:
 
-    Vos(t) = Vos + droop * (t - t_hold)
+    Vos(t) = Vos_c or Vos_a + droop * (t - t_hold)
 
-Before the first auto-zero the offset is the raw one (Vos_raw).
+Before the first auto-zero the offset is the raw one (Vos_raw). An azs that
+leaves an unknown state at reset holds nothing.
 
 The bridge's switches give each state a route. A top that is on (p = 0) holds
 its terminal at VDD.
@@ -63,18 +68,18 @@ integrated with the fixed step:
 
 ## Parameters and the fit
 
-The model reads its parameters at time 0 from the file named by
-+params=FILE, one `name value` a line, with '#' comments. A missing file, an
+Each instance reads its parameters at time 0 from the file named by its own
+plusarg: the module parameter PARAMS_PLUSARG (default "params") gives the
+plusarg's name, so that an array bench can give four channels
++params0=FILE ... +params3=FILE. The file holds one `name value` a line, with '#' comments. A missing file, an
 unknown, repeated or missing name, or a value that is not a number ends the
 run with $fatal.
 
 | name | meaning | block run (benches/) and figure |
 |---|---|---|
-| iset_a | set current | the bench's 10 uA |
-| vdd_v | supply | the corner |
 | mirror_1u, mirror_10u | M at ISET 1 and 10 uA | model_blocks: input_mirror alone into 20 and 200 mV, its 1 GOhm ISET shunt included |
 | r1_ohm, r2hi_ohm, r2lo_ohm | R1, R2hi, R2lo | model_blocks: res_array alone at 10 uA, 1 mA and 100 uA |
-| vos_v | residual offset (sense - vset) | model_offset: mean of both phase ends after one auto-zero, extracted core, controls through the level shifters |
+| vos_cath_v, vos_anod_v | residual offset (sense - vset) in each phase | model_offset: the cathodic and the anodic phase end after one auto-zero, extracted core, controls through the level shifters |
 | vos_raw_v | offset with no correction held | model_blocks: held nodes at Gm2's reference |
 | loop_gain | T0 | model_blocks: current loop's gain at 10 Hz |
 | crossover_hz | fc | loop_hi: ugf_hz of the case with the least phase margin |
@@ -93,11 +98,23 @@ model_blocks and loop_hi place the core's children one by one as schematics,
 as the loop benches do, to reach Ch's nodes; model_offset and the
 transistor channel run the core's extracted layout. The bench `model`
 (tools/model_bench.py, a command bench of signoff/jasmine.toml) runs the three
-block decks and channel_hi at the corner that signoff gives it, each through
-its header and netlist, fits the parameters with tools/model_fit.py, plays one
-pulse of rtl/jasmine_seq.sv into the model in Icarus (model/jasmine_pulse_tb.sv)
-and prints the model's figures beside agree_pct, the difference of the two
-full-scale errors in % of full scale:
+block decks at the corner that signoff gives it, each through its header and
+netlist, one ngspice at a time, and fits the parameters with
+tools/model_fit.py. It then plays one pulse of rtl/jasmine_seq.sv into the
+model in Icarus (model/jasmine_pulse_tb.sv) and runs the transistor channel
+beside it, on each range: channel_hi at ISET 10 uA and channel_lo at 1 uA. It
+prints the model's figures beside agree_pct and agree_lo_pct. Each is the
+larger, over the two phases, of |I_model - I_transistor| in % of its range's
+full scale (1 mA or 100 uA), so a model that errs by -0.4 % beside transistors
+at +0.4 % reads 0.8 %. Rows model_agreement and model_agreement_lo hold them
+to 0.5 %.
+
+Both offsets are fitted from model_offset, which runs the high range, so on
+the low range the model's imbalance comes from the high range's offsets over
+a tenth of the current. The decks that the bench writes name the sequencer's
+build by a path relative to their run folder, because ngspice lowercases the
+deck, and the bench fails when ngspice reports that the co-simulator did not
+start.
 
     make model                                            # the typical corner
     signoff sim signoff/jasmine.toml model --corner ss_cold
