@@ -2,8 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn (DR-1 to DR-11), a second
-time on its pulse sequence (R2-1 to R2-4), and the first cut of the whole
-channel was reviewed on the schematic (FC-1 to FC-8). Each finding is listed
+time on its pulse sequence (R2-1 to R2-4), the first cut of the whole
+channel was reviewed on the schematic (FC-1 to FC-8), and the signed-off
+channel was reviewed with its drawn core (SC-1 to SC-16, a row for each
+failing case; the summary of that review groups SC-11 to SC-14 as its SC-4,
+SC-6 to SC-8 as its SC-5, and calls SC-5 its SC-6). Each finding is listed
 with its failing case, its severity, the fix (or the reason for none) and the
 bench, row or test that covers it. The figures themselves live in the README's
 results table and in the runs that the last column names.
@@ -181,3 +184,103 @@ results table and in the runs that the last column names.
        one place, this table in doc/.
      - A read of every cell and of the openings of the benches, tools and
        tests after the change; style is not checked in CI
+   * - SC-1
+     - In a clone whose path holds an upper-case letter the model bench
+       wrote an absolute d_cosim path, which ngspice lowercased. ngspice
+       warned "Unable to open input file" and ran the channel with the
+       sequencer frozen, so model_agreement and model_error gave no value and
+       the fault r2hi_unit_dropped could catch nothing.
+     - high
+     - The decks that the bench writes name the sequencer's build relative to
+       their run folder, the bench fails on that warning and on "mismatched
+       XSPICE/co-simulator input counts", and it runs one ngspice at a time.
+     - tests/test_model_bench.py (the deck writer in a folder with an
+       upper-case name, and logs with both warnings); ``.ci/run`` in a clone
+       under an upper-case folder
+   * - SC-2
+     - ``make flow`` did nothing and exited 0: its rule had been lost in a
+       merge and only the .PHONY entry remained.
+     - high
+     - The rule runs flow/run.sh again.
+     - tests/test_make_targets.py: every target of the README's make table
+       has a recipe, and ``make -n flow`` names the script
+   * - SC-3
+     - model_agreement compared the magnitudes of the worse phase's errors. A
+       model at -0.4 % beside transistors at +0.4 % passed with 0, and the
+       fit gave both phases one offset, so the model showed no charge
+       imbalance.
+     - high
+     - agree_pct is the larger over the two phases of
+       \|I_model - I_transistor\| in % of full scale. The fit keeps a
+       cathodic and an anodic offset, and the bench adds agree_lo_pct from
+       the low range at ISET 1 uA.
+     - model bench (rows model_agreement, model_agreement_lo);
+       tests/test_model_bench.py (signs that differ, in both orders)
+   * - SC-4
+     - The model marked a hold when azs left x for 0 at reset, so it showed
+       the correction (7.6 uV) in place of the raw offset before any
+       auto-zero. Its set current and supply came from one global parameter
+       file, which an array bench cannot give per channel.
+     - medium
+     - A hold is marked only on azs falling from 1. ISET and VDD are real
+       ports, and each instance names its own parameter file's plusarg.
+     - tests/test_model_channel.py (the raw offset before the first
+       auto-zero, two instances with two files); seq bench
+   * - SC-5
+     - The datasheet named the commit checked out when ``make datasheet``
+       ran, whatever runs build/signoff held, and failed late with no hint
+       when ``make test`` had not run.
+     - medium
+     - ``make test`` records the commit and whether the tree had changes
+       beside its runs (tools/run_record.py). The datasheet refuses another
+       commit, a tree with changes or a run repeated since, and ``make
+       datasheet`` checks its inputs before it simulates and names the
+       missing step.
+     - tests/test_run_record.py
+   * - SC-6
+     - settle_hi and settle_lo read the bridge's hand-over (14-29 ns),
+       because the driver's current already flows in the pre-phase. A loop
+       that slowed to 3.9 us would still have read 0.016 us.
+     - medium
+     - The channel benches write the driver's current, and settle_loop_us is
+       its last exit from 1 % of the phase-end value from the pre-phase's
+       start. settle_us and its locked rows stay as they are.
+     - channel_hi, channel_lo (rows settle_loop_hi, settle_loop_lo);
+       tests/test_measure.py (a slow and a fast phase in both orders, a
+       current that never settles)
+   * - SC-7
+     - hbridge_order judged the switch order with a bench NMOS on an ideal
+       gate ramp in place of out_driver, and counted a switch as conducting
+       only above 0.6 V of overdrive, while SN2's threshold is 0.61 V at
+       ff_hot_3v0.
+     - medium
+     - The bench drives the bridge from the core and out_driver with its
+       controls through kit buffers and level shifters, as the offset bench
+       does, and a switch conducts while its current exceeds 1 % of the
+       phase current.
+     - hbridge_order (rows bridge_*), also at ff_hot_3v0 in ``make
+       crossings``; tests/test_measure_bridge.py
+   * - SC-8
+     - electrode_low took its minimum over the whole run, power-up included,
+       and read exactly 0.300 V at every corner.
+     - low
+     - The low margin is taken from 30 us on.
+     - channel_hi (row electrode_low); tests/test_measure.py (dips at 29.9
+       and 30.5 us)
+   * - SC-9
+     - loop_amp.sp's comments stated figures that the runs did not show:
+       Gm1 at 95 uS, a 3 MHz crossing and a 6 mV raw offset at 3 sigma.
+     - low
+     - The comments give the figures of the runs that they name: the
+       held-state operating point of loop_hi, loop_hi, loop_lo and loop_az's
+       crossings, and offset_raw's 10 samples at three corners.
+     - A read of cells/loop_amp.sp against those runs
+   * - SC-10
+     - loop_hi, loop_lo, loop_az and budget_hi place the core's children as
+       schematics, which lost their wire loads when the core was drawn.
+     - medium
+     - tools/core_loads.py sums each internal node's ground and coupling
+       capacitance in the extracted core into benches/loop_loads.inc, which
+       the loop benches include.
+     - loop_hi, loop_lo, loop_az (rows pm_hi, pm_lo, pm_autozero);
+       tests/test_core_loads.py
