@@ -201,3 +201,34 @@ the fix (or that it is still open). Figures are from the runs named.
 - Fix: hbridge.sp holds its four switches in a subcircuit of their own
   (hbridge_switches), and the loop benches place only that, with the gates
   tied to their on and off levels.
+
+## Model bench: sequencer frozen in a clone with upper-case letters
+- Symptom: `bash .ci/run` in a clone under a folder with an upper-case
+  letter ended SIGNOFF FAIL. The model bench's channel run logged "Unable to
+  open input file", model_agreement and model_error gave no value, and the
+  fault r2hi_unit_dropped could catch nothing.
+- Cause: the deck that tools/model_bench.py writes named the sequencer's
+  build by its absolute path, and ngspice lowercases the whole deck, quoted
+  strings included. ngspice only warns when d_cosim cannot open its file and
+  runs on with the logic frozen.
+- Fix: the deck names the build relative to the run folder, and the bench
+  fails on the two warnings of a co-simulator that did not start.
+
+## Loop settling read the end of the low-range phase
+- Symptom: the first cut of settle_loop_us read 104 us on channel_lo at
+  ff_hot, a whole phase, while the driver's current had settled within
+  1.5 us of the pre-phase's start.
+- Cause: the edges that end a phase couple into R2's node just before
+  their midpoint and move the driver's current by 1.1 % of 10 uA there.
+- Fix: the settling window ends 0.1 us before the phase end
+  (tools/jasmine_measure.py), so it judges the loop and not the phase's
+  end.
+
+## Bridge order bench: no current in SP2 at the short
+- Symptom: once hbridge_order judged conduction on the switch currents,
+  the break-before-make gap at the short could not be read, because SP2
+  carried no current when it closed.
+- Cause: at the end of a 100 us anodic phase the electrode's capacitor sits
+  near 0 V after the cathodic phase, so closing SP2 moves no charge.
+- Fix: the bench's anodic phase runs 110 us, which leaves the electrode at
+  -0.1 V and gives SP2 a current at the short.
