@@ -109,7 +109,7 @@ test: test-measure rtl layout
 	  signoff run $$config || exit 1; \
 	done
 
-test-measure: venv
+test-measure: venv extract
 	$(PYTHON) -m pytest -q tests
 
 test-seq:

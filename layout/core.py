@@ -566,8 +566,10 @@ def res_array(d, x0, y0):
         d.box("Metal1", left(p1) + 0.02, band[0], left(p2) + 3.98, band[1])
         d.array(left(p1) + 0.02, band[0], left(p2) + 3.98, band[1], 1, 2)
 
-    def reach(p, y_end, y_pad):
-        d.box("Metal1", left(p) + 0.02, min(y_end, y_pad), left(p) + 3.98, max(y_end, y_pad))
+    def reach(p, y_end, y_pad, part=None):
+        """Metal1 from a pad to y_end, across the pad or over its force or sense part only."""
+        x1, x2 = {None: (0.02, 3.98), "force": (0.02, 2.12), "sense": (2.36, 3.98)}[part]
+        d.box("Metal1", left(p) + x1, min(y_end, y_pad), left(p) + x2, max(y_end, y_pad))
 
     spans = {key: [] for key in straps}
 
@@ -589,9 +591,12 @@ def res_array(d, x0, y0):
             for q in (p, a_pos[j + 1]):
                 reach(q, band[1] if top else band[0], pad_top[0] if top else pad_bottom[1])
 
-    # R1's ends: vset at the first unit's bottom pad, the return into the return sense strap
+    # R1's ends: vset at the first unit's bottom pad, the return into the return sense strap.
+    # Where a pad has a force and a sense tap, each stands on its own extension, and the two meet
+    # only at the pad.
     first, last = a_pos[0], a_pos[-1]
-    reach(first, ext, pad_bottom[1])
+    reach(first, bottom_link[0], pad_bottom[1], "force")
+    reach(first, bottom_link[0], pad_bottom[1], "sense")
     lo, hi, _ = straps["rgnd.sense"]
     reach(last, lo, pad_bottom[1])
     d.array(left(last) + 0.02, lo, left(last) + 3.98, ext, 1, 3)
@@ -602,16 +607,21 @@ def res_array(d, x0, y0):
     for p in b_pos:
         spur("r2hi.force", left(p) + 0.2, left(p) + 2.0, pad_top[0] + 0.03, pad_top[1] - 0.03)
         spur("r2hi.sense", left(p) + 2.4, left(p) + 3.8, pad_top[0] + 0.03, pad_top[1] - 0.03)
-        reach(p, ext, pad_bottom[1])
+        reach(p, ext, pad_bottom[1], "force")
+        reach(p, ext, pad_bottom[1], "sense")
         spur("rgnd", left(p) + 0.2, left(p) + 2.0, ext, pad_bottom[1])
         spur("rgnd.sense", left(p) + 2.4, left(p) + 3.8, ext, pad_bottom[1])
 
     # R2lo: two series pairs turning at the top, force and sense at the first unit's bottom pad
     for p1, p2 in ((c_pos[0], c_pos[1]), (c_pos[3], c_pos[2])):
+        if any(a_pos[j] < p2 and a_pos[j + 1] > p1 for j in range(0, len(a_pos) - 1, 2)):
+            raise ValueError(f"R2lo's units {p1} and {p2} lie under one of R1's top links")
         link(p1, p2, top_link)
         for q in (p1, p2):
             reach(q, top_link[1], pad_top[0])
-            reach(q, ext, pad_bottom[1])
+        reach(p1, ext, pad_bottom[1], "force")
+        reach(p1, ext, pad_bottom[1], "sense")
+        reach(p2, ext, pad_bottom[1])
         spur("r2lo.force", left(p1) + 0.2, left(p1) + 2.0, ext, pad_bottom[1])
         spur("r2lo.sense", left(p1) + 2.4, left(p1) + 3.8, ext, pad_bottom[1])
         spur("rgnd", left(p2) + 0.2, left(p2) + 2.0, ext, pad_bottom[1])
@@ -636,10 +646,11 @@ def res_array(d, x0, y0):
             d.array(x1, lo, x2, hi, 4, 5)
         d.straps[key] = (METALS[metals[-1] - 1], db.DBox(x1, lo, x2, hi))
 
-    # vset: force and sense lines from the first unit's pad extension, left past the dummy
+    # vset: force and sense lines from the first unit's pad extensions, left through the bottom
+    # link band, which no link of R1 takes there and which the spurs cross on Metal3
     x_first = left(first)
     for k, net in enumerate(("imir", "vset")):
-        y = snap(ext + 0.5 + 1.0 * k)
+        y = snap(bottom_link[1] - 1.0 - 2.0 * k)
         xv = x_first + 0.6 + 2.6 * k
         d.array(xv - 0.3, y - 0.2, xv + 0.3, y + 0.2, 1, 2)
         d.box("Metal2", x_left - 3.0, y - 0.2, xv + 0.3, y + 0.2)
