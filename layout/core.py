@@ -589,7 +589,12 @@ def res_array(d, x0, y0):
             band = top_link if top else bottom_link
             link(p, a_pos[j + 1], band)
             for q in (p, a_pos[j + 1]):
-                reach(q, band[1] if top else band[0], pad_top[0] if top else pad_bottom[1])
+                y_end, y_pad = (band[1], pad_top[0]) if top else (band[0], pad_bottom[1])
+                reach(q, y_end, y_pad)
+                y_band = band[0] - 0.2 if top else band[1] + 0.2
+                d.array(left(q) + 0.02, min(y_band, y_pad), left(q) + 3.98, max(y_band, y_pad), 1,
+                        2 if top else 3)
+                d.box("Metal2", left(q) + 0.02, min(y_end, y_pad), left(q) + 3.98, max(y_end, y_pad))
 
     # R1's ends: vset at the first unit's bottom pad, the return into the return sense strap.
     # Where a pad has a force and a sense tap, each stands on its own extension, and the two meet
@@ -599,7 +604,7 @@ def res_array(d, x0, y0):
     reach(first, bottom_link[0], pad_bottom[1], "sense")
     lo, hi, _ = straps["rgnd.sense"]
     reach(last, lo, pad_bottom[1])
-    d.array(left(last) + 0.02, lo, left(last) + 3.98, ext, 1, 3)
+    d.array(left(last) + 0.02, lo, left(last) + 3.98, pad_bottom[1], 1, 3)
     d.array(left(last) + 0.02, lo, left(last) + 3.98, hi, 3, 4)
     spans["rgnd.sense"] += [left(last) + 0.02, left(last) + 3.98]
 
@@ -663,11 +668,14 @@ def res_array(d, x0, y0):
     d.request(LOW, xg, xg, [("vss", snap((lo + hi) / 2), 3)])
     tap(d, "ptap1", x_left - 6.0, y0 + 10.0, 10.0, "vss", LOW)
 
-    # ports: the 1 mA enters and leaves at the straps' middles
+    # ports at the straps' middles: the 1 mA enters and leaves there, and the sense switches
+    # take the sense straps there
     x_mid = x0 + units * R_PITCH / 2
-    for key, net in (("r2hi.force", "r2hi"), ("rgnd", "vss"), ("r2lo.force", "r2lo")):
+    for key, net in (("r2hi.force", "r2hi"), ("r2hi.sense", "r2hi"), ("rgnd", "vss"),
+                     ("r2lo.force", "r2lo"), ("r2lo.sense", "r2lo")):
         layer, box = d.straps[key]
-        d.label(layer, (box.left + box.right) / 2 if key == "r2lo.force" else x_mid, box.center().y, net)
+        x = x_mid if key.startswith(("r2hi", "rgnd")) else (box.left + box.right) / 2
+        d.label(layer, x, box.center().y, net)
     return db.DBox(x_left - 6.0, y_bottom, x0 + units * R_PITCH + 1.0, y_top)
 
 

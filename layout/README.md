@@ -1,43 +1,60 @@
-# Metal resistance of the 1 mA path, by hand
+# Metal resistance of R1's path and of the 1 mA path, by hand
 
-Extraction is capacitance only, so the metal in R2's force path is worked
-out here from the drawing in core.py and the kit's typical sheet and via
-values (parasitics/itf/sg13g2_typ.itf): Metal1 0.110 Ohm/sq, Metal2 to Metal5
-0.088 Ohm/sq, 9 Ohm a cut for Via1 to Via3.
+Extraction is capacitance only, so the metal in series with R1 and in R2's
+force path is worked out here from the drawing in core.py and the kit's
+typical sheet and via values (parasitics/itf/sg13g2_typ.itf): Metal1
+0.110 Ohm/sq, Metal2 to Metal5 0.088 Ohm/sq, 9 Ohm a cut for Via1 to Via4.
+The straps and spurs were solved as a resistor network of the drawn
+positions, with each unit at 2 kOhm.
 
-The 1 mA enters at the r2hi label on the force strap, splits into the ten
-R2hi units (100 uA each) and leaves at the vss label on the return strap.
-Both straps take their current in at the array's left end, so the drop
-grows towards the far units. The table gives the mean drop over the ten
-units, which is the strap's share of the path, and the far unit's drop.
+## Metal in series with R1
 
-| part | layer and size | resistance |
-|---|---|---|
-| force strap, label to the units (1 to 106 um) | Metal4, 3.0 um wide (0.029 Ohm/um) | 1.03 Ohm (far unit 1.57 mV at 1 mA) |
-| force spurs, ten in parallel | 5 Via1, 5 Via2, Metal3 2.4 x 5 um, 30 Via3 each (4.1 Ohm) | 0.41 Ohm |
-| return spurs, ten in parallel | as the force spurs | 0.41 Ohm |
-| return strap, label to the units (16 to 121 um) | Metal4, 3.0 um wide | 1.47 Ohm (far unit 2.0 mV) |
-| total metal | Metal4 2.50, vias 0.78, Metal3 0.04 | 3.3 Ohm, 3.3 mV at 1 mA |
-
-These 3.3 mV cost headroom only. The loop regulates the sense strap, which
-takes the mean of the ten units' top pads through equal spurs, and R1
-returns on the return sense strap (rgnd.sense), which takes the mean of
-their bottom pads. So the strap and spur drops above fall outside the
-measured ratio.
-
-What the Kelvin taps do not remove is the metal in series with R1, which
-carries the 10 uA set current:
+R1 runs from vset at its first unit's bottom pad, through nine links, to its
+last unit's bottom pad, which returns on the return sense strap (rgnd.sense).
+That strap takes R2hi's ten return pads through equal spurs, so R1 returns on
+their mean, as far as the strap weighs them equally (see the Kelvin taps
+below). The mirror's line and the amplifier's line start from separate
+extensions of the first unit's pad, so the mirror's current drops nothing
+that the amplifier sees. Everything between the two taps is in series with
+R1:
 
 | part | layer and size | resistance |
 |---|---|---|
-| nine links between R1 units | Metal1 lines, 142 um long, 2 um wide | 7.8 Ohm |
-| return, last unit to the sense strap | Metal1, 13 um x 2 um and 43 um x 3 um | 2.3 Ohm |
-| via stack onto the sense strap | 24 cuts a level, Via1 to Via3 | 1.1 Ohm |
-| sense spurs, ten in parallel | one cut a level | 2.7 Ohm |
-| sense strap, entry to the units' centroid | Metal4, 2 um wide, about 67 um | 2.9 Ohm at most |
-| total | | 17 Ohm, 0.08 % of R1 |
+| nine links between R1's units | Metal1 and Metal2 joined by Via1 arrays, 5 um wide, 115 um from pad centre to pad centre (55 um at the top, 60 um at the bottom) | 1.12 Ohm |
+| ten pads to their top links | Metal1 and Metal2, 4 um wide, 0.55 um | 0.07 Ohm |
+| eight pads to their bottom links | Metal1 to Metal3, 4 um wide, 2.55 um across the pad extensions | 0.16 Ohm |
+| last unit's pad to the return sense strap | Metal1 to Metal3, 4 um wide, 8.2 um (0.07 Ohm), then 64 Via3 (0.14 Ohm) | 0.21 Ohm |
+| return sense spurs and strap, from R1's entry to R2hi's pads | ten spurs of 2.0 Ohm (15 Via1, 15 Via2, Metal3 1.4 um wide, 24 Via3 each), strap of Metal4 and Metal5 4 um wide, entered beside its right end | 0.59 Ohm |
+| total | | 2.15 Ohm, 0.011 % of R1 |
 
-R1's top is tapped at its pad by two spurs, one from the mirror and one to
-the amplifier, so the mirror's current drops nothing that the amplifier
-sees. The 0.08 % shifts the high range's current up against the schematic
-and stays within the 0.1 % line that the error budget gives to metal drops.
+The 0.011 % raises the high range's current against the schematic. Metal's
+temperature coefficient (3.5e-3/K) is twenty times the rppd's, so the share
+moves to 0.013 % at 85 C and 0.009 % at -40 C.
+
+## The force path and the Kelvin taps
+
+The 1 mA enters at the r2hi label in the middle of the force strap, splits
+into the ten R2hi units (100 uA each) and leaves at the vss label in the
+middle of the return strap, so the drops along both straps are symmetric
+about the array's centre.
+
+| part | layer and size | resistance |
+|---|---|---|
+| force spurs, ten in parallel | 4 Via1 and 4 Via2 on the pad, Metal3 1.8 um wide, 24 Via3 (5.2 Ohm each) | 0.52 Ohm |
+| return spurs, ten in parallel | 20 Via1 and 20 Via2 on the pad extension, Metal3 1.8 um wide, 24 Via3 (1.7 Ohm each) | 0.17 Ohm |
+| force and return straps, label to the units | Metal4 and Metal5, 3 um wide each | 0.21 Ohm |
+| total metal | | 0.90 Ohm, 0.9 mV at 1 mA |
+
+These 0.9 mV cost headroom only. The loop regulates the sense strap, which
+takes the ten units' top pads, and R1 returns on the mean of their bottom
+pads, so the force path's drops fall outside the measured ratio as far as
+the sense straps weigh the pads equally. The pads spread by 0.13 mV at the
+top and 0.09 mV at the bottom at 1 mA, and with the weights of the drawn
+straps the current then differs from ISET * R1 / R2 by -0.005 % with the
+sense switch on the sense strap's middle, where its r2hi label sits, and by
+at most +0.015 % with the switch at one of the strap's ends.
+
+A sense strap meets its force strap only at the units' own pads; each pad's
+force and sense spurs stand on separate pad extensions.
+tests/test_layout_core.py checks this from the drawn GDS for R2hi's top and
+bottom straps and for R2lo's.
