@@ -232,8 +232,11 @@ class Drawing:
                         return True
             return False
 
-        others = sorted((min(xs), max(xs), net) for net, xs in spans.items()
-                        if net not in bundle and net not in ("vss", "vdd"))
+        # nets with a neighbour rule first, then the rest by their left ends
+        ruled = {net for pair in apart for net in pair}
+        others = sorted(((net not in ruled, min(xs), max(xs), net) for net, xs in spans.items()
+                         if net not in bundle and net not in ("vss", "vdd")))
+        others = [item[1:] for item in others]
         for left, right, net in others:
             for k in range(count):
                 if free(k, left, right) and not beside(k, net, left, right):
@@ -736,7 +739,7 @@ CH = [("XCH1", 36.5, "g2a", "vss"), ("XCH2", 36.5, "g2b", "vss")]
 CC = ("XCC", 57.7, "ccz", "out")
 CH_SPACE = 4.0
 
-CHANNEL_TRACKS = 17
+CHANNEL_TRACKS = 16
 PORTS = ["vdd", "iset", "sense", "out", "azs", "azsb", "azi", "azib", "pb", "pbc", "nb", "nbc"]
 
 
