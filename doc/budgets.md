@@ -14,7 +14,7 @@ run that made them.
 | residual offset, 0.3 mV over 200 mV | 0.15 % | offset vos_res_uv |
 | finite loop gain and driver output conductance | 0.1 % | budget_hi gain_err_pct |
 | leakage of the off switches at 85 C | 0.05 % | hbridge_order leak_na |
-| metal in R2's path outside the Kelvin taps | 0.1 % | hand figure, layout/README.md |
+| metal in series with R1 (2.15 Ohm, 0.011 %) and in R2's path outside the Kelvin taps (up to 0.015 %) | 0.1 % | hand figure, layout/README.md |
 | margin | 0.7 % | |
 
 `signoff sim signoff/jasmine.toml budget_hi --corner C --samples 10` (each
