@@ -429,7 +429,7 @@ def row(d, devices, x, y, items, kind, mirror, level, bulk, tap_y=None, tap_l=No
             side = -1 if items[k - 1][0] == "tap" else 1 if items[k + 1][0] == "tap" else 0
             x = mos.place(x, y + mos.wf if mirror else y, mirror, tie=bulk, tap_side=side, level=level) + GAP
             continue
-        name, w, l, ng, gate, source, drain = item[1:8]
+        w, l, ng, gate, source, drain = item[2:8]
         mos = devices.get(kind, w, l, ng)
         x = mos.place(x, y + mos.wf if mirror else y, mirror, gate=gate, source=source,
                       drain=drain, level=level, reach=reach) + GAP
@@ -476,7 +476,7 @@ def hold_pair(d, devices, axis, y, kind, mirror, level, bulk, pair):
     """The hold switches of g2a and g2b, mirrored about x = axis between dummies and ties. Each
     held node's stub has a guard stub of bulk outside it and its switch's gate stub inside, and no
     other stub enters between the guards. Returns the pair's x extent."""
-    (name1, w, l, ng, gate, source1, drain1), (name2, _, _, _, _, source2, drain2) = pair
+    (_, w, l, ng, gate, source1, drain1), (_, _, _, _, _, source2, drain2) = pair
     mos = devices.get(kind, w, l, ng)
     r = mos.reach
     x1, x2 = snap(axis - GAP / 2 - r), snap(axis + GAP / 2)
@@ -578,7 +578,7 @@ def res_array(d, x0, y0):
 
     def spur(key, x1, x2, y1, y2):
         """Metal3 from a via array on a pad (y1, y2) to its strap, with a via array there."""
-        lo, hi, metals = straps[key]
+        lo, hi, _ = straps[key]
         d.array(x1, y1, x2, y2, 1, 3)
         d.box("Metal3", x1, min(y1, lo), x2, max(y2, hi))
         d.array(x1, lo, x2, hi, 3, 4)
@@ -778,7 +778,7 @@ def draw_core():
     side = CH[0][1]
     axis = side + 1.2 + CH_SPACE / 2
     x = 0.0
-    for k, (name, side, top_net, bottom_net) in enumerate(CH):
+    for k, (_, side, top_net, bottom_net) in enumerate(CH):
         cap = d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"})
         d.top.insert(db.DCellInstArray(cap.cell_index(), db.DCplxTrans(1, 0, False, db.DVector(x + 0.6, 0.6))))
         sign = -1 if k == 0 else 1
@@ -858,11 +858,11 @@ def draw_core():
     lower_right = x_rz + 3.0
 
     # resistor array beside them
-    array_box = res_array(d, lower_right + 12.0, y_array)
+    res_array(d, lower_right + 12.0, y_array)
 
     # Cc beside the upper band, from the channel's bottom edge; its tabs meet the out and ccz
     # tracks' right ends
-    name, side, top_net, bottom_net = CC
+    _, side, top_net, bottom_net = CC
     x_cc = snap(upper_right + 4.0)
     cap = d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"})
     d.top.insert(db.DCellInstArray(cap.cell_index(), db.DCplxTrans(1, 0, False, db.DVector(x_cc + 0.6, y_channel + 0.6))))
@@ -873,7 +873,7 @@ def draw_core():
     if max(x for net, x, y, level in d.stubs) > x_ccz - 1.5:
         raise ValueError("a stub runs into Cc's tabs")
     d.route(y_channel, CHANNEL_TRACKS, ("g2a", "g2b"), PORTS,
-            apart=[(gate, side) for gate in ("azs", "azsb") for side in ("out", "vref")])
+            apart=[(gate, other) for gate in ("azs", "azsb") for other in ("out", "vref")])
     y = d.tracks[bottom_net]
     d.box("Metal5", x_out - 0.3, y - 0.3, x_cc + 1.0, y + 0.3)
     d.stack(x_out, y, 4, 5)
