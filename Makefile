@@ -111,7 +111,7 @@ test: test-measure rtl layout
 	done; \
 	python3 tools/run_record.py write build/signoff $(CONFIG_NAMES)
 
-test-measure: venv
+test-measure: venv extract
 	$(PYTHON) -m pytest -q tests
 
 test-seq:
