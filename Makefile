@@ -17,7 +17,7 @@ VVP := build/rtl/jasmine_seq.vvp build/rtl/jasmine_seq_bench.vvp
 CONFIG_NAMES := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
 .PHONY: channel mismatch mismatch-record crossings test test-measure test-seq rtl venv \
-        layout layout-png rules extract post model model-records seq flow datasheet
+        layout layout-png rules extract loads post model model-records seq flow datasheet
 
 # --- argument checks
 check_range = case "$(RANGE)" in hi|lo) ;; *) echo "error: RANGE=$(RANGE): use RANGE=hi or RANGE=lo" >&2; exit 2;; esac
@@ -131,6 +131,10 @@ rules: layout
 
 extract: layout
 	signoff extract signoff/core.toml core
+
+# the extracted core's wire loads for the loop benches (benches/loop_loads.inc)
+loads: extract
+	python3 tools/core_loads.py build/extracted/core.spice benches/loop_loads.inc
 
 post: layout rtl venv
 	signoff sim signoff/core.toml offset --corner tt,ss_cold,ff_hot --out build/post/core

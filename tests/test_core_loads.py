@@ -76,3 +76,13 @@ def test_usage():
     result = subprocess.run([sys.executable, TOOL], capture_output=True,
                             text=True, timeout=60)
     assert result.returncode == 2 and "usage" in result.stderr
+
+
+def test_committed_loads_follow_the_extraction(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    netlist = os.path.join(ROOT, "build", "extracted", "core.spice")
+    assert os.path.isfile(netlist), "no extracted core: run `make extract` first"
+    with open(os.path.join(ROOT, "benches", "loop_loads.inc")) as f:
+        committed = f.read().splitlines()
+    fresh = core_loads.include("build/extracted/core.spice")
+    assert committed == fresh, "benches/loop_loads.inc is stale: run `make loads`"

@@ -159,6 +159,7 @@ It then records the commit behind the runs (build/signoff/record.json), and
 | `make layout`, `make layout-png` | draw the core (build/gds/core.gds) and its picture |
 | `make rules` | LU.b and wide-metal spacing on the core's GDS (tools/layout_rules.py) |
 | `make extract` | the core's extracted netlist (`signoff extract`) |
+| `make loads` | benches/loop_loads.inc, the extracted core's capacitances on the nodes that the loop benches place as schematics (tools/core_loads.py); a test fails when the committed file differs from the extraction |
 | `make post` | offset, channel_hi and channel_lo at the three corners on the extracted core, written to doc/post_layout_table.md |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow (flow/run.sh, in build/flow/run); prints the routed block's slacks at the slow and fast corners and its violations |
 | `make model` | the model bench at tt (`signoff sim`): block runs, fit, one pulse of the real-number model and channel_hi beside it; prints the model's figures and agree_pct |

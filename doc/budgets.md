@@ -23,15 +23,19 @@ fixed-seed samples) gave these sigmas:
 
 | term | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| mirror_err_pct | 0.199 % | 0.224 % | 0.181 % |
+| mirror_err_pct | 0.165 % | 0.183 % | 0.152 % |
 | ratio_err_pct | 0.057 % | 0.057 % | 0.057 % |
-| offset_err_pct | 0.00002 % | 0.00003 % | 0.00004 % |
+| offset_err_pct | 0.00001 % | 0.00003 % | 0.00004 % |
 | gain_err_pct (nominal, not a spread) | 0.0010 % | 0.0009 % | 0.0011 % |
 
-Three sigma of the mirror term reads 0.67 % at ss_cold, above its 0.6 % line,
-from ten samples (whose sigma is itself uncertain by about a quarter). The
-margin line covers it, and the whole error under mismatch is the row
-hi_error and the 100-sample run in doc/mismatch.md. The offset term here is
+Three sigma of the mirror term reads 0.55 % at ss_cold, within its 0.6 %
+line, from ten samples (whose sigma is itself uncertain by about a quarter).
+With 8 um gates it read 0.67 %. A wider gate lowers Vov and gained almost
+nothing in the same runs (0.66 % at 40u/8u), while 10 um gates raise Vov and
+the area together. The drawing puts the mirror in common centroid, which
+removes the gradient error that these runs do not simulate (the kit's
+mismatch models carry no position). The whole error under mismatch is the
+row hi_error and the 100-sample run in doc/mismatch.md. The offset term here is
 the operating point's; the transient's residual offset, with charge
 injection, droop and the ramp error, is the offset bench's.
 

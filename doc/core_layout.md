@@ -9,7 +9,7 @@ never committed. The picture below comes from `make layout-png`.
 
 ## Floorplan
 
-The core is 227.7 um wide and 129.6 um high (29,500 um2). A routing channel
+The core is 229.6 um wide and 129.6 um high (29,757 um2). A routing channel
 of 16 Metal4 tracks runs across it between a vss rail below and a vdd rail
 above. Below the channel sit the holding capacitors over the NMOS devices,
 the tail's and the loads' cascodes above them, Rz upright beside them and the
@@ -31,7 +31,7 @@ other side, and its drains by a Metal2 bar across the middle.
 
 | group | arrangement |
 |---|---|
-| input mirror (MP1, MP2, 30u/8u) | four units of 7.5u a side in two rows, ABBA over BAAB, in a vdd well |
+| input mirror (MP1, MP2, 30u/10u) | four units of 7.5u a side in two rows, ABBA over BAAB, in a vdd well |
 | Gm1 pair (M1A, M1B, 80u/4u each) | four units of 20u a side (2 fingers each) in two rows, ABBA over BAAB, in one well on tail1 |
 | folding sinks (MNFA, MNFB, 32u/8u) | two units of 16u a side, ABBA |
 | loads (MPLA, MPLB, 32u/8u) | two units of 16u a side, ABBA |
@@ -120,9 +120,9 @@ wide-metal violation on the same GDS.
 |---|---|---|
 | DRC (kit's KLayout deck) | no violation | 6 s |
 | LVS | 57 devices and 15 ports match | 1.6 s |
-| extraction | 1706 fF of wiring (core.wiring_fF) | 1.3 s |
-| area | 29,500 um2 (core.area_um2) | |
-| core_offset, extracted core | 10.6 uV at tt, 16.4 uV at ss_cold, 11.9 uV at ff_hot | 26 s |
+| extraction | 1721 fF of wiring (core.wiring_fF) | 1.3 s |
+| area | 29,757 um2 (core.area_um2) | |
+| core_offset, extracted core | 10.5 uV at tt, 16.3 uV at ss_cold, 12.1 uV at ff_hot | 26 s |
 | planted fault layout_gm1_row | caught by LVS | 2.7 s |
 
 The planted fault (tests/faults/layout_gm1_row.patch) types one unit of the
@@ -138,24 +138,16 @@ core_offset, through signoff/core.toml) and one pulse of each range at the
 three corners on the extracted core, and writes
 [post_layout_table.md](post_layout_table.md).
 
-On commit e4b0bc0 the offset bench gives the extracted core +6.3 uV at the
-cathodic end and -10.6 uV at the anodic end at tt
-(`signoff sim signoff/core.toml offset --corner tt`), against +19.1 uV and
-+2.3 uV for the schematic
-(`signoff sim signoff/jasmine.toml offset --corner tt --schematic --samples 0`).
-`signoff sim signoff/jasmine.toml channel_hi --corner tt` on the same
-extracted core gives an error of 0.033 % and, over its 10 mismatch samples,
-at most 0.44 %.
-
-The wiring capacitance of the amplifier's internal nodes in
-build/extracted/core.spice, each node's capacitances to vss and to every
-other net summed:
-
-| node | fa | fb | ca | o1 | out | g1n |
-|---|---|---|---|---|---|---|
-| wiring (fF) | 92.9 | 89.8 | 130.5 | 52.2 | 102.6 | 95.6 |
+`signoff run signoff/core.toml` gives the extracted core -6.4 uV at the
+cathodic end and +10.5 uV at the anodic end at tt (vos_cath_v and vos_anod_v
+in its offset bench's run.log), against -19.1 uV and -2.3 uV for the
+schematic (`signoff sim signoff/jasmine.toml offset --corner tt --schematic
+--samples 0`). The channel's figures on the
+extracted core are in [post_layout_table.md](post_layout_table.md).
 
 The loop benches (loop_hi, loop_lo, loop_az, az_noise, offset_raw,
 budget_hi) place the core's children one by one through
 benches/loop_parts.inc, to reach Ch's nodes. They run on the children's
-schematics, which carry no estimated wire loads.
+schematics, with the extracted core's capacitances on the amplifier's
+internal nodes from benches/loop_loads.inc (`make loads`; a test fails when
+that file differs from the extraction).
