@@ -176,8 +176,8 @@ the fix (or that it is still open). Figures are from the runs named.
   keeps each held node away from its switch's other side, and equal space
   around the two capacitors brought it to 29 uV. The rest of the difference went away with the
   bench's drive of the switches (the note below): with the controls through
-  the level shifters, the extracted core reads 15.9 uV at tt and the
-  schematic 19.1 uV. The row core_offset holds the extracted core.
+  the level shifters, that drawing read 15.9 uV at tt and the schematic
+  19.1 uV. The row core_offset holds the extracted core.
 
 ## Offset bench read higher than the channel it stands for
 - Symptom: with the electrode driven through the bridge, the offset bench
@@ -232,3 +232,35 @@ the fix (or that it is still open). Figures are from the runs named.
   near 0 V after the cathodic phase, so closing SP2 moves no charge.
 - Fix: the bench's anodic phase runs 110 us, which leaves the electrode at
   -0.1 V and gives SP2 a current at the short.
+
+## Offset of 159 uV on the first compacted core
+- Symptom: once nets shared tracks and the channel was folded, the offset
+  bench read 159 uV at tt on the extracted core.
+- Cause: azs and azsb coupled unequally into the two held nodes and into
+  out and vref. Runs of signoff's offset deck on copies of the extracted
+  netlist with groups of couplings removed put the whole shift on those
+  couplings.
+- Fix: the hold switches are drawn as mirror-image pairs with guard stubs
+  and kept-out zones, paired stubs run to equal length, and the azs and azsb
+  tracks keep away from out and vref. azs now couples 6.85 and 6.87 fF into
+  g2a and g2b, and core_offset reads 10.5 uV at tt (layout/core.py and
+  doc/core_layout.md).
+
+## Force and sense spurs of R2's bottom on one pad
+- Symptom: the test of the Kelvin straps, which reads the GDS, found the
+  bottom force spur and the bottom sense spur standing on one shared pad
+  extension. LVS could not see it, because both straps carry one port.
+- Cause: the compacted array gave each unit's bottom pad a single
+  extension that both spurs reached.
+- Fix: each spur has its own extension from the unit's pad, and the test
+  (tests/test_layout_match.py) holds each sense strap to its own units'
+  pads and apart from its force strap.
+
+## Mirror term above its budget line
+- Symptom: budget_hi at ss_cold with 10 samples read a 3 sigma mirror term of
+  0.67 %, above its 0.6 % line.
+- Cause: the main pair's 30u/8u gates. A wider gate only lowers Vov, so
+  40u/8u read 0.66 %.
+- Fix: 30u/10u gates, 0.55 % at ss_cold (0.50 % at tt, 0.46 % at ff_hot), in
+  budget_hi's runs on the schematic. The common-centroid drawing removes
+  the gradient error that these runs do not simulate.
