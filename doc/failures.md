@@ -253,7 +253,7 @@ the fix (or that it is still open). Figures are from the runs named.
 - Cause: the compacted array gave each unit's bottom pad a single
   extension that both spurs reached.
 - Fix: each spur has its own extension from the unit's pad, and the test
-  (tests/test_layout_match.py) holds each sense strap to its own units'
+  (tests/test_layout_core.py) holds each sense strap to its own units'
   pads and apart from its force strap.
 
 ## Mirror term above its budget line
