@@ -59,8 +59,9 @@ def phase(tr, peak, tf, i0, i1, length=100.0):
 
 def drive(tr, peak, tf, i0, i1):
     """Settling of the driver's current of the same shape, from the
-    pre-phase's start to the phase end (104 us)."""
-    return phase(tr, peak, tf, i0, i1, length=104.0)["settle"]
+    pre-phase's start (104 us to the phase end), up to the hand-over 4 us
+    later."""
+    return min(phase(tr, peak, tf, i0, i1, length=104.0)["settle"], 4.0)
 
 
 def interphase(cath, anod_tr, anod_peak, gap=10.0, tail=0.2):
@@ -112,7 +113,7 @@ PULSE_A = {
 B_CATH = phase(0.5, 1.020, 0.5, 0.997, 0.995)
 B_ANOD = phase(1.5, 1.060, 1.5, 1.015, 1.012)
 B_DRV = (drive(0.4, 1.030, 0.3, 0.998, 0.997),     # cathodic, 0.616
-         drive(1.5, 1.060, 3.5, 1.004, 1.003))     # anodic, 4.436
+         drive(1.5, 1.060, 3.5, 1.004, 1.003))     # anodic, 4.436 capped at 4
 B_SHORT_AT_S0 = -0.3 * (1 - (1 - EDGE) / 4)
 B_AFTER_A1 = ((1.012 - 0.3) / 2 * EDGE
               + (-0.3 + B_SHORT_AT_S0) / 2 * (1 - EDGE))
@@ -123,7 +124,8 @@ PULSE_B = {
     "i_cath_ua": B_CATH["mean"] * 1e3,
     "i_anod_ua": B_ANOD["mean"] * 1e3,
     "settle_us": max(B_CATH["settle"], B_ANOD["settle"]),  # anodic, 2.762
-    # anodic: past the hand-over at pa0 + 4 us
+    # anodic: not settled by the hand-over at pa0 + 4 us, so the whole
+    # pre-phase
     "settle_loop_us": max(B_DRV),
     "imbalance_pct": abs(B_NET) / B_CATH["charge"] * 100,  # net > 0
     "iq_ua": max(105, 175),                               # phase, 175
@@ -151,8 +153,8 @@ NGSPICE = {
     "i_cath_ua": 985.0,
     "i_anod_ua": 1005.0,
     "settle_us": TAU * math.log(100) + 0.0005,
-    # the driver's current steps 0.5 ns after pc0 through 0.8 us
-    "settle_loop_us": 0.8 * math.log(100) + 0.0005,
+    # the driver's current steps 0.5 ns after pc0 through 0.4 us
+    "settle_loop_us": 0.4 * math.log(100) + 0.0005,
     "imbalance_pct": abs(NG_NET) / NG_QC * 100,
     # idle 125 + 5 uA; phase: 20 uA more while n1 is high, 125 + 20 + 5
     "iq_ua": max(130, 150),
@@ -217,7 +219,7 @@ def test_the_cases_pick_each_worst_both_ways():
     assert A_CATH["settle"] > A_ANOD["settle"]
     assert B_ANOD["settle"] > B_CATH["settle"]
     assert A_DRV[0] > 2 * A_DRV[1] and B_DRV[1] > 2 * B_DRV[0]
-    assert B_DRV[1] > 4.0   # after the anodic hand-over
+    assert B_DRV[1] == 4.0   # not settled by the anodic hand-over
     assert A_NET < 0 < B_NET
     assert NGSPICE["err_pct"] == pytest.approx(1.5)   # the worse is below
     # both phases' figures differ, so a swap of phases shows
@@ -254,24 +256,23 @@ def test_unsettled_phase_counts_whole():
                                                   rel=1e-5)
 
 
-def test_ringing_loop_reads_its_whole_window():
+def test_ringing_loop_reads_its_last_swing_before_the_hand_over():
     """loop_ringing.dat is pulse_a with the driver's current ringing +-3%
-    about 1 mA in a 1 us triangle from pa0 + 1 us to the anodic end. Its
-    phase-end mean is 1 mA, and 0.1 us before the end, where the window
-    ends, it is still on its swing up from 0.97 mA at pa0 + 103.75 us: 1.2%
-    low. It reads the whole window."""
+    about 1 mA in a 1 us triangle from pa0 + 1 us to the anodic end, which
+    is also its phase-end mean. Its last exit before the hand-over at
+    pa0 + 4 us is on the swing up from -3% at pa0 + 3.75 us, a third of the
+    way to +3%."""
     got = jm.channel(jm.read_wrdata(case("loop_ringing.dat")))
-    assert got["settle_loop_us"] == pytest.approx(104 - 0.1, rel=1e-9)
+    assert got["settle_loop_us"] == pytest.approx(3.75 + 0.5 / 3, rel=1e-6)
     assert got["settle_us"] == pytest.approx(PULSE_A["settle_us"], rel=1e-6)
 
 
 @pytest.mark.parametrize("name, settle", [
-    # 103.8 us after pc0, down from 1.05 mA through 1.01 * 1.0001 mA in 2 ns;
-    # the spike's 0.1 pC lifts the phase-end mean to 1.0001 mA
-    ("loop_late_spike.dat", 103.8 + 0.002 * (1.05 - 1.01 * 1.0001) / 0.05),
-    # inside the last 0.1 us: only the rise to 0.99 * 1.0001 mA in 1 us counts
-    ("loop_end_spike.dat", 0.99 * 1.0001)])
-def test_loop_window_ends_before_the_phase(name, settle):
+    # 3.8 us after pc0, down from 1.05 mA through 1.01 mA in 2 ns
+    ("loop_spike_before.dat", 3.8 + 0.002 * (1.05 - 1.01) / 0.05),
+    # after the hand-over: only the rise to 0.99 mA in 1 us counts
+    ("loop_spike_after.dat", 0.99)])
+def test_loop_window_ends_at_the_hand_over(name, settle):
     got = jm.channel(jm.read_wrdata(case(name)))
     assert got["settle_loop_us"] == pytest.approx(settle, rel=1e-6)
 

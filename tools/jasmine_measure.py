@@ -12,7 +12,6 @@ SETTLE_BAND = 0.01    # settling band: 1% of the phase-end current
 IDLE_SPAN = 5e-6      # idle supply: the last 5 us before pc0
 MIN_PRE = 1e-6        # a pre-phase lasts at least one 1 MHz clock period
 GAP_SETTLE = 0.5e-6   # interphase current: from the cathodic end + 0.5 us
-LOOP_GUARD = 0.1e-6   # loop settling: the window ends 0.1 us before the phase
 MARGIN_FROM = 30e-6   # low electrode margin: from 30 us, after power-up
 MARGIN = 0.3          # electrode margin: to vss - 0.3 V
 BRIDGE_COLUMNS = ("time", "isp1", "isp2", "isn1", "isn2", "n1", "n2", "p1",
@@ -243,10 +242,10 @@ def channel(w):
                         of the last 1 us), from phase start, the worse phase
         settle_loop_us  last time idrv, the driver's current, leaves 1% of its
                         phase-end value, from the pre-phase's start (pc0,
-                        pa0) to 0.1 us before the phase end, the worse phase;
-                        the whole window when it never settles. The edges
-                        that end a phase couple into R2's node (1.1% at
-                        10 uA, ff_hot) just before their midpoint.
+                        pa0) to the hand-over (c0, a0), the worse phase; the
+                        whole pre-phase when it has not settled by then.
+                        What follows the hand-over is the bridge's
+                        (settle_us).
         imbalance_pct   |integral of ie over pc0..s0| / charge of c0..c1 * 100
         iq_ua           the larger of idd + iddl over the 5 us before pc0 and
                         idd + iddl - |ie| over the cathodic phase's second half
@@ -280,8 +279,7 @@ def channel(w):
         if not drive > 0:
             raise MeasureError(f"the driver's current idrv is not positive at "
                                f"the {name} end")
-        loop.append(settle_time(t, w["idrv"], start, t1 - LOOP_GUARD, drive)
-                    * 1e6)
+        loop.append(settle_time(t, w["idrv"], start, t0, drive) * 1e6)
         drawn = integral(t, a, t0, t0 + SETTLED_FROM)[0]
         qstart.append((inom * SETTLED_FROM - drawn) * 1e9)
     qc = integral(t, a, *cath)[0]

@@ -165,7 +165,7 @@ def pulse(cath, anod, i_pc, i_pa, idle, idle_step, excess, excess_early,
 def ngspice_pulse(name):
     """The same kind of pulse written by ngspice: a PWL shape through a
     0.5 us RC, 2 us pre-phases, 20 us phases, 2 us gap, and the driver's
-    current stepping at each pre-phase's start through 0.8 us (cathodic) and
+    current stepping at each pre-phase's start through 0.4 us (cathodic) and
     0.3 us (anodic); the deck lists `time` in wrdata, so ngspice writes the
     scale twice."""
     deck = """* channel-shaped waveforms for the measurement's format test
@@ -175,7 +175,7 @@ R1 s f 1k
 C1 f 0 0.5n
 Vd1 d1 0 PWL(0 0 6u 0 6.001u 0.985 28u 0.985 28.001u 0)
 Rd1 d1 fd1 1k
-Cd1 fd1 0 0.8n
+Cd1 fd1 0 0.4n
 Vd2 d2 0 PWL(0 0 30u 0 30.001u 1.005 52u 1.005 52.001u 0)
 Rd2 d2 fd2 1k
 Cd2 fd2 0 0.3n
@@ -324,17 +324,19 @@ def main():
           numbers(pulse(**dict(base, drv_anod=ringing(PA0, A1, 1e-3, 30e-6,
                                                        1 * US))), COLUMNS),
           ": the driver's current rings +-3% through the anodic phase")
-    # A 5% spike of the driver's current 0.2 us and 0.05 us before the
-    # cathodic end, on a current that rises straight to 1 mA in 1 us.
-    for name, before in (("loop_late_spike.dat", 0.2 * US),
-                         ("loop_end_spike.dat", 0.05 * US)):
-        at = C1 - before
+    # A 5% spike of the driver's current 0.2 us before and 0.05 us after
+    # the cathodic hand-over, on a current that rises straight to 1 mA in
+    # 1 us.
+    for name, offset in (("loop_spike_before.dat", -0.2 * US),
+                         ("loop_spike_after.dat", 0.05 * US)):
+        at = C0 + offset
         flat = [(PC0, 0), (PC0 + 1 * US, 1e-3), (at - 2e-9, 1e-3),
                 (at, 1.05e-3), (at + 2e-9, 1e-3), (C1, 1e-3)]
+        side = "before" if offset < 0 else "after"
         write(name, COLUMNS,
               numbers(pulse(**dict(base, drv_cath=flat)), COLUMNS),
-              f": the driver's current 5% high for 4 ns {before / US:g} us "
-              "before the cathodic end")
+              f": the driver's current 5% high for 4 ns {abs(offset) / US:g} us "
+              f"{side} the cathodic hand-over")
     write("no_anodic.dat", COLUMNS,
           numbers(pulse(**base, anodic=False), COLUMNS), ": n2 never rises")
     write("swapped_sign.dat", COLUMNS,

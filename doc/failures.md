@@ -214,15 +214,22 @@ the fix (or that it is still open). Figures are from the runs named.
 - Fix: the deck names the build relative to the run folder, and the bench
   fails on the two warnings of a co-simulator that did not start.
 
-## Loop settling read the end of the low-range phase
-- Symptom: the first cut of settle_loop_us read 104 us on channel_lo at
-  ff_hot, a whole phase, while the driver's current had settled within
-  1.5 us of the pre-phase's start.
-- Cause: the edges that end a phase couple into R2's node just before
-  their midpoint and move the driver's current by 1.1 % of 10 uA there.
-- Fix: the settling window ends 0.1 us before the phase end
-  (tools/jasmine_measure.py), so it judges the loop and not the phase's
-  end.
+## Loop settling read the phase's end and the hand-over
+- Symptom: the first cut of settle_loop_us, taken from the pre-phase's
+  start to the phase end, read 104 us on channel_lo at ff_hot, a whole
+  phase. With the window ending 0.1 us before the phase end, `make
+  crossings` read 4.02 us on channel_hi at ff_hot_3v0 and fs_hot_3v0, above
+  the 3 us row, while the driver's current had settled within 0.6 us of the
+  pre-phase's start.
+- Cause: the edges that end a phase couple into R2's node and move the
+  driver's current by 1.1 % of 10 uA there. At the crossings with fast
+  NMOS at 3.0 V and 85 C the hand-over of the tops moves it by more than 1 %
+  for about 20 ns. Both are the bridge's events, which settle_us already
+  judges on the electrode's current.
+- Fix: the settling window ends at the hand-over (tools/jasmine_measure.py),
+  and a current that has not settled by then reads the whole pre-phase. On
+  the same waveforms the crossings read 0.34-0.73 us on the high range and
+  0.88-1.81 us on the low range.
 
 ## Bridge order bench: no current in SP2 at the short
 - Symptom: once hbridge_order judged conduction on the switch currents,
