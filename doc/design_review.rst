@@ -243,8 +243,9 @@ results table and in the runs that the last column names.
        that slowed to 3.9 us would still have read 0.016 us.
      - medium
      - The channel benches write the driver's current, and settle_loop_us is
-       its last exit from 1 % of the phase-end value from the pre-phase's
-       start. settle_us and its locked rows stay as they are.
+       its last exit from 1 % of the phase-end value between the pre-phase's
+       start and the hand-over. settle_us and its locked rows stay as they
+       are.
      - channel_hi, channel_lo (rows settle_loop_hi, settle_loop_lo);
        tests/test_measure.py (a slow and a fast phase in both orders, a
        current that never settles)
@@ -284,3 +285,61 @@ results table and in the runs that the last column names.
        the loop benches include.
      - loop_hi, loop_lo, loop_az (rows pm_hi, pm_lo, pm_autozero);
        tests/test_core_loads.py
+   * - SC-11
+     - Nothing checked a common centroid: a fully segregated resistor array
+       passed DRC, LVS, extraction and the rules script.
+     - medium
+     - layout/core.py records each unit's centre as it places it, and a test
+       holds the centroids of R1, R2hi and R2lo, of the mirror's, Gm1's,
+       the sinks' and the loads' two sides within 0.05 of a unit pitch. A
+       planted patch swaps the array's first two units and must fail it.
+     - tests/test_layout_core.py (with tests/faults/layout_centroid_swap.patch),
+       tests/test_layout_match.py
+   * - SC-12
+     - The input mirror, the largest budget term, was drawn AB AB AB with its
+       two sides' centroids 9.9 um apart and one side at the well's edge, and
+       its 3 sigma term read 0.67 % at ss_cold against its 0.6 % line.
+     - medium
+     - The mirror is drawn ABBA over BAAB with a dummy at each row end, every
+       matched MOS row has end dummies, and Gm2's pair is side by side. The
+       mirror's gates are 10 um long (was 8 um), so its term reads 0.55 % at
+       ss_cold.
+     - tests/test_layout_core.py (centroids); budget_hi with 10 samples at
+       three corners (doc/budgets.md)
+   * - SC-13
+     - LVS passed an R1 unit whose length differed by 8 % between schematic
+       and layout, because its tolerance is wider than the ratio budget.
+     - medium
+     - A test holds every rppd unit of the extracted array, dummies
+       included, to the schematic's width and length, and Rz to its own.
+       ``make test-measure`` extracts the core first, and the test fails
+       when the netlist is missing.
+     - tests/test_layout_core.py, tests/test_layout_match.py
+   * - SC-14
+     - 17 Ohm of metal in series with R1 was never simulated, because
+       extraction is capacitance only, and it did not track R2 (about
+       0.09 % at 27 C).
+     - medium
+     - Wider links on two metals bring it to 2.15 Ohm (0.011 %), and the 1 mA
+       force path to 0.9 Ohm. Both hand figures stand in layout/README.md
+       and the metal line of doc/budgets.md.
+     - Hand figure in layout/README.md, read against the drawing
+   * - SC-15
+     - R2hi's force and sense straps carried one label on one port, so LVS
+       could not show that the sense switch reaches the sense strap.
+     - medium
+     - The core keeps one port per range, because the port order is
+       fixed, so the Kelvin path is checked from the drawing instead: each
+       sense strap touches only its own units' pads and is a net apart
+       from its force strap. The check found the bottom force and sense
+       spurs on one shared pad, which now are apart.
+     - tests/test_layout_core.py, tests/test_layout_match.py
+   * - SC-16
+     - The core covered 47,178 um2, of which a 34-track channel, one track a
+       net, took about 12,000.
+     - low
+     - Nets whose spans do not overlap share a track (29 nets on 16), the
+       empty bands are folded and the holding capacitors sit over the NMOS
+       devices: 29,757 um2.
+     - signoff run signoff/core.toml (figure core.area_um2, DRC, LVS and
+       the row core_offset)

@@ -13,13 +13,14 @@ import run_record
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 MIXED = "extracted core, other blocks schematic"
+LOADED = "schematic, with the extracted core's wire loads"
 BENCH_SOURCES = {
     "channel_hi": MIXED, "channel_lo": MIXED, "compliance": MIXED, "offset": MIXED,
-    "offset_comp": MIXED, "powerup": MIXED, "loop_hi": "schematic", "loop_lo": "schematic",
-    "loop_az": "schematic", "az_noise": "schematic", "hbridge_order": "schematic",
+    "offset_comp": MIXED, "powerup": MIXED, "loop_hi": LOADED, "loop_lo": LOADED,
+    "loop_az": LOADED, "az_noise": LOADED, "hbridge_order": MIXED,
     "seq": "RTL and model", "flow": "routed sequencer",
-    "model": "model and " + MIXED, "rules": "core layout (GDS)", "offset_raw": "schematic",
-    "budget_hi": "schematic", "seq_cosim": "RTL with the kit's buffers",
+    "model": "model and " + MIXED, "rules": "core layout (GDS)", "offset_raw": LOADED,
+    "budget_hi": LOADED, "seq_cosim": "RTL with the kit's buffers",
 }
 SHORT_US = 1000     # the product's short after every pulse (SHORT_CYC, checked by the seq bench)
 
@@ -151,7 +152,10 @@ EXTRA = [
      "uV", "sigma"),
     ("Noise sampled onto Ch, at the input (estimate from .noise)", "az_noise", "vn_in_uv",
      "uV rms", "max"),
-    ("Model against transistors, full-scale error", "model", "agree_pct", "% of FS", "max"),
+    ("Model against transistors, high-range current, worse phase", "model", "agree_pct",
+     "% of FS", "max"),
+    ("Model against transistors, low-range current at ISET 1 uA, worse phase", "model",
+     "agree_lo_pct", "% of FS", "max"),
     ("Hold droop over 1 ms", "model", "droop_uv_1ms", "uV", "max", "model"),
 ]
 
