@@ -144,11 +144,12 @@ which CI prints.
     bash .ci/run                               # installs what is missing, then `make test`
     make channel RANGE=hi ISET=10u CORNER=tt   # one pulse of the whole channel
 
-`make test` is the test command: the project's pytest tests, the core's
-layout, then `signoff run` on every configuration in signoff/ (core.toml,
-then jasmine.toml). Its last line is signoff's verdict on jasmine.toml.
-It then records the commit behind the runs (build/signoff/record.json), and
-`make datasheet` refuses runs of another commit or of a tree with changes.
+`make test` is the test command: the core's layout and extraction, the
+project's pytest tests, then `signoff run` on every configuration in
+signoff/ (core.toml, then jasmine.toml). Its last line is signoff's verdict
+on jasmine.toml. The commit behind the runs is written quietly beside them
+(build/signoff/record.json), and `make datasheet` refuses runs of another
+commit or of a tree with changes.
 
 | target | what it does |
 |---|---|
@@ -212,7 +213,9 @@ Planted faults, each a patch applied to a copy by signoff:
 tests/faults/miller_cap_decimal.patch (row pm_hi must fail),
 tests/faults/r2hi_unit_dropped.patch (row model_error must fail),
 tests/faults/layout_gm1_row.patch (LVS of the core must fail) and
-tests/faults/seq_gap_length.patch (row seq_bench must fail).
+tests/faults/seq_gap_length.patch (row seq_bench must fail). A test of the
+drawing applies tests/faults/layout_centroid_swap.patch, which swaps two
+units of the resistor array, and the centroid check must fail it.
 
 ## Bench run times
 
