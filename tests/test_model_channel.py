@@ -131,20 +131,17 @@ def test_hold_only_where_azs_falls_from_1(tmp_path):
     assert f["after_autozero_ua"] == pytest.approx(1000, abs=0.01)
 
 
-def test_two_instances_read_two_parameter_files(tmp_path):
-    # 200 mV * 1.002 over 200 Ohm, 200 mV over 400 Ohm
+# 200 mV * 1.002 over 200 Ohm, 200 mV over 400 Ohm, in both orders
+@pytest.mark.parametrize("file_a, file_b, i_a, i_b", [
+    ("model_params_mirror.txt", "model_params_r2hi_400.txt", 1002, 500),
+    ("model_params_r2hi_400.txt", "model_params_mirror.txt", 500, 1002)])
+def test_two_instances_read_two_parameter_files(tmp_path, file_a, file_b, i_a, i_b):
     result, f = bench(tmp_path, "model_two_channels_tb",
-                      f"+params_a={os.path.join(CASES, 'model_params_mirror.txt')}",
-                      f"+params_b={os.path.join(CASES, 'model_params_r2hi_400.txt')}")
+                      f"+params_a={os.path.join(CASES, file_a)}",
+                      f"+params_b={os.path.join(CASES, file_b)}")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert f["i_a_ua"] == pytest.approx(1002, abs=0.01)
-    assert f["i_b_ua"] == pytest.approx(500, abs=0.01)
-
-    result, f = bench(tmp_path, "model_two_channels_tb",
-                      f"+params_b={os.path.join(CASES, 'model_params_mirror.txt')}",
-                      f"+params_a={os.path.join(CASES, 'model_params_r2hi_400.txt')}")
-    assert f["i_a_ua"] == pytest.approx(500, abs=0.01)
-    assert f["i_b_ua"] == pytest.approx(1002, abs=0.01)
+    assert f["i_a_ua"] == pytest.approx(i_a, abs=0.01)
+    assert f["i_b_ua"] == pytest.approx(i_b, abs=0.01)
 
 
 def test_instance_without_its_parameter_file_is_fatal(tmp_path):
