@@ -25,8 +25,11 @@ only on the process and the supply.
 loop_lo, loop_az, az_noise, hbridge_order, powerup) and one pulse of each
 range (channel_hi, channel_lo, compliance) once at every crossing, outside
 CI, and writes [crossings_table.md](crossings_table.md). The run of commit
-d6afafd (extracted core, the other blocks on their schematics) met every
-row at every crossing, so no block was changed and no crossing was added to
-the sign-off configuration. The low range's error moves most. It is
+e8738ef (the redrawn core extracted, the other blocks on their schematics)
+met every row at every crossing, so no block was changed and no crossing was
+added to the sign-off configuration. The run before it, on commit 5007c27,
+missed settle_loop_hi at ff_hot_3v0 and fs_hot_3v0 (4.02 us). That was the
+measurement's window reaching past the hand-over, and the fix is in
+doc/failures.md. The low range's error moves most. It is
 largest at ff_hot_wcs (3.6 V, 85 C), as at the sign-off corner ff_hot, and
 about half of that at the 3.0 V crossings.
