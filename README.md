@@ -221,35 +221,36 @@ units of the resistor array, and the centroid check must fail it.
 
 Wall time of `signoff sim signoff/jasmine.toml BENCH --corner tt --samples 0
 -j 1` for each bench (one ngspice run at a time, four such commands side by
-side on this machine's 8 cores), 2026-12-25 at commit f002e0f. It includes
+side on this machine's 8 cores), 2026-12-25 at commit eb02462. It includes
 signoff's own set-up and the core's extraction. The budgets are a
 whole-channel transient of at most 60 s on one core, offset at most 15 s and
 loop runs at most 5 s.
 
 | bench | runs | s |
 |---|---|---|
-| channel_hi | 1 | 58.8 |
-| channel_lo | 1 | 54.0 |
-| compliance | 2 (-40 C, 85 C) | 113.0 |
-| offset | 1 | 19.5 |
-| offset_comp | 2 (-40 C, 85 C) | 49.9 |
-| loop_hi | 2 (four cases each) | 10.4 |
-| loop_lo | 2 (four cases each) | 11.8 |
-| loop_az | 2 | 2.7 |
-| az_noise | 1 | 1.8 |
-| offset_raw | 1 | 1.8 |
-| budget_hi | 1 | 1.7 |
-| hbridge_order | 1 | 6.2 |
-| powerup | 1 | 10.4 |
-| seq_cosim | 1 | 10.1 |
-| seq (Icarus, both builds) | 1 | 22.5 |
-| model (block runs, fit, model, channel_hi) | 1 | 53.9 |
-| flow (ORFS, its own cores) | 1 | 94.9 |
-| rules | 1 | 1.2 |
+| channel_hi | 1 | 50.8 |
+| channel_lo | 1 | 50.0 |
+| compliance | 2 (-40 C, 85 C) | 96.3 |
+| offset | 1 | 18.8 |
+| offset_comp | 2 (-40 C, 85 C) | 38.8 |
+| loop_hi | 2 (four cases each) | 7.7 |
+| loop_lo | 2 (four cases each) | 7.8 |
+| loop_az | 2 | 1.7 |
+| az_noise | 1 | 1.6 |
+| offset_raw | 1 | 1.3 |
+| budget_hi | 1 | 1.6 |
+| hbridge_order | 1 | 27.4 |
+| powerup | 1 | 10.2 |
+| seq_cosim | 1 | 8.4 |
+| seq (Icarus, both builds) | 1 | 17.8 |
+| model (block runs, fit, model and channel on both ranges) | 1 | 101.6 |
+| flow (ORFS, its own cores) | 1 | 64.8 |
+| rules | 1 | 1.0 |
 
-The offset bench now drives the electrode through the bridge and its
-controls through the level shifters, and takes about 19 s, above its 15 s
-budget; the compliance runs sit at the 60 s budget.
+The offset bench drives the electrode through the bridge and its controls
+through the level shifters, and takes about 19 s, above its 15 s budget.
+hbridge_order now runs the core and out_driver as well and takes 27 s, and
+the model bench runs its two channel transients one after the other.
 
 CI wall time: 628 s for `bash .ci/run` on a fresh clone of commit 6b03a36
 with an empty HOME on this machine's 8 cores (both signoff runs, the pytest
