@@ -128,10 +128,11 @@ and its first line says so.
 Row model_error holds the model's own full-scale error to 2 %. The planted
 fault tests/faults/r2hi_unit_dropped.patch deletes one of R2hi's ten units
 from res_array's schematic. The extracted core does not change, but the fit
-carries R2hi = 222 Ohm into the model. On a patched copy of commit 1cddf26,
-`signoff sim signoff/jasmine.toml model --corner tt` printed err_pct = 9.974
-(model) against 0.0356 (transistors, extracted core), missed rows model_error
-and model_agreement and exited with 1.
+carries R2hi = 222 Ohm into the model. In the CI run of commit d24f7b5
+(`signoff run signoff/jasmine.toml`, the fault's run at tt) the patched copy
+printed err_pct = 9.978 (model) against 0.0347 (transistors, extracted core)
+and agree_pct = 10.01, so rows model_error and model_agreement were missed.
+agree_lo_pct stayed at 0.021, since the low range runs on R2lo.
 
 ## Records
 
