@@ -94,30 +94,34 @@ from the extraction by tools/core_loads.py).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| main: high-range error at 1 mA | <= 2 % | 0.0356 | 0.0328 | 0.0432 |
-| hi_error: the same, worst of 10 mismatch samples | <= 2 % | 0.308 | 0.335 | 0.289 |
-| offset_residual: residual offset, worst of 10 samples | <= 300 uV | 19.9 | 24.7 | 12.3 |
-| core_offset: residual offset, signoff/core.toml | <= 300 uV | 15.9 | 22.0 | 7.40 |
-| lo_error: low-range error at 10 uA | <= 5 % | 0.420 | 0.325 | 0.721 |
+| main: high-range error at 1 mA | <= 2 % | 0.0347 | 0.0319 | 0.0424 |
+| hi_error: the same, worst of 10 mismatch samples | <= 2 % | 0.417 | 0.463 | 0.384 |
+| offset_residual: residual offset, worst of 10 samples | <= 300 uV | 13.0 | 18.2 | 13.1 |
+| core_offset: residual offset, signoff/core.toml | <= 300 uV | 10.5 | 16.3 | 12.1 |
+| lo_error: low-range error at 10 uA | <= 5 % | 0.426 | 0.325 | 0.731 |
 | charge_imbalance | <= 1 % | 0.0141 | 0.0119 | 0.0219 |
-| compliance: 2.2 V on the load at VDD 3.0 V | <= 1 % | 0.0341 | 0.0334 | 0.0348 |
-| pm_hi, pm_lo: current loop's phase margin | >= 50 deg | 80.2, 77.9 | 81.9, 80.1 | 77.8, 75.3 |
-| pm_autozero: nulling loop's phase margin | >= 50 deg | 88.9 | 89.1 | 88.8 |
-| settle_hi, settle_lo | <= 10 us | 0.016, 0.022 | 0.014, 0.021 | 0.017, 0.023 |
+| compliance: 2.2 V on the load at VDD 3.0 V | <= 1 % | 0.0334 | 0.0324 | 0.0342 |
+| pm_hi, pm_lo: current loop's phase margin | >= 50 deg | 79.0, 76.5 | 80.8, 78.8 | 76.4, 73.6 |
+| pm_autozero: nulling loop's phase margin | >= 50 deg | 88.9 | 89.0 | 88.7 |
+| settle_hi, settle_lo: electrode current from the hand-over | <= 10 us | 0.016, 0.022 | 0.014, 0.021 | 0.017, 0.023 |
+| settle_loop_hi, settle_loop_lo: driver current from the pre-phase's start | <= 3 us | 0.47, 1.29 | 0.47, 1.08 | 0.46, 1.50 |
 | quiescent | <= 200 uA | 100.9 | - | - |
-| model_agreement | <= 0.5 % | 0.0069 | 0.0059 | 0.0132 |
+| model_agreement, model_agreement_lo: model against transistors, worse phase | <= 0.5 % of FS | 0.003, 0.021 | 0.003, 0.013 | 0.010, 0.048 |
 | seq_bench, seq_reset | 0 | 0, 0 | - | - |
 | flow_setup, flow_hold (slow and fast Liberty corners, 5 % derate) | >= 0 ns | 9.07, 0.111 | - | - |
 | flow_violations | 0 | 0 | - | - |
-| lo_error_stretch (stretch) | <= 2 % | 0.420 | 0.325 | 0.721 |
-| offset_stretch (stretch) | <= 100 uV | 19.9 | 24.7 | 12.3 |
+| lo_error_stretch (stretch) | <= 2 % | 0.426 | 0.325 | 0.731 |
+| offset_stretch (stretch) | <= 100 uV | 13.0 | 18.2 | 13.1 |
 
-From the CI run of commit 6b03a36 (`bash .ci/run` on a fresh clone with an
-empty HOME, 2026-12-25): SIGNOFF PASS on signoff/core.toml (DRC, LVS,
-extraction, core_offset and the planted layout fault) and SIGNOFF PASS on
-signoff/jasmine.toml (39 rows at their corners and mismatch samples, and the
-three planted faults). Rows with `at` run at -40 C and 85 C within each
-corner.
+From the CI run of commit d24f7b5 (`bash .ci/run` on a fresh clone under a
+folder named Clone-CI, with an empty HOME, 2026-12-25): SIGNOFF PASS on
+signoff/core.toml (DRC, LVS, extraction, core_offset and the planted layout
+fault) and SIGNOFF PASS on signoff/jasmine.toml (42 rows at their corners
+and mismatch samples, and the three planted faults). Rows with `at` run at
+-40 C and 85 C within each corner. The loop benches' figures (pm_hi, pm_lo,
+pm_autozero) come from the core's children as schematics with the extracted
+core's wire loads; the other channel figures from the extracted core with
+bias_gen, out_driver, the level shifters and the bridge as schematics.
 
 Design notes and the rest of the figures are in doc/: the budgets
 (doc/budgets.md), the crossings of the corners (doc/crossings.md), the
@@ -252,6 +256,6 @@ through the level shifters, and takes about 19 s, above its 15 s budget.
 hbridge_order now runs the core and out_driver as well and takes 27 s, and
 the model bench runs its two channel transients one after the other.
 
-CI wall time: 628 s for `bash .ci/run` on a fresh clone of commit 6b03a36
+CI wall time: 676 s for `bash .ci/run` on a fresh clone of commit d24f7b5
 with an empty HOME on this machine's 8 cores (both signoff runs, the pytest
 tests and the installs).
