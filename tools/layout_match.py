@@ -5,6 +5,8 @@ import re
 
 import klayout.db as db
 
+import layout_rules
+
 
 class MatchError(Exception):
     pass
@@ -192,16 +194,10 @@ class Wiring:
     of its resistor instances (their Metal1) as separate pads."""
 
     def __init__(self, path, cell_name):
-        if not os.path.isfile(path):
-            raise MatchError(f"{path}: no such file")
-        source = db.Layout()
         try:
-            source.read(path)
-        except RuntimeError as e:
-            raise MatchError(f"{path}: cannot read the layout ({e})") from None
-        top = source.cell(cell_name)
-        if top is None:
-            raise MatchError(f"{path}: no cell {cell_name}")
+            source, top = layout_rules.load(path, cell_name)
+        except layout_rules.LayoutError as e:
+            raise MatchError(f"{path}: {e}") from None
         self.dbu = source.dbu
         self.pads = []
         m1 = source.find_layer(*METALS[0])

@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import iset_arg  # noqa: E402
 import model_fit  # noqa: E402
+import run_record  # noqa: E402
 
 # Block runs and the view of the core that each simulates
 BLOCK_DECKS = {"model_blocks": "core's children as schematics",
@@ -152,12 +153,9 @@ def source():
     """The run's words for the parameter file's header."""
     words = f"signoff sim signoff/jasmine.toml model --corner {os.environ['SIGNOFF_CORNER']}"
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                                capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=ROOT, capture_output=True, text=True, check=True).stdout
-        words += f", commit {commit}{' with changes' if dirty.strip() else ''}"
-    except (OSError, subprocess.CalledProcessError):
+        commit, changes = run_record.checkout(ROOT)
+        words += f", commit {commit}{' with changes' if changes else ''}"
+    except run_record.RecordError:
         words += ", outside a git checkout"
     return words
 
