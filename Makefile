@@ -117,20 +117,34 @@ test-measure: venv extract
 test-seq:
 	bash tests/seq/run.sh
 
-# --- the drawn core: GDS (never committed), its picture, extraction, and
-# the channel's runs on the extracted core at the three corners
+# --- the drawn blocks: one script a block (layout/BLOCK.py), GDS never
+# committed, pictures in doc/, extraction through each block's own
+# configuration, and the channel's runs on the extracted blocks
+BLOCKS := $(basename $(notdir $(wildcard layout/*.py)))
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 layout:
-	$(PYTHON_EXE) layout/core.py --gds build/gds/core.gds
+	@for block in $(BLOCKS); do \
+	  $(PYTHON_EXE) layout/$$block.py --gds build/gds/$$block.gds || exit 1; \
+	done
 
 layout-png:
-	$(PYTHON_EXE) layout/core.py --gds build/gds/core.gds --png doc/core_layout.png
+	@for block in $(BLOCKS); do \
+	  $(PYTHON_EXE) layout/$$block.py --gds build/gds/$$block.gds --png doc/$${block}_layout.png || exit 1; \
+	done
 
-# LU.b and the wide-metal spacing on the core's GDS (rows in jasmine.toml)
+# LU.b and the wide-metal spacing on every block's GDS (rows in the configurations)
 rules: layout
-	python3 tools/layout_rules.py build/gds/core.gds core
+	@for block in $(BLOCKS); do \
+	  echo "== $$block"; python3 tools/layout_rules.py build/gds/$$block.gds $$block || exit 1; \
+	done
 
+# every drawn cell of every block configuration
 extract: layout
-	signoff extract signoff/core.toml core
+	@for config in $(BLOCK_CONFIGS); do \
+	  cells=$$(python3 -c 'import sys, tomllib; print(" ".join(tomllib.load(open(sys.argv[1], "rb"))["library"]["cells"]))' $$config) || exit 1; \
+	  signoff extract $$config $$cells || exit 1; \
+	done
 
 # the extracted core's wire loads for the loop benches (benches/loop_loads.inc)
 loads: extract
