@@ -122,6 +122,7 @@ test-seq:
 # configuration, and the channel's runs on the extracted blocks
 BLOCKS := $(basename $(notdir $(wildcard layout/*.py)))
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_RUNS := $(patsubst signoff/%.toml,build/signoff/%,$(BLOCK_CONFIGS))
 
 layout:
 	@for block in $(BLOCKS); do \
@@ -168,10 +169,10 @@ seq: layout
 # --- the datasheet, from the last `make test` (its signoff runs), runs of the
 # two benches with no row, and the recorded tables in doc/
 datasheet: venv
-	$(PYTHON) tools/datasheet.py --check build/signoff/jasmine build/signoff/core
+	$(PYTHON) tools/datasheet.py --check build/signoff/jasmine $(BLOCK_RUNS)
 	$(MAKE) -s rtl layout
 	signoff sim $(CONFIG) offset_raw --corner tt,ss_cold,ff_hot --samples 10 --out build/datasheet/offset_raw
 	signoff sim $(CONFIG) seq_cosim --corner tt --out build/datasheet/seq_cosim
 	$(PYTHON) tools/datasheet.py --out doc/datasheet.md \
 	  --plots doc --extra build/datasheet/offset_raw --extra build/datasheet/seq_cosim \
-	  build/signoff/jasmine build/signoff/core
+	  build/signoff/jasmine $(BLOCK_RUNS)

@@ -116,3 +116,62 @@ def test_missing_records_name_their_make_target(tmp_path):
     (tmp_path / "doc" / "model.md").write_text("# The channel model\n\n## Records\n")
     with pytest.raises(ds.DatasheetError, match="no records: run `make model-records`"):
         ds.check_recorded(str(tmp_path))
+
+
+def block_run(tmp_path, name, report):
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "doc").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / f"{name}.toml").write_text(
+        '[library]\ncells = ["alpha", "beta"]\n')
+    run = tmp_path / "build" / "signoff" / name
+    run.mkdir(parents=True)
+    (run / "report.json").write_text(report)
+    return str(run)
+
+
+def test_every_drawn_cell_needs_its_picture(tmp_path):
+    run = block_run(tmp_path, "pair", "{}")
+    (tmp_path / "doc" / "beta_layout.png").write_bytes(b"png")
+    with pytest.raises(ds.DatasheetError, match="doc/alpha_layout.png is missing"):
+        ds.pictures([run], str(tmp_path))
+    (tmp_path / "doc" / "alpha_layout.png").write_bytes(b"png")
+    assert ds.pictures([run], str(tmp_path)) == [("alpha", "alpha_layout.png"),
+                                                 ("beta", "beta_layout.png")]
+
+
+def test_a_block_configuration_without_cells_fails(tmp_path):
+    (tmp_path / "odd.toml").write_text('kind = "analog"\n')
+    with pytest.raises(ds.DatasheetError, match="no \\[library\\] cells"):
+        ds.block_cells(str(tmp_path / "odd.toml"))
+    (tmp_path / "garbled.toml").write_text('[library\ncells = \n')
+    with pytest.raises(ds.DatasheetError, match="no \\[library\\] cells"):
+        ds.block_cells(str(tmp_path / "garbled.toml"))
+
+
+def test_row_sources_by_configuration(tmp_path):
+    (tmp_path / "bridge.toml").write_text('[library]\ncells = ["hbridge", "levelshift"]\n')
+    (tmp_path / "core.toml").write_text('[library]\ncells = ["core"]\n')
+    assert ds.row_source(str(tmp_path / "bridge.toml"), "bridge_drop") == \
+        "extracted hbridge, levelshift"
+    assert ds.row_source(str(tmp_path / "bridge.toml"), "rules") == \
+        "hbridge, levelshift layout (GDS)"
+    assert ds.row_source(str(tmp_path / "core.toml"), "offset") == \
+        "extracted core, other blocks schematic"
+    assert ds.row_source("signoff/jasmine.toml", "channel_hi") == ds.MIXED
+    with pytest.raises(ds.DatasheetError, match="no source known for bench nobench"):
+        ds.row_source("signoff/jasmine.toml", "nobench")
+
+
+def test_block_areas_from_the_report(tmp_path, monkeypatch):
+    run = block_run(tmp_path, "pair", '{"verdict": "PASS", "figures": '
+                    '{"alpha.area_um2": 1234.4, "beta.area_um2": 56.6}}')
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(ds, "rows_table", lambda config, run_dir: f"rows of {config}")
+    text = ds.blocks_text([run])
+    assert "| pair | signoff/pair.toml | alpha | 1234 | PASS |" in text
+    assert "| pair | signoff/pair.toml | beta | 57 | PASS |" in text
+    assert "### pair\n\nrows of signoff/pair.toml" in text
+    (tmp_path / "build" / "signoff" / "pair" / "report.json").write_text(
+        '{"verdict": "PASS", "figures": {"alpha.area_um2": 1.0}}')
+    with pytest.raises(KeyError):
+        ds.blocks_text([run])

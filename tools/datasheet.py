@@ -5,6 +5,7 @@ import json
 import os
 import re
 import sys
+import tomllib
 
 import crossing_table
 import mismatch_stats
@@ -12,8 +13,8 @@ import run_record
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-MIXED = "extracted core, other blocks schematic"
-LOADED = "schematic, with the extracted core's wire loads"
+MIXED = "every analog block extracted"
+LOADED = "core schematic with its extracted wire loads, other blocks extracted"
 BENCH_SOURCES = {
     "channel_hi": MIXED, "channel_lo": MIXED, "compliance": MIXED, "offset": MIXED,
     "offset_comp": MIXED, "powerup": MIXED, "loop_hi": LOADED, "loop_lo": LOADED,
@@ -77,6 +78,30 @@ def worst(values, how):
     return {"max": max(values), "min": min(values), "absmax": max(values, key=abs)}[how]
 
 
+def block_cells(config):
+    """The drawn cells that a block configuration lists."""
+    try:
+        with open(config, "rb") as f:
+            return tomllib.load(f)["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as e:
+        raise DatasheetError(f"{config}: no [library] cells ({e})") from None
+
+
+def row_source(config, bench):
+    """Where a row's figure comes from: the channel's benches by name, a block's from its
+    configuration."""
+    if os.path.basename(config) == "jasmine.toml":
+        if bench not in BENCH_SOURCES:
+            raise DatasheetError(f"no source known for bench {bench}")
+        return BENCH_SOURCES[bench]
+    cells = ", ".join(block_cells(config))
+    if bench == "rules":
+        return f"{cells} layout (GDS)"
+    if os.path.basename(config) == "core.toml":
+        return "extracted core, other blocks schematic"
+    return f"extracted {cells}"
+
+
 def rows_table(config, run_dir):
     """The rows of a configuration, worst at each corner, with their source."""
     rows = crossing_table.read_rows(config)
@@ -86,14 +111,41 @@ def rows_table(config, run_dir):
     table[1] += "---|"
     for i, line in enumerate(table[2:], 2):
         bench = rows[line.split("|")[1].strip()]["figure"].split(".")[0]
-        if config.endswith("core.toml"):
-            source = "extracted core, driver and bridge schematic"
-        elif bench not in BENCH_SOURCES:
-            raise DatasheetError(f"no source known for bench {bench}")
-        else:
-            source = BENCH_SOURCES[bench]
-        table[i] += f" {source} |"
+        table[i] += f" {row_source(config, bench)} |"
     return "\n".join(table)
+
+
+def block_config(run_dir):
+    """signoff/NAME.toml of the run folder build/signoff/NAME."""
+    return os.path.join("signoff", os.path.basename(os.path.normpath(run_dir)) + ".toml")
+
+
+def pictures(block_runs, root="."):
+    """doc/CELL_layout.png of every drawn cell, each of which must be there."""
+    found = []
+    for run in block_runs:
+        for cell in block_cells(os.path.join(root, block_config(run))):
+            name = f"{cell}_layout.png"
+            if not os.path.isfile(os.path.join(root, "doc", name)):
+                raise DatasheetError(f"doc/{name} is missing: run `make layout-png` first")
+            found.append((cell, name))
+    return found
+
+
+def blocks_text(block_runs):
+    """The drawn blocks: their cells' areas and verdicts, then each configuration's rows."""
+    lines = ["| block | configuration | cell | area (um2) | verdict |", "|---|---|---|---|---|"]
+    sections = []
+    for run in block_runs:
+        config = block_config(run)
+        with open(os.path.join(run, "report.json")) as f:
+            report = json.load(f)
+        name = os.path.basename(os.path.normpath(run))
+        for cell in block_cells(config):
+            area = report["figures"][f"{cell}.area_um2"]
+            lines.append(f"| {name} | {config} | {cell} | {area:.0f} | {report['verdict']} |")
+        sections.append(f"### {name}\n\n{rows_table(config, run)}")
+    return "\n".join(lines) + "\n\n" + "\n\n".join(sections)
 
 
 def md_table(text, heading):
@@ -274,35 +326,35 @@ def main(argv):
     parser.add_argument("--out")
     parser.add_argument("--plots", help="folder for the PNG plots")
     parser.add_argument("channel_run", help="signoff run folder of signoff/jasmine.toml")
-    parser.add_argument("core_run", help="signoff run folder of signoff/core.toml")
+    parser.add_argument("block_runs", nargs="+",
+                        help="signoff run folders of the drawn blocks' configurations")
     parser.add_argument("--extra", action="append", default=[],
                         help="signoff sim folders of the benches that have no row")
     args = parser.parse_args(argv[1:])
     if not args.check and not (args.out and args.plots):
         parser.error("--out and --plots are needed unless --check is given")
     try:
-        commit = check_inputs([args.channel_run, args.core_run])
+        commit = check_inputs([args.channel_run] + args.block_runs)
+        layouts = pictures(args.block_runs)
         if args.check:
             print(f"datasheet: the runs of commit {commit} and the recorded tables are in place")
             return 0
         figures = read_figures(args.channel_run)
-        for extra in [args.core_run] + args.extra:
+        for extra in args.block_runs + args.extra:
             figures.update(read_figures(extra))
         rate, period = pulse_rate(figures)
-        with open(os.path.join(args.core_run, "report.json")) as f:
-            core = json.load(f)
-        area = core["figures"]["core.area_um2"]
         crossing_run, crossings = recorded("doc/crossings_table.md")
         mismatch_run, mismatch = recorded("doc/mismatch.md")
         text = DATASHEET.format(
             commit=commit,
+            configs=", ".join(block_config(r) for r in args.block_runs),
             rows=rows_table("signoff/jasmine.toml", args.channel_run),
-            core_rows=rows_table("signoff/core.toml", args.core_run),
-            core_verdict=core["verdict"], area=area,
+            blocks=blocks_text(args.block_runs),
             extra=figure_table(figures, EXTRA),
             rate=rate, period=period,
             crossing_run=crossing_run, crossings=crossings,
-            mismatch_run=mismatch_run, mismatch=mismatch)
+            mismatch_run=mismatch_run, mismatch=mismatch,
+            layouts="\n\n".join(f"![{cell} layout]({name})" for cell, name in layouts))
         plots(args.channel_run, os.path.join(args.channel_run, "spec", "values.csv"),
               "doc/model.md", args.plots)
     except (DatasheetError, run_record.RecordError, crossing_table.TableError, OSError, KeyError,
@@ -317,10 +369,10 @@ def main(argv):
 DATASHEET = """# jasmine-stim datasheet
 
 Generated by `make datasheet` (tools/datasheet.py) from `signoff run` on
-signoff/jasmine.toml and signoff/core.toml at commit {commit}, and from the
-recorded tables that each section names. Each figure gives its source: the
-extracted core (with bias_gen, out_driver, the level shifters and the bridge
-on their schematics), a schematic, or the real-number model.
+signoff/jasmine.toml and on the drawn blocks' configurations ({configs}) at
+commit {commit}, and from the recorded tables that each section names. Each
+figure gives its source: extracted layouts, a schematic, or the real-number
+model.
 
 The channel delivers I = ISET * R1/R2 (R1 = 20 kOhm, R2 = 200 Ohm or 2 kOhm)
 from VDD 3.0-3.6 V over -40 to 85 C. The driving DAC's output impedance at the
@@ -332,12 +384,12 @@ The worst value at each corner, over its temperatures and mismatch samples.
 
 {rows}
 
-## The drawn core
+## Drawn blocks
 
-Area {area:.0f} um2; DRC, LVS and extraction in signoff/core.toml, verdict
-{core_verdict}.
+Each block passes DRC, LVS and extraction in its own configuration, with its
+own rows.
 
-{core_rows}
+{blocks}
 
 ## Further figures
 
@@ -375,9 +427,9 @@ The tables behind these plots are in [model.md](model.md).
 
 {mismatch}
 
-## Layout of the core
+## Layouts
 
-![core layout](core_layout.png)
+{layouts}
 """
 
 if __name__ == "__main__":
