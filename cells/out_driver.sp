@@ -19,9 +19,4 @@ XSFL src rngb r2lo vss sg13_hv_nmos w=10u l=0.45u ng=2
 * sense switches: no DC current (amplifier gate), small
 XSSH r2hi rng sense vss sg13_hv_nmos w=2u l=0.45u
 XSSL r2lo rngb sense vss sg13_hv_nmos w=2u l=0.45u
-* --- estimated wire loads
-C_gate gate vss 30f
-C_src src vss 40f
-C_sink sink vss 100f
-C_sense sense vss 30f
 .ends out_driver
