@@ -58,3 +58,39 @@ A sense strap meets its force strap only at the units' own pads; each pad's
 force and sense spurs stand on separate pad extensions.
 tests/test_layout_core.py checks this from the drawn GDS for R2hi's top and
 bottom straps and for R2lo's.
+
+## out_driver: the force path
+
+The 1 mA enters at the sink label in the middle of the sink bus, runs
+through XMD, the src bus and XSFH, and leaves at the r2hi label in the middle
+of the force bus (layout/out_driver.py). Every source and drain strip of XMD
+and XSFH carries Metal2 0.5 um wide over a row of 20 Via1 along its 10 um
+finger, so Metal1 carries current only from each contact to the Via1 beside
+it. A strip carries the current of the fingers beside it, and its drop along
+the finger is a third of its resistance, for current that enters evenly along
+it. Contacts are taken at 17 Ohm (ContIntActiv in the same itf file).
+
+| part | layer and size | resistance |
+|---|---|---|
+| sink bus, label to XMD's drain strips | Metal2 2 um wide, 4.2 um to the outer strips | 0.04 Ohm |
+| XMD's six drain strips | Metal2, 3 um across the guard ring and 10 um along the fingers | 0.19 Ohm |
+| | 120 Via1 | 0.08 Ohm |
+| | 174 contacts | 0.10 Ohm |
+| XMD's seven source strips, src bus, XSFH's six drain strips | Metal2, 3 um across the ring and 10 um along the fingers; bus 2 um wide | 0.31 Ohm |
+| | 140 and 120 Via1 | 0.15 Ohm |
+| | 203 and 174 contacts | 0.20 Ohm |
+| XSFH's five source strips | Metal2, 10 um along the fingers and 1 um to the force bus | 0.15 Ohm |
+| | 100 Via1 | 0.09 Ohm |
+| | 145 contacts | 0.12 Ohm |
+| force bus, strips to the r2hi label | Metal2 2 um wide, 3.3 um to the outer strips | 0.03 Ohm |
+| total | | 1.44 Ohm, 1.4 mV at 1 mA |
+
+Of the total, 1.03 Ohm is metal and vias. These 1.4 mV cost headroom only:
+the loop regulates R2's own terminal through the sense switch, whose piece of
+r2hi stays apart from the force bus inside the block
+(tests/test_layout_out_driver.py checks both ports from the drawn GDS).
+
+The path is sized for 2 mA from SG13G2 process specification, section 2.15.
+Its narrowest Metal2 is the two buses, 2 um wide (1 um needed), and no strip
+carries more than 0.4 mA at 2 mA, 0.8 mA/um. Its narrowest cuts are XSFH's
+source strips, with 100 Via1 (5 needed) and 145 contacts (7 needed).
