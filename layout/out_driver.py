@@ -54,8 +54,8 @@ class Strapped:
         self.width = active.right
 
     def place(self, x, y, mirror=False, cross=None, stay=None):
-        """Place with the active's left at x and its edge nearest the gate bar's far side at y:
-        the active runs upwards from y with the gate bar above it, or downwards when mirrored.
+        """Place with the active's left at x and its edge away from the gate bar at y: the active
+        runs upwards from y with the gate bar above it, or downwards when mirrored.
         The crossing strips' Metal2 runs on to y = cross, the others' to y = stay. Returns the
         strips' x, the gate bar's y and its x extent."""
         d = self.d
