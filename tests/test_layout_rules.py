@@ -274,3 +274,40 @@ def test_kit_pcells(tmp_path, gap, count):
     layout.write(path)
 
     assert figures(run(path)) == (count, 0)
+
+
+# --- several blocks in one run
+
+def blocks(tmp_path, cases):
+    for name, shapes in cases.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(name)
+        for layer, box in shapes:
+            cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+        layout.write(str(tmp_path / f"{name}.gds"))
+    return str(tmp_path)
+
+
+def run_blocks(folder, *names):
+    return subprocess.run([sys.executable, TOOL, "--blocks", folder, *names],
+                          capture_output=True, text=True)
+
+
+def test_blocks_add_up_and_name_their_block(tmp_path):
+    folder = blocks(tmp_path, {"left": pair(M2, 0.5, 0.23, 4),
+                               "right": tie(0, 0) + [nplus(22, 0)] + pair(M3, 0.5, 0.2, 3)})
+    forward = run_blocks(folder, "left", "right")
+    backward = run_blocks(folder, "right", "left")
+    assert figures(forward) == figures(backward) == (1, 2)
+    lines = forward.stdout.splitlines()
+    assert "M2.e Metal2 at (0.615, 2.000) um in left" in lines
+    assert any(line.startswith("LU.b N+Activ") and line.endswith("in right") for line in lines)
+    assert figures(run_blocks(folder, "left")) == (0, 1)
+
+
+def test_a_missing_block_fails_the_run(tmp_path):
+    folder = blocks(tmp_path, {"left": pair(M2, 0.5, 0.23, 4)})
+    result = run_blocks(folder, "left", "gone")
+    assert_fails(result, "gone.gds: no such file")
+    assert run_blocks(folder).returncode == 2

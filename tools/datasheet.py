@@ -20,7 +20,7 @@ BENCH_SOURCES = {
     "offset_comp": MIXED, "powerup": MIXED, "loop_hi": LOADED, "loop_lo": LOADED,
     "loop_az": LOADED, "az_noise": LOADED, "hbridge_order": MIXED,
     "seq": "RTL and model", "flow": "routed sequencer",
-    "model": "model and " + MIXED, "rules": "core layout (GDS)", "offset_raw": LOADED,
+    "model": "model and " + MIXED, "rules": "drawn blocks' layouts (GDS)", "offset_raw": LOADED,
     "budget_hi": LOADED, "seq_cosim": "RTL with the kit's buffers",
 }
 SHORT_US = 1000     # the product's short after every pulse (SHORT_CYC, checked by the seq bench)

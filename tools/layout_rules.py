@@ -106,26 +106,42 @@ def wide_space(layout, cell):
     return found
 
 
-def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: layout_rules.py GDS [CELL]", file=sys.stderr)
-        return 2
-    try:
-        layout, cell = load(*argv[1:])
-        needed = [layout.find_layer(*layer)
-                  for layer in [ACTIV] + list(METALS.values())]
-        if all(index is None or cell.bbox_per_layer(index).empty()
-               for index in needed):
-            raise LayoutError(f"cell {cell.name} has no shapes on Activ, "
-                              "Metal1 to Metal5 or TopMetal2")
-        lu_b_found = lu_b(layout, cell)
-        wide_found = wide_space(layout, cell)
-    except LayoutError as e:
-        print(f"layout_rules: {argv[1]}: {e}", file=sys.stderr)
-        return 1
+def check(path, cell_name=None):
+    """The LU.b and wide-metal findings of one cell of one GDS."""
+    layout, cell = load(path, cell_name)
+    needed = [layout.find_layer(*layer) for layer in [ACTIV] + list(METALS.values())]
+    if all(index is None or cell.bbox_per_layer(index).empty() for index in needed):
+        raise LayoutError(f"cell {cell.name} has no shapes on Activ, "
+                          "Metal1 to Metal5 or TopMetal2")
+    return lu_b(layout, cell), wide_space(layout, cell)
 
-    for rule, layer, where in lu_b_found + wide_found:
-        print(f"{rule} {layer} at {where} um")
+
+def main(argv):
+    if len(argv) >= 3 and argv[1] == "--blocks":
+        folder, names = argv[2], argv[3:]
+        if not names:
+            print("usage: layout_rules.py --blocks FOLDER BLOCK [BLOCK ...]", file=sys.stderr)
+            return 2
+        jobs = [(os.path.join(folder, f"{name}.gds"), name, f" in {name}") for name in names]
+    elif len(argv) in (2, 3):
+        jobs = [(argv[1], argv[2] if len(argv) == 3 else None, "")]
+    else:
+        print("usage: layout_rules.py GDS [CELL] | --blocks FOLDER BLOCK [BLOCK ...]",
+              file=sys.stderr)
+        return 2
+
+    lu_b_found, wide_found = [], []
+    for path, cell_name, where in jobs:
+        try:
+            lu_b_cell, wide_cell = check(path, cell_name)
+        except LayoutError as e:
+            print(f"layout_rules: {path}: {e}", file=sys.stderr)
+            return 1
+        lu_b_found += [item + (where,) for item in lu_b_cell]
+        wide_found += [item + (where,) for item in wide_cell]
+
+    for rule, layer, place, where in lu_b_found + wide_found:
+        print(f"{rule} {layer} at {place} um{where}")
     print(f"lu_b_violations = {len(lu_b_found)}")
     print(f"wide_space_violations = {len(wide_found)}")
     return 0
