@@ -271,3 +271,19 @@ the fix (or that it is still open). Figures are from the runs named.
 - Fix: 30u/10u gates, 0.55 % at ss_cold (0.50 % at tt, 0.46 % at ff_hot), in
   budget_hi's runs on the schematic. The common-centroid drawing removes
   the gradient error that these runs do not simulate.
+
+## Bias branches up to 7.5 % above their nominal
+- Symptom: bias_branches on the schematic read branch errors of 5.6 % (pb),
+  4.4 % (pbc) and 6.2 % (nbc) at tt, and 7.5 % (nbc) at ff_hot, against its
+  2 % row.
+- Cause: every copy ran at another drain voltage than the device it copied.
+  The NMOS copies' drains sat near VDD - 1 V against the 0.8 V of the input
+  diode, and nbc's PMOS copy drove 2.2 V against the 1 V of pb's diode.
+- Fix: the input diode stands under a cascode diode whose gate biases
+  cascodes on the NMOS copies, so each copy's unit sits at the input unit's
+  Vds. pb's PMOS diode and nbc's copy both stand under pbc cascodes, which
+  also holds pb's diode at the Vsd of the core's cascoded copies. The
+  branches now read at most 0.06 % (ff_hot), on the schematic and on the
+  extracted block alike, and the lines move by 7 mV (pb), 14 mV (pbc) and
+  -17 mV (nbc) at tt. The ibias pin rises from 0.82 V to 1.73 V at tt and
+  to 1.91 V at ss_cold.

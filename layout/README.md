@@ -58,3 +58,23 @@ A sense strap meets its force strap only at the units' own pads; each pad's
 force and sense spurs stand on separate pad extensions.
 tests/test_layout_core.py checks this from the drawn GDS for R2hi's top and
 bottom straps and for R2lo's.
+
+# bias_gen
+
+The bias generator carries no 1 mA path: its four branches take 30 uA from
+vdd in all, and the lines pb, pbc, nb and nbc feed gates only. Its wiring
+is the core's. Stubs are 0.3 um Metal3 from the NMOS band and 0.3 um Metal5
+from the PMOS band, tracks 0.4 um Metal4, and the vss and vdd rails 2 um
+Metal4. What matters is the drop between matched units' sources, since it
+shifts a copy's current by gm/Id (about 8 /V) times the drop. Each unit has
+its own source stub and every unit carries the same current, so the stubs
+drop alike and only the rails differ (Metal4 at 0.088 Ohm/sq, from
+parasitics/itf/sg13g2_typ.itf):
+
+| part | layer and size | resistance | current | drop |
+|---|---|---|---|---|
+| vss rail along the NMOS units, label to the last unit's stub | Metal4 2 um wide, 14.7 um | 0.65 Ohm | 25 uA falling to 10 uA | 11 uV |
+| vdd rail along the PMOS units, label to the last unit's stub | Metal4 2 um wide, 20.4 um | 0.90 Ohm | 17.5 uA falling to 7.5 uA | 11 uV |
+
+The units of each member straddle the row's centre, so their mean source
+voltages differ by under 2 uV: below 0.002 % of a branch.
