@@ -2,7 +2,8 @@
 * A branch's current is read from a replica of the diode that sets its line,
 * held by ideal copies at the diode's own terminal voltages, so the reading
 * needs no device name and holds for the extracted netlist; the copies draw
-* nothing from the block.
+* nothing from the block. Under mismatch a replica takes a draw of its own,
+* so the bench reads corners only.
 VDD vdd 0 {vdd}
 IB vdd ibias 10u
 Xdut vdd 0 ibias pb pbc nb nbc bias_gen
