@@ -14,7 +14,11 @@ RSSH iset 0 1G
 Xb vdd 0 ibias pb pbc nb nbc bias_gen
 Xc vdd 0 iset sense amp r2hi r2lo azs_h azsb_h azi_h azib_h pb pbc nb nbc core
 Xd vdd 0 amp sink r2hi r2lo sense drv_h drvb_h rng_h rngb_h out_driver
-Xbr vdd vddl 0 e1 e2 sink p1 p2 n1 n2 hbridge
+XLp1 vdd vddl 0 p1 p1_h p1b_h levelshift
+XLp2 vdd vddl 0 p2 p2_h p2b_h levelshift
+XLn1 vdd vddl 0 n1 n1_h n1b_h levelshift
+XLn2 vdd vddl 0 n2 n2_h n2b_h levelshift
+Xbr vdd 0 e1 e2 sink p1_h p2_h n1b_h n2b_h hbridge
 XLazs vdd vddl 0 azs azs_h azsb_h levelshift
 XLazi vdd vddl 0 azi azi_h azib_h levelshift
 XLdrv vdd vddl 0 drv drv_h drvb_h levelshift
@@ -58,11 +62,15 @@ RNOM nom 0 {iset*100}
 * 0-50 us no current: leakage of SP1 and SN2 into sink, read at VSK; from
 * 50 us 1 mA through SP2 and SN1, their drops at the compliance point
 VHI hi 0 {vddl}
-XLP1 lp1 hi vddl 0 sg13g2_buf_1
-XLP2 lp2 0 vddl 0 sg13g2_buf_1
-XLN1 ln1 hi vddl 0 sg13g2_buf_1
-XLN2 ln2 0 vddl 0 sg13g2_buf_1
-XL vdd vddl 0 el e2l skl lp1 lp2 ln1 ln2 hbridge
+XSP1 sp1 hi vddl 0 sg13g2_buf_1
+XSP2 sp2 0 vddl 0 sg13g2_buf_1
+XSN1 sn1 hi vddl 0 sg13g2_buf_1
+XSN2 sn2 0 vddl 0 sg13g2_buf_1
+XLSP1 vdd vddl 0 sp1 sp1_h sp1b_h levelshift
+XLSP2 vdd vddl 0 sp2 sp2_h sp2b_h levelshift
+XLSN1 vdd vddl 0 sn1 sn1_h sn1b_h levelshift
+XLSN2 vdd vddl 0 sn2 sn2_h sn2b_h levelshift
+XL vdd 0 el e2l skl sp1_h sp2_h sn1b_h sn2b_h hbridge
 VSK skl 0 0.55
 IE2 e2l 0 PWL(0 0 50u 0 51u 1m)
 IEL vdd el PWL(0 0 50u 0 51u 1m)
@@ -77,8 +85,8 @@ CLSOB lsob 0 10f
 
 .save v(vdd) v(vddl) v(vdds) v(e1) v(e2) v(n1) v(n2) v(p1) v(p2) v(xbr.gp2)
 + i(vie) i(vsk) v(el) v(e2l) v(lsi) v(lso) v(lsob) i(vdds)
-+ @n.xbr.xsw.xsp1.nsg13_hv_pmos[ids] @n.xbr.xsw.xsp2.nsg13_hv_pmos[ids]
-+ @n.xbr.xsw.xsn1.nsg13_hv_nmos[ids] @n.xbr.xsw.xsn2.nsg13_hv_nmos[ids]
++ @n.xbr.xsp1.nsg13_hv_pmos[ids] @n.xbr.xsp2.nsg13_hv_pmos[ids]
++ @n.xbr.xsn1.nsg13_hv_nmos[ids] @n.xbr.xsn2.nsg13_hv_nmos[ids]
 .control
 set num_threads=1
 let inomv = @rnom[resistance]
@@ -86,10 +94,10 @@ set inom = "$&inomv"
 tran 1n 250u 0 50n
 
 * switch currents and controls for the order figures
-let isp1 = @n.xbr.xsw.xsp1.nsg13_hv_pmos[ids]
-let isp2 = @n.xbr.xsw.xsp2.nsg13_hv_pmos[ids]
-let isn1 = @n.xbr.xsw.xsn1.nsg13_hv_nmos[ids]
-let isn2 = @n.xbr.xsw.xsn2.nsg13_hv_nmos[ids]
+let isp1 = @n.xbr.xsp1.nsg13_hv_pmos[ids]
+let isp2 = @n.xbr.xsp2.nsg13_hv_pmos[ids]
+let isn1 = @n.xbr.xsn1.nsg13_hv_nmos[ids]
+let isn2 = @n.xbr.xsn2.nsg13_hv_nmos[ids]
 let inom = $inom + 0*time
 set wr_singlescale
 set wr_vecnames

@@ -26,9 +26,9 @@ Xd vdd 0 ampd sink r2hi r2lo sense drv drvb rng rngb out_driver
 
 * --- load as in the cathodic phase: VDD, SP2, the electrode's resistor RL
 * (its capacitor is open at DC), SN1, the driver; VIL reads the current.
-* The bridge's switches alone, gates at their on and off levels: operating
-* points with its level shifters' latches failed at ss_cold.
-Xbr vdd 0 e1 e2 sink vdd 0 vdd 0 hbridge_switches
+* The bridge without its level shifters, whose latches failed operating points
+* at ss_cold: its shifted controls at their cathodic levels.
+Xbr vdd 0 e1 e2 sink vdd 0 0 vdd hbridge
 VIL e2 el 0
 RL el e1 1k
 

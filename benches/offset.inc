@@ -15,7 +15,11 @@ RSSH iset 0 1G
 Xb vdd 0 ibias pb pbc nb nbc bias_gen
 Xc vdd 0 iset sense amp r2hi r2lo azs_h azsb_h azi_h azib_h pb pbc nb nbc core
 Xd vdd 0 amp sink r2hi r2lo sense drv_h drvb_h rng_h rngb_h out_driver
-Xbr vdd vddl 0 e1 e2 sink p1 p2 n1 n2 hbridge
+XLp1 vdd vddl 0 p1 p1_h p1b_h levelshift
+XLp2 vdd vddl 0 p2 p2_h p2b_h levelshift
+XLn1 vdd vddl 0 n1 n1_h n1b_h levelshift
+XLn2 vdd vddl 0 n2 n2_h n2b_h levelshift
+Xbr vdd 0 e1 e2 sink p1_h p2_h n1b_h n2b_h hbridge
 XLazs vdd vddl 0 azs azs_h azsb_h levelshift
 XLazi vdd vddl 0 azi azi_h azib_h levelshift
 XLdrv vdd vddl 0 drv drv_h drvb_h levelshift
