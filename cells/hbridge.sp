@@ -37,9 +37,4 @@ XSP2 e2 gp2 vdd vdd sg13_hv_pmos w=64u l=0.4u ng=8
 * against 100 mV allowed
 XSN1 e1 gn1 sink vss sg13_hv_nmos w=32u l=0.45u ng=4
 XSN2 e2 gn2 sink vss sg13_hv_nmos w=32u l=0.45u ng=4
-* --- estimated wire loads
-* e1, e2 to the pads; sink to the driver, whose own 100 fF is in out_driver
-C_e1 e1 vss 150f
-C_e2 e2 vss 150f
-C_sink sink vss 100f
 .ends hbridge
