@@ -58,6 +58,23 @@ XBN2 n2 n2s vddl 0 sg13g2_buf_1
 * nominal current ISET * R1/R2, for the measurement
 RNOM nom 0 {iset*100}
 
+* --- the switches' channel currents, for the order figures
+* The extracted bridge has each switch as its fingers, under numbered names, so
+* a replica of each switch sits at its terminals' voltages, copied by ideal
+* sources that load nothing, and its current is the switch's.
+ERSP1G rsp1g 0 xbr.gp1 0 1
+ERSP2G rsp2g 0 xbr.gp2 0 1
+ERSN1G rsn1g 0 xbr.gn1 0 1
+ERSN2G rsn2g 0 xbr.gn2 0 1
+ERE1 re1 0 e1 0 1
+ERE2 re2 0 e2 0 1
+ERVDD rvdd 0 vdd 0 1
+ERSINK rsink 0 sink 0 1
+XRSP1 re1 rsp1g rvdd rvdd sg13_hv_pmos w=64u l=0.4u ng=8
+XRSP2 re2 rsp2g rvdd rvdd sg13_hv_pmos w=64u l=0.4u ng=8
+XRSN1 re1 rsn1g rsink 0 sg13_hv_nmos w=32u l=0.45u ng=4
+XRSN2 re2 rsn2g rsink 0 sg13_hv_nmos w=32u l=0.45u ng=4
+
 * --- static bridge in the cathodic state, sink at 0.55 V (compliance)
 * 0-50 us no current: leakage of SP1 and SN2 into sink, read at VSK; from
 * 50 us 1 mA through SP2 and SN1, their drops at the compliance point
@@ -85,8 +102,8 @@ CLSOB lsob 0 10f
 
 .save v(vdd) v(vddl) v(vdds) v(e1) v(e2) v(n1) v(n2) v(p1) v(p2) v(xbr.gp2)
 + i(vie) i(vsk) v(el) v(e2l) v(lsi) v(lso) v(lsob) i(vdds)
-+ @n.xbr.xsp1.nsg13_hv_pmos[ids] @n.xbr.xsp2.nsg13_hv_pmos[ids]
-+ @n.xbr.xsn1.nsg13_hv_nmos[ids] @n.xbr.xsn2.nsg13_hv_nmos[ids]
++ @n.xrsp1.nsg13_hv_pmos[ids] @n.xrsp2.nsg13_hv_pmos[ids]
++ @n.xrsn1.nsg13_hv_nmos[ids] @n.xrsn2.nsg13_hv_nmos[ids]
 .control
 set num_threads=1
 let inomv = @rnom[resistance]
@@ -94,10 +111,10 @@ set inom = "$&inomv"
 tran 1n 250u 0 50n
 
 * switch currents and controls for the order figures
-let isp1 = @n.xbr.xsp1.nsg13_hv_pmos[ids]
-let isp2 = @n.xbr.xsp2.nsg13_hv_pmos[ids]
-let isn1 = @n.xbr.xsn1.nsg13_hv_nmos[ids]
-let isn2 = @n.xbr.xsn2.nsg13_hv_nmos[ids]
+let isp1 = @n.xrsp1.nsg13_hv_pmos[ids]
+let isp2 = @n.xrsp2.nsg13_hv_pmos[ids]
+let isn1 = @n.xrsn1.nsg13_hv_nmos[ids]
+let isn2 = @n.xrsn2.nsg13_hv_nmos[ids]
 let inom = $inom + 0*time
 set wr_singlescale
 set wr_vecnames

@@ -169,6 +169,7 @@ class Column:
             d.wire("Metal2", xd, yd, self.drain_x, yd, WIRE_W, cell)
             d.stack(self.drain_x, yd, 2, 3, cell)
         d.wire("Metal3", self.drain_x, dn[1], self.drain_x, dp[1], WIRE_W, cell)
+        self.drain_top = dp[1]
         self.pmos_bottom = y_p - p.wf
         return x + self.width + 0.8
 
@@ -177,7 +178,8 @@ class Column:
 AXIS_GAP = 1.5
 Y_VSS, RAIL_H = 0.0, 2.0
 RING_SPACE = 3.5
-LINE_Y = {"bottom_in": 10.0, "top_in": 12.0, "link": 20.0}
+LINE_Y = {"bottom_in": 8.0, "top_in": 9.0, "link": 10.0}
+DRIVER_GAP = 6.5
 
 
 def draw_half(d, top_sw, bottom_sw):
@@ -203,19 +205,22 @@ def draw_half(d, top_sw, bottom_sw):
     x_left = snap(x_right - sum(c.width + 0.8 for c in columns.values()) - 1.0)
     x = x_left + 1.0
     y_nmos = Y_VSS + RAIL_H + 0.5
-    y_pmos = y_vdd - 0.5
+    y_pmos = y_nmos + max(nmos[0] for _, nmos, _ in COLUMNS) + DRIVER_GAP
     for name, _, _ in COLUMNS:
         x = columns[name].place(d, cell, x, y_nmos, y_pmos)
 
-    # rails: Metal1 vss at the bottom and vdd at the top, their ties under them
-    vdd_rail = (x_left, y_vdd, 0.0, y_vdd + RAIL_H)
+    # rails: Metal1 vss at the bottom and vdd at the top; the drivers' own vdd rail just above
+    # them, which keeps their gate and drain links short, joins the top one at the left edge
     d.box("Metal1", x_left, Y_VSS, 0.0, Y_VSS + RAIL_H, cell)
-    d.box("Metal1", *vdd_rail, cell)
-    for kind, y in (("ptap1", Y_VSS + 0.5), ("ntap1", y_vdd + 0.5)):
+    d.box("Metal1", x_left, y_vdd, 0.0, y_vdd + RAIL_H, cell)
+    y_local = y_pmos + 0.5
+    d.box("Metal1", x_left, y_local, x, y_local + RAIL_H, cell)
+    d.box("Metal1", x_left, y_local, x_left + 0.8, y_vdd + RAIL_H, cell)
+    for kind, y in (("ptap1", Y_VSS + 0.5), ("ntap1", y_local + 0.5)):
         tap = d.pcell(kind, {"w": f"{snap(x - x_left - 1.0)}u", "l": "1u"})
         cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(x_left + 0.5, y))))
     pmos_bottom = min(c.pmos_bottom for c in columns.values())
-    d.box("NWell", x_left - 0.5, pmos_bottom - 1.2, x + 0.3, y_vdd + RAIL_H + 0.5, cell)
+    d.box("NWell", x_left - 0.5, pmos_bottom - 1.2, x + 0.3, y_local + RAIL_H + 0.5, cell)
 
     # the bottom switch's ring on the vss rail
     rx1 = x_dev + bottom_sw.ring_box[0] - RING_W + 0.08
@@ -246,6 +251,7 @@ def draw_half(d, top_sw, bottom_sw):
     # driver outputs to the switches' gates
     for column, key, sw in ((n, "gn", bottom_sw), (b, "gp", top_sw)):
         y = gates[key]
+        d.wire("Metal3", column.drain_x, column.drain_top, column.drain_x, y, WIRE_W, cell)
         d.stack(column.drain_x, y, 2, 3, cell)
         d.wire("Metal2", column.drain_x, y, x_dev + sw.gate_x, y, WIRE_W, cell)
 

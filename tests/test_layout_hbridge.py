@@ -1,0 +1,140 @@
+"""The bridge's guard rings, read from the GDS that layout/hbridge.py writes: each switch's active
+area is enclosed by a closed ring of its own tie, which is wired to its rail."""
+import importlib.util
+import os
+import shutil
+import subprocess
+
+import klayout.db as db
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "layout", "hbridge.py")
+PATCH = os.path.join(ROOT, "tests", "faults", "layout_ring_open.patch")
+
+ACTIV, GATPOLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
+WIRING = [((8, 0), (8, 25)), ((19, 0), None), ((10, 0), (10, 25)), ((29, 0), None), ((30, 0), (30, 25))]
+# a switch's active area; the drivers' largest is under 5 um2
+SWITCH_AREA = 20.0
+
+
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write(script, folder, name):
+    d = load(script, name).draw_hbridge()
+    path = str(folder / "hbridge.gds")
+    d.layout.write(path)
+    return path
+
+
+def region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def switches(layout, cell):
+    """{name: (active box, tie kind)}: SP1, SN1 left of the axis, SP2, SN2 right of it."""
+    activ, gates, well = (region(layout, cell, layer) for layer in (ACTIV, GATPOLY, NWELL))
+    found = {}
+    for polygon in activ.interacting(gates).each():
+        if polygon.area() * layout.dbu ** 2 < SWITCH_AREA:
+            continue
+        box = polygon.bbox()
+        top = not (db.Region(polygon) & well).is_empty()
+        name = ("SP" if top else "SN") + ("1" if box.center().x < 0 else "2")
+        if name in found:
+            raise AssertionError(f"two switches drawn as {name}")
+        found[name] = (box, "ntap" if top else "ptap")
+    return found
+
+
+def ties(layout, cell):
+    activ, psd, well = (region(layout, cell, layer) for layer in (ACTIV, PSD, NWELL))
+    return {"ptap": (activ & psd) - well, "ntap": (activ & well) - psd}
+
+
+def nets(layout, cell, tie):
+    """The tie wired up through Metal3, each net named by the port labels it carries."""
+    index = layout.layer(200, 0)
+    cell.shapes(index).insert(tie)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    conductors = [l2n.make_layer(index, "tie")]
+    contact = l2n.make_layer(layout.find_layer(*CONT), "cont")
+    conductors.append(contact)
+    for k, (layer, text) in enumerate(WIRING):
+        shapes = l2n.make_layer(layout.find_layer(*layer), f"wiring{k}")
+        conductors.append(shapes)
+        if text is not None and layout.find_layer(*text) is not None:
+            label = l2n.make_text_layer(layout.find_layer(*text), f"label{k}")
+            l2n.connect(shapes, label)
+    for a, b in zip(conductors, conductors[1:]):
+        l2n.connect(a)
+        l2n.connect(a, b)
+    l2n.connect(conductors[-1])
+    l2n.extract_netlist()
+    return l2n, conductors[0]
+
+
+def rings(path):
+    """{switch: (closed ring of its tie around it, the ring's net, switches inside that ring)}."""
+    layout = db.Layout()
+    layout.read(path)
+    cell = layout.top_cell()
+    found = switches(layout, cell)
+    by_kind = ties(layout, cell)
+    wired = {kind: nets(layout, cell, tie) for kind, tie in by_kind.items()}
+    result = {}
+    for name, (box, kind) in found.items():
+        closed, net, inside = False, None, []
+        for polygon in by_kind[kind].each():
+            for k in range(polygon.holes()):
+                hole = db.Polygon(list(polygon.each_point_hole(k)))
+                if (db.Region(box) - db.Region(hole)).count():
+                    continue
+                closed = True
+                inside = [other for other, (b, _) in found.items() if not (db.Region(b) - db.Region(hole)).count()]
+                l2n, layer = wired[kind]
+                outer = polygon.bbox().to_dtype(layout.dbu)
+                probe = l2n.probe_net(layer, db.DPoint(outer.left + 0.5, outer.center().y))
+                net = probe.name if probe is not None else None
+        result[name] = (closed, net, inside)
+    return result
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return rings(write(SCRIPT, tmp_path_factory.mktemp("hbridge"), "hbridge_layout"))
+
+
+def test_four_switches(drawn):
+    assert sorted(drawn) == ["SN1", "SN2", "SP1", "SP2"]
+
+
+@pytest.mark.parametrize("name, net", [("SP1", "vdd"), ("SP2", "vdd"), ("SN1", "vss"), ("SN2", "vss")])
+def test_ring(drawn, name, net):
+    closed, tied, inside = drawn[name]
+    assert closed, f"{name} has no closed ring of its tie"
+    assert inside == [name], f"{name}'s ring holds {inside}"
+    assert tied == net
+
+
+def test_open_ring_fails(tmp_path):
+    copy = tmp_path / "layout"
+    copy.mkdir()
+    shutil.copy(SCRIPT, copy / "hbridge.py")
+    shutil.copy(os.path.join(ROOT, "layout", "core.py"), copy / "core.py")
+    subprocess.run(["patch", "-p1", "-s", "-i", PATCH], cwd=tmp_path, check=True)
+    found = rings(write(str(copy / "hbridge.py"), tmp_path, "hbridge_open"))
+    assert [name for name, (closed, _, _) in sorted(found.items()) if not closed] == ["SP1", "SP2"]
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        rings(str(tmp_path / "none.gds"))
