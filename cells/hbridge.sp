@@ -13,11 +13,12 @@ XDN1A dp1 top1 vss vss sg13_hv_nmos w=1u l=0.45u
 XDP2A dp2 top2 vdd vdd sg13_hv_pmos w=0.3u l=8u
 XDN2A dp2 top2 vss vss sg13_hv_nmos w=1u l=0.45u
 * final inverter: strong pull-down (the SP gate falls in about 1 ns), weak
-* pull-up (W/L 0.3, the gate rises over about 12 ns): a top turning on beats
-* the other turning off by 5-8 ns at a phase start (make-before-break)
-XDP1B gp1 dp1 vdd vdd sg13_hv_pmos w=0.5u l=1.6u
+* pull-up (W/L 0.21, the gate rises over about 18 ns): a top turning on beats
+* the other turning off by 4-9 ns at a phase start (make-before-break) on the
+* drawn bridge and level shifters, whose wiring slows the turn-on
+XDP1B gp1 dp1 vdd vdd sg13_hv_pmos w=0.5u l=2.4u
 XDN1B gp1 dp1 vss vss sg13_hv_nmos w=4u l=0.45u
-XDP2B gp2 dp2 vdd vdd sg13_hv_pmos w=0.5u l=1.6u
+XDP2B gp2 dp2 vdd vdd sg13_hv_pmos w=0.5u l=2.4u
 XDN2B gp2 dp2 vss vss sg13_hv_nmos w=4u l=0.45u
 * --- bottom drivers
 * one inverter from the complement: strong pull-down (fast turn-off), moderate

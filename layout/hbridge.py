@@ -22,7 +22,7 @@ TOP = ("pmosHV", 64, 0.4, 8)
 BOTTOM = ("nmosHV", 32, 0.45, 4)
 
 # driver columns: (name, nmos (w, l), pmos (w, l)), left to right
-COLUMNS = [("n", (4, 0.45), (1.5, 0.4)), ("a", (1, 0.45), (0.3, 8)), ("b", (4, 0.45), (0.5, 1.6))]
+COLUMNS = [("n", (4, 0.45), (1.5, 0.4)), ("a", (1, 0.45), (0.3, 8)), ("b", (4, 0.45), (0.5, 2.4))]
 
 
 def cuts(d, cell, level, x1, y1, x2, y2):
@@ -149,21 +149,32 @@ class Column:
     def place(self, d, cell, x, y_n, y_p):
         n, p = self.n, self.p
         cell.insert(db.DCellInstArray(n.cell.cell_index(), db.DCplxTrans(1, 0, False, db.DVector(x, y_n))))
-        cell.insert(db.DCellInstArray(p.cell.cell_index(), db.DCplxTrans(1, 0, True, db.DVector(x, y_p))))
+        # A PMOS much longer than its NMOS is flipped, so that its drain lies beside the NMOS's
+        # drain: the first inverter's output is the slow node of the tops' turn-on.
+        flip = p.width > n.width + 2.0
+        if flip:
+            p_trans = db.DCplxTrans(1, 180, False, db.DVector(x + p.width, y_p))
+        else:
+            p_trans = db.DCplxTrans(1, 0, True, db.DVector(x, y_p))
+        cell.insert(db.DCellInstArray(p.cell.cell_index(), p_trans))
         self.gate_x = snap(x + (n.gate_bar[0] + n.gate_bar[2]) / 2)
-        self.drain_x = snap(x + self.width - 0.8)
+        n_drain = (n.drain_bar[0] + n.drain_bar[2]) / 2
+        self.drain_x = snap(x + n_drain + 0.6) if flip else snap(x + self.width - 0.8)
+
+        def across(bar):
+            return (p.width - bar[2], p.width - bar[0]) if flip else (bar[0], bar[2])
 
         # gate bars and their link
         yn = y_n + (n.gate_bar[1] + n.gate_bar[3]) / 2
         yp = y_p - (p.gate_bar[1] + p.gate_bar[3]) / 2
         d.box("Metal1", x + n.gate_bar[0], yn - 0.15, x + n.gate_bar[2], yn + 0.15, cell)
-        d.box("Metal1", min(x + p.gate_bar[0], self.gate_x - 0.15), yp - 0.15,
-              max(x + p.gate_bar[2], self.gate_x + 0.15), yp + 0.15, cell)
+        g0, g1 = across(p.gate_bar)
+        d.box("Metal1", min(x + g0, self.gate_x - 0.15), yp - 0.15, max(x + g1, self.gate_x + 0.15), yp + 0.15, cell)
         d.wire("Metal1", self.gate_x, yn, self.gate_x, yp, WIRE_W, cell)
 
         # drains to the Metal3 link
         dn = (x + (n.drain_bar[0] + n.drain_bar[2]) / 2, y_n + (n.drain_bar[1] + n.drain_bar[3]) / 2)
-        dp = (x + (p.drain_bar[0] + p.drain_bar[2]) / 2, y_p - (p.drain_bar[1] + p.drain_bar[3]) / 2)
+        dp = (x + sum(across(p.drain_bar)) / 2, y_p - (p.drain_bar[1] + p.drain_bar[3]) / 2)
         for xd, yd in (dn, dp):
             d.box("Metal1", xd - 0.25, yd - 0.145, xd + 0.25, yd + 0.145, cell)
             d.wire("Metal2", xd, yd, self.drain_x, yd, WIRE_W, cell)

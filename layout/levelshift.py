@@ -23,14 +23,13 @@ BLEEDER = ("XMBL", 0.3, 80, "vddl", "b")
 # (name, side, top plate, bottom plate)
 CAPS = [("XCB", 3.6, "b", "vdd"), ("XCA", 1.8, "a", "vss")]
 PORTS = ["in", "vddl", "out", "outb"]
+# the bleeder's drops land between XMNB's and XMNA's
+BLEEDER_X = 2.45
 
 
-def drain_at(mos, x, y, sign):
-    return (x + (mos.drain_bar[0] + mos.drain_bar[2]) / 2, y + sign * (mos.drain_bar[1] + mos.drain_bar[3]) / 2)
-
-
-def gate_at(mos, x, y, sign):
-    return (snap(x + (mos.gate_bar[0] + mos.gate_bar[2]) / 2), y + sign * (mos.gate_bar[1] + mos.gate_bar[3]) / 2)
+def at(mos, bar, x, y, sign, flip):
+    xb = (bar[0] + bar[2]) / 2
+    return (snap(x + (mos.width - xb if flip else xb)), y + sign * (bar[1] + bar[3]) / 2)
 
 
 def draw_levelshift():
@@ -39,12 +38,16 @@ def draw_levelshift():
     top = d.top
     drops = []
 
-    def place(mos, x, y, mirror):
-        top.insert(db.DCellInstArray(mos.cell.cell_index(), db.DCplxTrans(1, 0, mirror, db.DVector(x, y))))
+    def place(mos, x, y, mirror, flip=False):
+        if flip:
+            trans = db.DCplxTrans(1, 180, not mirror, db.DVector(x + mos.width, y))
+        else:
+            trans = db.DCplxTrans(1, 0, mirror, db.DVector(x, y))
+        top.insert(db.DCellInstArray(mos.cell.cell_index(), trans))
         sign = -1 if mirror else 1
-        gx, gy = gate_at(mos, x, y, sign)
+        gx, gy = at(mos, mos.gate_bar, x, y, sign, flip)
         d.box("Metal1", gx - 0.3, gy - 0.15, gx + 0.3, gy + 0.15)
-        xd, yd = drain_at(mos, x, y, sign)
+        xd, yd = at(mos, mos.drain_bar, x, y, sign, flip)
         d.box("Metal1", xd - 0.25, yd - 0.145, xd + 0.25, yd + 0.145)
         d.stack(xd, yd, 2, 3)
         return (gx, gy), (xd, yd)
@@ -100,16 +103,17 @@ def draw_levelshift():
         x += side + 1.2 + GAP
     x_caps = x
 
-    # bleeder above the vdd rail, its gate and drain dropped at its right end
+    # bleeder above the vdd rail, flipped so that its drain and gate drop at its left end, near b's
+    # other terminals: b's wiring adds to the load that XCB is sized against
     name, w, l, gate, drain = BLEEDER
     mos = devices.get("pmosHV", w, l, 1)
     y_b = y_vdd + RAIL_H + 0.5
-    g, dr = place(mos, 1.0, y_b, False)
-    x_gate = dr[0] - 1.2
-    d.box("Metal1", g[0], g[1] - 0.15, x_gate + 0.2, g[1] + 0.15)
+    g, dr = place(mos, BLEEDER_X, y_b, False, flip=True)
+    x_gate = dr[0] + 0.6
+    d.box("Metal1", x_gate - 0.2, g[1] - 0.15, g[0], g[1] + 0.15)
     d.stack(x_gate, g[1], 1, 3)
     drops += [("Metal3", gate, x_gate, g[1]), ("Metal3", drain, *dr)]
-    right = max(x_caps, 1.0 + mos.width + 1.0)
+    right = max(x_caps, BLEEDER_X + mos.width + 1.0)
 
     # the channel: a Metal2 track a net, each terminal dropped to it
     spans = {}

@@ -271,3 +271,23 @@ the fix (or that it is still open). Figures are from the runs named.
 - Fix: 30u/10u gates, 0.55 % at ss_cold (0.50 % at tt, 0.46 % at ff_hot), in
   budget_hi's runs on the schematic. The common-centroid drawing removes
   the gradient error that these runs do not simulate.
+
+## Tops' make-before-break on the drawn bridge
+- Symptom: with the bridge and the level shifters drawn and extracted,
+  hbridge_order read bridge_no_overlap 0.44 ns at ss_cold against 0, and
+  the tops' make-before-break 0.68 ns (0.98 ns at tt, 6.64 ns on the
+  schematics). E1 fell to -0.66 V at the anodic start, and SN1 conducted
+  backwards while SP1 came on.
+- Cause: the tops' turn-on runs through the level shifter's slow edge and
+  the first driver inverter's weak pull-up, and both nodes gained wiring.
+  The first drawing ran the drivers' gate and drain links 35 um from the
+  vss rail to the vdd bus (7.9 fF on dp1 from the extraction), and the
+  level shifter's b track reached the bleeder's drain 80 um away.
+- Fix: the drivers have a vdd rail of their own just above them, the first
+  inverter's long PMOS and the bleeder are flipped so that their drains lie
+  beside the nodes they join, and the final inverter's pull-up is lengthened
+  from 1.6 um to 2.4 um, so the tops turn off later. hbridge_order on the
+  extracted bridge and level shifters now reads make-before-break 4.12 and
+  3.78 ns at ss_cold, 6.12 and 5.78 ns at tt and 8.86 and 8.45 ns at ff_hot
+  (cathodic and anodic), break-before-make 9.0 to 10.3 ns, and no overlap
+  at any of the three corners.

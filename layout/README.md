@@ -58,3 +58,66 @@ A sense strap meets its force strap only at the units' own pads; each pad's
 force and sense spurs stand on separate pad extensions.
 tests/test_layout_core.py checks this from the drawn GDS for R2hi's top and
 bottom straps and for R2lo's.
+
+# hbridge
+
+Each switch is one PCell with its source and drain strips widened to 0.5 um
+and doubled on Metal2 and Metal3, a Via1 and a Via2 every 0.48 um along
+them. The sources reach a source bar of Metal1 to Metal3 below the fingers,
+the drains a bar of Metal2 and Metal3 above the gate bar, and both bars leave
+the switch's guard ring as straps of Metal2 and Metal3 as wide as the
+device. SPx's source strap joins the vdd bus, SNx's source strap the sink
+bus, and the drain straps of SPx and SNx meet in the electrode strap that
+carries the ex label. The two halves are mirror images about the block's
+axis, where the vdd and sink labels sit. Each half's drivers stand in three
+columns on the vss rail, under a vdd rail of their own that joins the vdd
+bus at the block's edge, which keeps their gate and drain links short.
+
+At the design current of 2 mA (SG13G2 process specification, section 2.15)
+the narrowest cut is across SNx's two drain strips, 1.0 um of each of
+Metal1, Metal2 and Metal3 (5 mA). Every other cut is wider: the straps and
+bars are at least 2 um of Metal2 and Metal3. The fewest cuts in series are
+SNx's 46 drain contacts and the 32 Via1 of its drain strips; the electrode
+strap has 32 Via2 and the buses 88 a layer.
+
+The metal from the vdd label through SP2 to the e2 label and from the e1
+label through SN1 to the sink label, with the typical values of
+parasitics/itf/sg13g2_typ.itf (Metal1 0.110 Ohm/sq, Metal2 and Metal3
+0.088 Ohm/sq, 9 Ohm a via, 17 Ohm a contact to Activ). Layers joined by
+dense via arrays count as parallel sheets (0.031 Ohm/sq for Metal1 to
+Metal3, 0.044 Ohm/sq for Metal2 and Metal3). A strip that takes its current
+along the active counts a third of that length.
+
+| part | layer and size | resistance |
+|---|---|---|
+| vdd bus, label to SP2's strap | Metal1 to Metal3, 2 um wide, 4.6 um | 0.07 Ohm |
+| SP2's source strap and bar | Metal2 and Metal3, 6.74 um wide, 2.7 um; bar Metal1 to Metal3, 2 um | 0.03 Ohm |
+| SP2's five source strips and their 90 Via1 | Metal1 to Metal3, 0.5 um wide, 1 um plus 8 um along the active | 0.16 Ohm |
+| SP2's four drain strips and their 64 Via1 | Metal1 to Metal3, 0.5 um wide, 8 um along the active, then Metal2 and Metal3 1 um | 0.20 Ohm |
+| SP2's drain bar and strap, half the electrode strap | Metal2 and Metal3, 6.74 um and 3.82 um wide | 0.04 Ohm |
+| SN1's drain strap and bar, half the electrode strap | Metal2 and Metal3, 3.82 um wide | 0.07 Ohm |
+| SN1's two drain strips and their 32 Via1 | as SP2's | 0.41 Ohm |
+| SN1's three source strips and their 54 Via1 | as SP2's | 0.28 Ohm |
+| SN1's source bar and strap | Metal1 to Metal3, then Metal2 and Metal3, 3.82 um wide | 0.05 Ohm |
+| sink bus, SN1's strap to the label | Metal2 and Metal3, 2 um wide, 6.5 um | 0.14 Ohm |
+| contacts to the active | SP2 115 and 92, SN1 69 and 46 | 0.95 Ohm |
+| total | | 2.4 Ohm, 2.4 mV at 1 mA |
+
+The other polarity (SP1, SN2) crosses the same lengths of bus in the other
+proportion and gives the same figure. Magic's resistance extraction
+(`parasitics = "rc"`, which both configurations use for hbridge) adds
+2.6 mV to bridge_drop at tt, against the capacitance-only extraction
+(signoff sim signoff/hbridge.toml bridge_drop, 127.65 mV and 125.02 mV).
+
+# levelshift
+
+The NMOS stand in a row on the vss rail and the PMOS in a row under the vdd
+rail, and the bleeder (W/L 0.3/80) lies above the vdd rail in the same well,
+flipped so that its drain and gate drop at its left end beside b's other
+terminals.
+Every terminal drops to one Metal2 track a net in the channel between the
+rows, gates on Metal1 and drains on Metal3. XMNA's source, which is in,
+stands 1 um off the rail. XCB stands over the vdd rail and XCA over the vss
+rail, each with its top plate's TopMetal1 tab reaching down or up into the
+channel, and the tab covers the whole top plate, which on XCA is narrower
+than TM1.a allows.
