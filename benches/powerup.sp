@@ -49,7 +49,7 @@ XAp1 p1 0 vddla 0 sg13g2_buf_1
 XAp2 p2 0 vddla 0 sg13g2_buf_1
 XAn1 n1 0 vddla 0 sg13g2_buf_1
 XAn2 n2 0 vddla 0 sg13g2_buf_1
-XA vdd vddla 0 ibias iset e1 e2 azs azi drv p1 p2 n1 n2 rng chan_probe
+XOFF vdd vddla 0 ibias iset e1 e2 azs azi drv p1 p2 n1 n2 rng chan_probe
 VIE e1 ea 0
 RE ea eb 1k
 CE eb e2 100n
@@ -65,7 +65,7 @@ XBp1 q1 0 vddlb 0 sg13g2_buf_1
 XBp2 q2 0 vddlb 0 sg13g2_buf_1
 XBn1 m1 0 vddlb 0 sg13g2_buf_1
 XBn2 m2 0 vddlb 0 sg13g2_buf_1
-XB vdd vddlb 0 ibias2 iset2 f1 f2 bazs bazi bdrv q1 q2 m1 m2 brng chan_probe
+XLATE vdd vddlb 0 ibias2 iset2 f1 f2 bazs bazi bdrv q1 q2 m1 m2 brng chan_probe
 VIF f1 fa 0
 RF fa fb 1k
 CF fb f2 100n
@@ -73,18 +73,18 @@ RSHF fa f2 1Meg
 
 * both electrodes start charged to 1 V, e1 side positive
 .ic v(eb)=1 v(e2)=0 v(fb)=1 v(f2)=0
-.save v(xa.xbr.gp1) v(xa.xbr.gp2) v(xa.xbr.gn1) v(xa.xbr.gn2) v(xb.xbr.gp1)
-+ v(xb.xbr.gp2) v(xb.xbr.gn1) v(xb.xbr.gn2) v(xa.xd.gate) v(xb.xd.gate)
-+ v(xa.amp) v(xb.amp) i(vie) i(v.xa.vis) i(v.xb.vis) i(vdd)
+.save v(xoff.xbr.gp1) v(xoff.xbr.gp2) v(xoff.xbr.gn1) v(xoff.xbr.gn2) v(xlate.xbr.gp1)
++ v(xlate.xbr.gp2) v(xlate.xbr.gn1) v(xlate.xbr.gn2) v(xoff.xd.gate) v(xlate.xd.gate)
++ v(xoff.amp) v(xlate.amp) i(vie) i(v.xoff.vis) i(v.xlate.vis) i(vdd)
 .control
 set num_threads=1
 tran 1n 100u 0 100n
 
 * gates of the bridge: tops low (on), bottoms low (off)
-let spa = (v(xa.xbr.gp1) + v(xa.xbr.gp2) + abs(v(xa.xbr.gp1) - v(xa.xbr.gp2)))/2
-let sna = (v(xa.xbr.gn1) + v(xa.xbr.gn2) + abs(v(xa.xbr.gn1) - v(xa.xbr.gn2)))/2
-let spb = (v(xb.xbr.gp1) + v(xb.xbr.gp2) + abs(v(xb.xbr.gp1) - v(xb.xbr.gp2)))/2
-let snb = (v(xb.xbr.gn1) + v(xb.xbr.gn2) + abs(v(xb.xbr.gn1) - v(xb.xbr.gn2)))/2
+let spa = (v(xoff.xbr.gp1) + v(xoff.xbr.gp2) + abs(v(xoff.xbr.gp1) - v(xoff.xbr.gp2)))/2
+let sna = (v(xoff.xbr.gn1) + v(xoff.xbr.gn2) + abs(v(xoff.xbr.gn1) - v(xoff.xbr.gn2)))/2
+let spb = (v(xlate.xbr.gp1) + v(xlate.xbr.gp2) + abs(v(xlate.xbr.gp1) - v(xlate.xbr.gp2)))/2
+let snb = (v(xlate.xbr.gn1) + v(xlate.xbr.gn2) + abs(v(xlate.xbr.gn1) - v(xlate.xbr.gn2)))/2
 meas tran sp_gate_max_v max spa from=50u to=100u
 meas tran sn_gate_max_v max sna from=50u to=100u
 meas tran sn_gate_ramp_v max sna from=0 to=20u
@@ -92,11 +92,11 @@ meas tran late_sn_gate_max_v max snb from=21u to=100u
 meas tran late_sp_gate_max_v max spb from=21u to=100u
 
 * driver: gate parked, no drain current
-meas tran drv_gate_max_v max v(xa.xd.gate) from=21u to=100u
-meas tran late_drv_gate_max_v max v(xb.xd.gate) from=21u to=100u
-meas tran amp_max_v max v(xa.amp) from=21u to=100u
-let isk = abs(i(v.xa.vis))
-let iskb = abs(i(v.xb.vis))
+meas tran drv_gate_max_v max v(xoff.xd.gate) from=21u to=100u
+meas tran late_drv_gate_max_v max v(xlate.xd.gate) from=21u to=100u
+meas tran amp_max_v max v(xoff.amp) from=21u to=100u
+let isk = abs(i(v.xoff.vis))
+let iskb = abs(i(v.xlate.vis))
 meas tran isink_max max isk from=21u to=100u
 meas tran late_isink_max max iskb from=21u to=100u
 

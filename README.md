@@ -42,7 +42,7 @@ amplifier is free (short, idle and auto-zero), and range_in is taken at
 start.
 
 ```
- IBIAS 10u --> bias_gen --(pb pbc nb nbc)--> every block
+ IBIAS 10u --> bias_gen --(pb pbc nb nbc)--> core
  ISET 1-10u -> input_mirror --imir--> res_array R1 --vset (20-200 mV)--+
                                                                       | inp
  azs azi ----> levelshift --> loop_amp: Gm1 + Gm2 (held on Ch) + 2nd  |
@@ -51,9 +51,10 @@ start.
  drv rng ----> levelshift --> out_driver: series switch -> gate, gate park,
                               hv NMOS driver, force/sense switches per range
                                      | sink          --> R2hi / R2lo (res_array)
- VDD --- hbridge: SP1 SP2 (PMOS tops), SN1 SN2 (NMOS bottoms), level shifters
+ p1 p2 n1 n2 > levelshift --> hbridge: drivers, SP1 SP2 (PMOS tops), SN1 SN2 (NMOS bottoms)
                  E1 o---[ electrode: 1 kOhm + 100 nF, || 1 MOhm ]---o E2
- core (drawn) = loop_amp + input_mirror + res_array
+ drawn, each its own layout and configuration: bias_gen, core (loop_amp +
+ input_mirror + res_array), out_driver, levelshift, hbridge
 ```
 
 ## Ports of the channel (cells/channel.sp)
@@ -62,7 +63,7 @@ start.
 |---|---|---|---|
 | vdd, vss | supply | 3.0-3.6 V | analog supply and ground |
 | vddl | supply | 1.08-1.32 V | logic supply of the level shifters' inputs |
-| ibias | input | VDD | 10 uA bias current pushed in (bias_gen) |
+| ibias | input | VDD | 10 uA bias current pushed in (bias_gen); the pin sits at 1.73 V at tt and 1.91 V at ss_cold (bias_branches, schematic) |
 | iset | input | VDD | set current, 1-10 uA sunk by the driving DAC, whose output impedance must be at least 1 GOhm |
 | e1, e2 | output | VDD | electrode terminals |
 | azs, azi | input | VDDL | hold and input-shorting switches of the auto-zero |
@@ -161,11 +162,11 @@ commit or of a tree with changes.
 | `make mismatch RANGE=hi\|lo SAMPLES=N [CORNER=..] [ISET=..]` | the fixed-seed mismatch set, three corners unless CORNER is given |
 | `make mismatch-record` | 100 samples of the high-range error and the residual offset, written to doc/mismatch.md (outside CI) |
 | `make crossings` | the shortest benches at the crossings of the corners, written to doc/crossings_table.md (outside CI) |
-| `make layout`, `make layout-png` | draw the core (build/gds/core.gds) and its picture |
-| `make rules` | LU.b and wide-metal spacing on the core's GDS (tools/layout_rules.py) |
-| `make extract` | the core's extracted netlist (`signoff extract`) |
+| `make layout`, `make layout-png` | draw every block that has a script in layout/ (build/gds/BLOCK.gds) and its picture (doc/BLOCK_layout.png) |
+| `make rules` | LU.b and wide-metal spacing on each block's GDS (tools/layout_rules.py) |
+| `make extract` | the extracted netlist of every cell of every block configuration (`signoff extract`, build/extracted/) |
 | `make loads` | benches/loop_loads.inc, the extracted core's capacitances on the nodes that the loop benches place as schematics (tools/core_loads.py); a test fails when the committed file differs from the extraction |
-| `make post` | offset, channel_hi and channel_lo at the three corners on the extracted core, written to doc/post_layout_table.md |
+| `make post` | the core's offset row on the extracted core, and channel_hi and channel_lo with every block extracted, at the three corners, written to doc/post_layout_table.md |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow (flow/run.sh, in build/flow/run); prints the routed block's slacks at the slow and fast corners and its violations |
 | `make model` | the model bench at tt (`signoff sim`): block runs, fit, one pulse of the real-number model and channel_hi beside it; prints the model's figures and agree_pct |
 | `make model-records` | the model bench at the three corners, then linearity, the offset with the auto-zero run once and the hold droop from the model, written to doc/model.md (outside CI) |
@@ -177,14 +178,15 @@ commit or of a tree with changes.
 | path | contents | edit |
 |---|---|---|
 | cells/ | one block a file (bias_gen, input_mirror, res_array, loop_amp, out_driver, levelshift, hbridge) and the parents core.sp, channel.sp | yes |
-| layout/core.py | the core's layout, drawn with the kit's PCells; layout/README.md has the hand figure of the 1 mA path's metal | yes |
+| layout/ | one script a drawn block (core.py, bias_gen.py, out_driver.py, levelshift.py, hbridge.py), drawn with the kit's PCells; layout/README.md has the hand figures of the metal in each block's 1 mA path | yes |
 | rtl/jasmine_seq.sv | the sequencer; tests/seq holds its self-checking bench | yes |
 | flow/ | the sequencer's ORFS configuration, SDC, run script and timing script; doc/flow.md describes the routed block | yes |
 | model/ | the real-number channel (jasmine_channel.sv), its pulse and record testbenches, and params_tt.txt, written by the fit (tools/model_fit.py) | params_tt.txt by the model bench |
 | benches/ | ngspice decks named as the benches below; *.inc hold what several share | yes |
 | tools/ | the waveform measurement, the layout rules, the table scripts | yes |
 | tests/ | pytest tests; their inputs in tests/cases/, planted faults in tests/faults/ | yes |
-| signoff/jasmine.toml, core.toml | the sign-off configurations: blocks, benches, own rows, faults | yes |
+| signoff/jasmine.toml | the channel's sign-off configuration: blocks, benches, own rows, faults | yes |
+| signoff/core.toml, bias_gen.toml, out_driver.toml, hbridge.toml | each drawn block's configuration: DRC, LVS, extraction and its own row; signoff/blocks/corners.toml holds the corners that the last three share | yes |
 | signoff/*.limits.toml | copies of the locked limits | never by hand |
 | signoff/pending | what is not met or not built, a row each | yes |
 | runs/crossings.toml | the extra corners of `make crossings` | yes |
@@ -200,7 +202,7 @@ commit or of a tree with changes.
 | compliance | the same into 2.2 kOhm at VDD 3.0 V | err_pct | compliance | all |
 | offset | core, driver and bridge into the electrode, controls through kit buffers and level shifters, one auto-zero then the pulse | vos_cath_uv, vos_anod_uv, vos_res_uv | offset_residual, offset_stretch, core_offset | core, out_driver, hbridge |
 | offset_comp | the same with 2.2 V across a 1.2 kOhm + 100 nF electrode at 3.0 V | vos_res_uv | offset_compliance_stretch | core, out_driver, hbridge |
-| loop_hi, loop_lo | current loop's gain at the driver gate, held state, loaded through the bridge's closed switches | pm_deg, ugf_hz, held_shift_mv | pm_hi, pm_lo, held_hi, held_lo | loop_amp, out_driver, bridge switches |
+| loop_hi, loop_lo | current loop's gain at the driver gate, held state, loaded through the bridge with its shifted controls at their cathodic levels | pm_deg, ugf_hz, held_shift_mv | pm_hi, pm_lo, held_hi, held_lo | loop_amp, bias_gen, out_driver, hbridge |
 | loop_az | nulling loop's gain in auto-zero | pm_deg | pm_autozero | loop_amp |
 | az_noise | noise sampled onto Ch (estimate from .noise) | vn_in_uv, k_g2, held_shift_mv | sampled_noise, held_noise | loop_amp |
 | offset_raw | input offset with auto-zero never run (no row) | vos_raw_uv | | loop_amp |
@@ -210,16 +212,32 @@ commit or of a tree with changes.
 | seq_cosim | the sequencer in d_cosim at its buffered outputs (no row) | state lengths, range, start handling | | sequencer |
 | flow | the sequencer through ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations, per-corner slacks, cell count and area | flow_setup, flow_hold, flow_violations | sequencer |
 | model | command (tools/model_bench.py): block runs model_blocks, model_offset and loop_hi at the corner, the fit, then on each range one pulse of the real-number model with the sequencer in Icarus beside channel_hi (ISET 10 uA) or channel_lo (1 uA) on the extracted core, one ngspice at a time | agree_pct, agree_lo_pct, err_pct, i_cath_ua, i_anod_ua, imbalance_pct, droop_uv_1ms (model), the transistors' currents | model_agreement, model_agreement_lo, model_error | core, bias_gen, out_driver, levelshift, hbridge |
-| rules | tools/layout_rules.py on the core's GDS | lu_b_violations, wide_space_violations | latchup_tie_distance, wide_metal_spacing | core layout |
+| rules | tools/layout_rules.py on every drawn block's GDS | lu_b_violations, wide_space_violations | latchup_tie_distance, wide_metal_spacing | every block's layout |
 | seq | the sequencer driving the real-number model in Icarus, typical corner's parameters, both builds of the short | checks, failures, unknown_outputs | seq_bench, seq_reset | sequencer, model |
+
+The drawn blocks' own benches run in their configurations, each on the
+block's extracted netlist alone:
+
+| configuration | bench | what it drives | figure | row |
+|---|---|---|---|---|
+| core.toml | offset | the extracted core with the other blocks as schematics, one auto-zero then the pulse | vos_res_uv | core_offset |
+| bias_gen.toml | bias_branches | IBIAS 10 uA, the core's devices and extracted wiring on the lines; each branch read from a replica of the diode that sets its line | branch_err_pct | bias_branches |
+| out_driver.toml | driver_headroom | gate at VDD - 0.3 V through the series switch, high range into R2hi's rppd units, sink swept down | vsink_min | driver_headroom |
+| hbridge.toml | bridge_drop | 1 mA through one top and one bottom switch, sink at 0.5 V, both polarities, resistance extracted | drop_v | bridge_drop |
 
 Planted faults, each a patch applied to a copy by signoff:
 tests/faults/miller_cap_decimal.patch (row pm_hi must fail),
 tests/faults/r2hi_unit_dropped.patch (row model_error must fail),
+tests/faults/seq_gap_length.patch (row seq_bench must fail),
 tests/faults/layout_gm1_row.patch (LVS of the core must fail) and
-tests/faults/seq_gap_length.patch (row seq_bench must fail). A test of the
-drawing applies tests/faults/layout_centroid_swap.patch, which swaps two
-units of the resistor array, and the centroid check must fail it.
+tests/faults/layout_driver_sense_gate.patch (LVS of out_driver must fail:
+the high range's sense switch on the other range's control). The drawing's
+tests apply the others to copies of the scripts, and each must fail its
+check: layout_centroid_swap.patch swaps two units of the resistor array,
+layout_driver_kelvin_join.patch joins a force and a sense piece of r2hi,
+layout_ring_open.patch opens the tops' guard rings, and
+layout_bias_swap.patch and layout_bias_no_dummy.patch break bias_gen's
+interleaving and its end dummies.
 
 ## Bench run times
 

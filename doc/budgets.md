@@ -82,6 +82,19 @@ crosses the electrode in the interphase.
 the loop may drive to VDD - 0.3 V. hbridge_order prints the switches' drops at
 the compliance point (sp_drop_mv, sn_drop_mv).
 
+Each drawn block holds its share on its own extracted netlist at ss_cold,
+VDD 3.0 V (`make test` at commit 68e359c, signoff run on its configuration):
+
+| share | budget | row | ss_cold |
+|---|---|---|---|
+| SP and SN with their wiring | 0.25 V | bridge_drop (hbridge.toml, resistance extracted) | 0.142 V |
+| driver and force switch, gate at VDD - 0.3 V, 1 mA into R2hi | 0.50 V with R2hi's 0.20 V | driver_headroom (out_driver.toml) | 0.242 V |
+| margin | 0.05 V | | |
+
+The metal of the force path is a hand figure beside each block's script
+(layout/README.md): 1.44 Ohm in out_driver and 2.4 Ohm in hbridge, each
+sized for 2 mA from SG13G2 process specification, section 2.15.
+
 ## Quiescent current at tt (row quiescent: 200 uA)
 
 | block | budget |

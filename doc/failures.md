@@ -307,3 +307,14 @@ the fix (or that it is still open). Figures are from the runs named.
   3.78 ns at ss_cold, 6.12 and 5.78 ns at tt and 8.86 and 8.45 ns at ff_hot
   (cathodic and anodic), break-before-make 9.0 to 10.3 ns, and no overlap
   at any of the three corners.
+
+## Power-up bench without its late-VDDL figures
+- Symptom: with every block extracted, powerup gave no value for its four
+  rows at any corner: "no such vector as 'snb'" and "v(xb.xd_gate)".
+- Cause: the bench named its second channel XB, the name of bias_gen's
+  instance inside the channel. Once bias_gen was drawn, signoff took
+  v(xb.xbr.gp1) for a net of the flat extracted bias_gen and wrote it as
+  v(xb.xbr_gp1), which does not exist; XA's probes were left alone.
+- Fix: the two channels are XOFF (VDDL held off) and XLATE (VDDL late),
+  names that no block uses inside. All four rows hold at the three corners
+  (`signoff sim signoff/jasmine.toml powerup`, every block extracted).
