@@ -1,11 +1,10 @@
 """The jasmine-stim bias generator (cells/bias_gen.sp) drawn with the kit's PCells."""
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from core import (GAP, HIGH, LOW, WELL_GAP, Devices, Drawing, RAIL_W, TRACK_PITCH, TRACK_W, db,  # noqa: E402
-                  matched, own_wells, picture, row, snap, well)
+                  matched, own_wells, row, snap, well, write_block)
 
 # NMOS units of the input and its copies, one finger each, centred on the middle unit
 NMOS_MIRROR = {"A": ("MN0", 4, 2, 1, "nbd", "vss", "nbd"),
@@ -95,15 +94,7 @@ def draw_bias_gen():
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/gds/bias_gen.gds")
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-    d = draw_bias_gen()
-    os.makedirs(os.path.dirname(args.gds), exist_ok=True)
-    d.layout.write(args.gds)
-    if args.png:
-        picture(args.gds, args.png)
+    write_block(draw_bias_gen, "bias_gen")
 
 
 if __name__ == "__main__":

@@ -274,6 +274,17 @@ class Drawing:
 
 # --- devices
 
+def poly_bar(d, cell, fingers, wf):
+    """GatPoly across the fingers' tops above the active's top wf, a contact over each finger;
+    returns the fingers' centres."""
+    d.box("GatPoly", fingers[0].left, wf + 0.18, fingers[-1].right, wf + 0.48, cell)
+    for f in fingers:
+        xc = (f.left + f.right) / 2
+        d.box("GatPoly", f.left, f.top - 0.01, f.right, wf + 0.48, cell)
+        d.box("Cont", xc - 0.08, wf + 0.25, xc + 0.08, wf + 0.41, cell)
+    return [(f.left + f.right) / 2 for f in fingers]
+
+
 class Mos:
     """A strapped nmosHV or pmosHV: gate bar on Metal1 above the fingers, source bar on Metal1 below,
     drain bar on Metal2 across the middle. Drawn in its own cell; y is mirrored for the upper band."""
@@ -290,13 +301,7 @@ class Mos:
         c = self.cell
 
         # gate bar
-        gx1, gx2 = fingers[0].left, fingers[-1].right
-        drawing.box("GatPoly", gx1, wf + 0.18, gx2, wf + 0.48, c)
-        for f in fingers:
-            xc = (f.left + f.right) / 2
-            drawing.box("GatPoly", f.left, f.top - 0.01, f.right, wf + 0.48, c)
-            drawing.box("Cont", xc - 0.08, wf + 0.25, xc + 0.08, wf + 0.41, c)
-        xs = [(f.left + f.right) / 2 for f in fingers]
+        xs = poly_bar(drawing, c, fingers, wf)
         self.gate_bar = [xs[0] - 0.13, wf + 0.20, xs[-1] + 0.13, wf + 0.50]
 
         # source bar
@@ -884,16 +889,21 @@ def draw_core():
     return d
 
 
-def main():
+def write_block(draw, name):
+    """A block script's command line: the GDS, and its picture if asked."""
     parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/gds/core.gds")
+    parser.add_argument("--gds", default=f"build/gds/{name}.gds")
     parser.add_argument("--png", help="also write a picture of the layout")
     args = parser.parse_args()
-    d = draw_core()
+    d = draw()
     os.makedirs(os.path.dirname(args.gds), exist_ok=True)
     d.layout.write(args.gds)
     if args.png:
         picture(args.gds, args.png)
+
+
+def main():
+    write_block(draw_core, "core")
 
 
 def picture(gds, png, width=1600):

@@ -1,11 +1,10 @@
 """The electrode's H-bridge (cells/hbridge.sp): four hv switches in guard rings and their drivers."""
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
-from core import Devices, Drawing, picture, snap  # noqa: E402
+from core import Devices, Drawing, poly_bar, snap, write_block  # noqa: E402
 
 # force path: strips, bars and straps on Metal1 to Metal3 (um)
 STRIP_W = 0.5
@@ -101,12 +100,7 @@ class Switch:
         self.vias["source_strap"] = plates(d, c, 2, 3, left, bottom, far, -BAR_GAP - BAR_H)
 
         # gate bar above the fingers, out on Metal2 to the left
-        d.box("GatPoly", fingers[0].left, wf + 0.18, fingers[-1].right, wf + 0.48, c)
-        for f in fingers:
-            xc = (f.left + f.right) / 2
-            d.box("GatPoly", f.left, f.top - 0.01, f.right, wf + 0.48, c)
-            d.box("Cont", xc - 0.08, wf + 0.25, xc + 0.08, wf + 0.41, c)
-        xs = [(f.left + f.right) / 2 for f in fingers]
+        xs = poly_bar(d, c, fingers, wf)
         self.gate_y = wf + 0.35
         d.box("Metal1", -1.6, wf + 0.20, xs[-1] + 0.13, wf + 0.50, c)
         d.stack(-1.3, self.gate_y, 1, 2, c)
@@ -296,15 +290,7 @@ def draw_hbridge():
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/gds/hbridge.gds")
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-    d = draw_hbridge()
-    os.makedirs(os.path.dirname(args.gds), exist_ok=True)
-    d.layout.write(args.gds)
-    if args.png:
-        picture(args.gds, args.png)
+    write_block(draw_hbridge, "hbridge")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 """The level shifter (cells/levelshift.sp) drawn with the kit's PCells."""
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
-from core import Devices, Drawing, picture, snap  # noqa: E402
+from core import Devices, Drawing, snap, write_block  # noqa: E402
 
 WIRE_W = 0.3
 RAIL_H = 2.0
@@ -144,15 +143,7 @@ def draw_levelshift():
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/gds/levelshift.gds")
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-    d = draw_levelshift()
-    os.makedirs(os.path.dirname(args.gds), exist_ok=True)
-    d.layout.write(args.gds)
-    if args.png:
-        picture(args.gds, args.png)
+    write_block(draw_levelshift, "levelshift")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 """The jasmine-stim output driver (gate switch, park, driver, Kelvin switches) drawn with the kit's PCells."""
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from core import Drawing, db, picture, snap, well  # noqa: E402
+from core import Drawing, db, poly_bar, snap, well, write_block  # noqa: E402
 
 STRIP_W = 0.5
 VIA_PITCH = 0.48
@@ -29,12 +28,7 @@ class Strapped:
         c = self.cell
 
         # gate bar
-        d.box("GatPoly", fingers[0].left, wf + 0.18, fingers[-1].right, wf + 0.48, c)
-        for f in fingers:
-            xc = (f.left + f.right) / 2
-            d.box("GatPoly", f.left, f.top - 0.01, f.right, wf + 0.48, c)
-            d.box("Cont", xc - 0.08, wf + 0.25, xc + 0.08, wf + 0.41, c)
-        xs = [(f.left + f.right) / 2 for f in fingers]
+        xs = poly_bar(d, c, fingers, wf)
         self.bar = (xs[0] - 0.13, xs[-1] + 0.13)
         d.box("Metal1", self.bar[0], wf + 0.20, self.bar[1], wf + 0.50, c)
 
@@ -225,15 +219,7 @@ def draw_out_driver():
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/gds/out_driver.gds")
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-    d = draw_out_driver()
-    os.makedirs(os.path.dirname(args.gds), exist_ok=True)
-    d.layout.write(args.gds)
-    if args.png:
-        picture(args.gds, args.png)
+    write_block(draw_out_driver, "out_driver")
 
 
 if __name__ == "__main__":

@@ -1,16 +1,14 @@
 """The drawn bias generator's matching: centroids and end dummies of its mirror rows, from the GDS
 that layout/bias_gen.py writes."""
-import importlib.util
 import os
-import shutil
-import subprocess
 import sys
 
 import klayout.db as db
 import pytest
 
+import layout_scripts
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LAYOUT = os.path.join(ROOT, "layout")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import layout_match as lm  # noqa: E402
 
@@ -21,17 +19,7 @@ GROUPS = {"nmirror": {"MN0": 2, "MN1": 2, "MN2": 1}, "pmirror": {"MP1": 4, "MP3"
 def draw(folder, patch=None):
     """Draws a copy of the script (and the core's, which it imports) in folder, patched if asked,
     and returns the drawing and its GDS."""
-    copy = folder / "layout"
-    copy.mkdir()
-    for name in ("bias_gen.py", "core.py"):
-        shutil.copy(os.path.join(LAYOUT, name), copy / name)
-    if patch:
-        subprocess.run(["patch", "-p1", "-s", "-i", os.path.join(ROOT, "tests", "faults", patch)],
-                       cwd=folder, check=True)
-    spec = importlib.util.spec_from_file_location(f"bias_gen_{folder.name}", copy / "bias_gen.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    d = module.draw_bias_gen()
+    d = layout_scripts.block("bias_gen", folder, patch).draw_bias_gen()
     path = str(folder / "bias_gen.gds")
     d.layout.write(path)
     return d, path

@@ -1,16 +1,14 @@
 """The drawn core's matching: centroids from layout/core.py's own placement, Kelvin straps from the
 GDS it writes, and the rppd units of the extracted netlist (build/extracted/core.spice)."""
-import importlib.util
 import os
-import shutil
-import subprocess
 import sys
 
 import klayout.db as db
 import pytest
 
+import layout_scripts
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "layout", "core.py")
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "core.spice")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import layout_match as lm  # noqa: E402
@@ -22,16 +20,10 @@ GROUPS = ["res", "mirror", "gm1", "sinks", "loads"]
 LAYER = {"Metal4": (50, 0), "Metal5": (67, 0)}
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 @pytest.fixture(scope="module")
 def drawing(tmp_path_factory):
-    core = load(SCRIPT, "core_layout")
+    core = layout_scripts.block("core")
     d = core.draw_core()
     path = str(tmp_path_factory.mktemp("core") / "core.gds")
     d.layout.write(path)
@@ -69,12 +61,7 @@ def test_units_are_drawn_where_recorded(drawing):
 
 
 def test_swapped_units_fail(tmp_path):
-    copy = tmp_path / "layout"
-    copy.mkdir()
-    shutil.copy(SCRIPT, copy / "core.py")
-    patch = os.path.join(ROOT, "tests", "faults", "layout_centroid_swap.patch")
-    subprocess.run(["patch", "-p1", "-s", "-i", patch], cwd=tmp_path, check=True)
-    d = load(str(copy / "core.py"), "core_swapped").draw_core()
+    d = layout_scripts.block("core", tmp_path, "layout_centroid_swap.patch").draw_core()
     assert lm.centroid_offset(d.units, "res") > CENTROID_TOLERANCE
     for group in GROUPS[1:]:
         assert lm.centroid_offset(d.units, group) <= CENTROID_TOLERANCE

@@ -1,16 +1,12 @@
 """The bridge's guard rings, read from the GDS that layout/hbridge.py writes: each switch's active
 area is enclosed by a closed ring of its own tie, which is wired to its rail."""
-import importlib.util
 import os
-import shutil
-import subprocess
 
 import klayout.db as db
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "layout", "hbridge.py")
-PATCH = os.path.join(ROOT, "tests", "faults", "layout_ring_open.patch")
+import layout_scripts
+
 
 ACTIV, GATPOLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
 WIRING = [((8, 0), (8, 25)), ((19, 0), None), ((10, 0), (10, 25)), ((29, 0), None), ((30, 0), (30, 25))]
@@ -18,15 +14,8 @@ WIRING = [((8, 0), (8, 25)), ((19, 0), None), ((10, 0), (10, 25)), ((29, 0), Non
 SWITCH_AREA = 20.0
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def write(script, folder, name):
-    d = load(script, name).draw_hbridge()
+def write(module, folder):
+    d = module.draw_hbridge()
     path = str(folder / "hbridge.gds")
     d.layout.write(path)
     return path
@@ -110,7 +99,7 @@ def rings(path):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    return rings(write(SCRIPT, tmp_path_factory.mktemp("hbridge"), "hbridge_layout"))
+    return rings(write(layout_scripts.block("hbridge"), tmp_path_factory.mktemp("hbridge")))
 
 
 def test_four_switches(drawn):
@@ -126,12 +115,7 @@ def test_ring(drawn, name, net):
 
 
 def test_open_ring_fails(tmp_path):
-    copy = tmp_path / "layout"
-    copy.mkdir()
-    shutil.copy(SCRIPT, copy / "hbridge.py")
-    shutil.copy(os.path.join(ROOT, "layout", "core.py"), copy / "core.py")
-    subprocess.run(["patch", "-p1", "-s", "-i", PATCH], cwd=tmp_path, check=True)
-    found = rings(write(str(copy / "hbridge.py"), tmp_path, "hbridge_open"))
+    found = rings(write(layout_scripts.block("hbridge", tmp_path, "layout_ring_open.patch"), tmp_path))
     assert [name for name, (closed, _, _) in sorted(found.items()) if not closed] == ["SP1", "SP2"]
 
 

@@ -1,16 +1,14 @@
 """The drawn out_driver: the force and sense pieces of r2hi and r2lo from the GDS that layout/out_driver.py
 writes, and the kit's LU.b and wide-metal rules on it."""
-import importlib.util
 import os
-import shutil
-import subprocess
 import sys
 
 import klayout.db as db
 import pytest
 
+import layout_scripts
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LAYOUT = os.path.join(ROOT, "layout")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import layout_match as lm  # noqa: E402
 import layout_rules as lr  # noqa: E402
@@ -19,23 +17,9 @@ CELL = "out_driver"
 JOINED = ["r2hi", "r2lo"]
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def draw(folder, patch=None):
     """Writes the block's GDS from a copy of the scripts in folder, patched if asked."""
-    copy = folder / "layout"
-    copy.mkdir()
-    for name in ("core.py", "out_driver.py"):
-        shutil.copy(os.path.join(LAYOUT, name), copy / name)
-    if patch:
-        subprocess.run(["patch", "-p1", "-s", "-i", os.path.join(ROOT, "tests", "faults", patch)],
-                       cwd=folder, check=True)
-    module = load(str(copy / "out_driver.py"), f"out_driver_{folder.name}")
+    module = layout_scripts.block("out_driver", folder, patch)
     path = str(folder / "out_driver.gds")
     module.draw_out_driver().layout.write(path)
     return path
