@@ -131,23 +131,25 @@ against the schematic's 80u each.
 
 ## Post-layout figures
 
-signoff/jasmine.toml lists the core with its layout, so the channel's decks
-simulate the extracted core, with bias_gen, out_driver, the level shifters
-and the bridge on their schematics. `make post` runs the offset bench (row
-core_offset, through signoff/core.toml) and one pulse of each range at the
-three corners on the extracted core, and writes
-[post_layout_table.md](post_layout_table.md).
+signoff/jasmine.toml lists the core with its layout, as it lists bias_gen,
+out_driver, the level shifters and the bridge with theirs, so the channel's
+decks simulate every block extracted. signoff/core.toml keeps the other
+blocks on their schematics, so that its row judges the extracted core alone.
+`make post` runs the offset bench (row core_offset, through
+signoff/core.toml) and one pulse of each range at the three corners with
+every block extracted, and writes [post_layout_table.md](post_layout_table.md).
 
 `signoff run signoff/core.toml` gives the extracted core -6.4 uV at the
 cathodic end and +10.5 uV at the anodic end at tt (vos_cath_v and vos_anod_v
 in its offset bench's run.log), against -19.1 uV and -2.3 uV for the
 schematic (`signoff sim signoff/jasmine.toml offset --corner tt --schematic
---samples 0`). The channel's figures on the
-extracted core are in [post_layout_table.md](post_layout_table.md).
+--samples 0`), both runs from before the other blocks were drawn. The
+channel's figures with every block extracted are in
+[post_layout_table.md](post_layout_table.md).
 
 The loop benches (loop_hi, loop_lo, loop_az, az_noise, offset_raw,
 budget_hi) place the core's children one by one through
 benches/loop_parts.inc, to reach Ch's nodes. They run on the children's
 schematics, with the extracted core's capacitances on the amplifier's
-internal nodes from benches/loop_loads.inc (`make loads`; a test fails when
+internal nodes from benches/loop_loads.inc, and the other blocks extracted (`make loads`; a test fails when
 that file differs from the extraction).

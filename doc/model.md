@@ -96,7 +96,8 @@ nearly cancel, so the droop is small at every corner.
 
 model_blocks and loop_hi place the core's children one by one as schematics,
 as the loop benches do, to reach Ch's nodes; model_offset and the
-transistor channel run the core's extracted layout. The bench `model`
+transistor channel run the core's extracted layout. Every other block runs
+extracted in all four. The bench `model`
 (tools/model_bench.py, a command bench of signoff/jasmine.toml) runs the three
 block decks at the corner that signoff gives it, each through its header and
 netlist, one ngspice at a time, and fits the parameters with
