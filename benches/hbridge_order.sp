@@ -60,8 +60,9 @@ RNOM nom 0 {iset*100}
 
 * --- the switches' channel currents, for the order figures
 * The extracted bridge has each switch as its fingers, under numbered names, so
-* a replica of each switch sits at its terminals' voltages, copied by ideal
-* sources that load nothing, and its current is the switch's.
+* a replica of each switch sits at its gate's and the ports' voltages, copied
+* by ideal sources that load nothing. Its current is the switch's but for the
+* wiring between the ports and the fingers, a few mV at 1 mA (bridge_drop).
 ERSP1G rsp1g 0 xbr.gp1 0 1
 ERSP2G rsp2g 0 xbr.gp2 0 1
 ERSN1G rsn1g 0 xbr.gn1 0 1
