@@ -25,9 +25,13 @@ only on the process and the supply.
 loop_lo, loop_az, az_noise, hbridge_order, powerup) and one pulse of each
 range (channel_hi, channel_lo, compliance) once at every crossing, outside
 CI, and writes [crossings_table.md](crossings_table.md). The run of commit
-e8738ef (the redrawn core extracted, the other blocks on their schematics)
-met every row at every crossing, so no block was changed and no crossing was
-added to the sign-off configuration. The run before it, on commit 5007c27,
+6f7ce2e, with every analog block extracted (the loop benches on the core's
+schematic with its extracted wire loads), met every row at every crossing,
+as the run of e8738ef had with only the core extracted, so no block was
+changed and no crossing was added to the sign-off configuration. The
+smallest margins are the tops' make-before-break at ss_cold (3.8 ns, the
+bridge's drivers extracted) and gap_current at ff_hot_wcs (84 uA against
+100 uA). The run on commit 5007c27,
 missed settle_loop_hi at ff_hot_3v0 and fs_hot_3v0 (4.02 us). That was the
 measurement's window reaching past the hand-over, and the fix is in
 doc/failures.md. The low range's error moves most. It is
