@@ -83,15 +83,18 @@ the same ISET gives 47 uA, and `make channel RANGE=lo ISET=4.7u` shows it.
 
 The full table, with every figure's source, is the datasheet
 ([doc/datasheet.md](doc/datasheet.md)); the main figures are repeated here.
-They come from `signoff run` on signoff/jasmine.toml and signoff/core.toml;
-the run and commit are named under the table. The core
-(loop amplifier, mirror and resistor array) is simulated as its **extracted
-layout** in every channel bench; bias_gen, out_driver, the level shifters and
-the bridge are schematics. The loop benches (loop_hi, loop_lo, loop_az,
-az_noise, offset_raw, budget_hi) place the core's children one by one to reach
-Ch's nodes and therefore run on the core's schematic, with the extracted
-core's capacitances on its internal nodes (benches/loop_loads.inc, written
-from the extraction by tools/core_loads.py).
+They come from `signoff run` on signoff/jasmine.toml and on the drawn
+blocks' configurations; the run and commit are named under the table. Every
+analog block (bias_gen, the core, out_driver, the level shifters and the
+bridge) is drawn and simulated as its **extracted layout** in every channel
+bench, the bridge with its wire resistance and the others with their
+capacitance. Only the kit's logic cells (the sequencer's buffers) stay
+schematics, which is why signoff's notes still say "on the schematic". The
+loop benches (loop_hi, loop_lo, loop_az, az_noise, offset_raw, budget_hi)
+place the core's children one by one to reach Ch's nodes and therefore run
+on the core's schematic, with the extracted core's capacitances on its
+internal nodes (benches/loop_loads.inc, written from the extraction by
+tools/core_loads.py), and the other blocks extracted.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
