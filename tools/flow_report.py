@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the routed sequencer from a run folder of flow/run.sh."""
+"""Figures of a routed sequencer from a run folder of flow/run.sh."""
 import json
 import math
 import re
@@ -8,7 +8,9 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
-PLATFORM_PATH = Path("ihp-sg13g2", "jasmine_seq", "base")
+DESIGN = "jasmine_seq"
+PLATFORM_PATH = Path("ihp-sg13g2", DESIGN, "base")
+DESIGN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 # KLayout's rules on global density and fill coverage (AFil, GFil, Mn.j/k,
 # MnFil, TMn.c/d, LBE.i) judge a chip after its fill, not a block, so they
@@ -18,6 +20,13 @@ DENSITY = re.compile(r"density|coverage ratio", re.IGNORECASE)
 
 class ReportError(Exception):
     pass
+
+
+def platform_path(design=DESIGN):
+    """The flow's folder of one design under reports/ and logs/."""
+    if not DESIGN_NAME.fullmatch(design):
+        raise ReportError(f"design name '{design}' is not a plain identifier")
+    return Path("ihp-sg13g2", design, "base")
 
 
 def read_text(path):
@@ -119,10 +128,10 @@ def drc_database(text, source="DRC database"):
     return other, density
 
 
-def figures(work):
+def figures(work, design=DESIGN):
     work = Path(work)
-    reports = work / "reports" / PLATFORM_PATH
-    logs = work / "logs" / PLATFORM_PATH
+    reports = work / "reports" / platform_path(design)
+    logs = work / "logs" / platform_path(design)
     values = {}
 
     for corner in CORNERS:
@@ -160,11 +169,15 @@ def figures(work):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: flow_report.py RUN_FOLDER", file=sys.stderr)
+    args = argv[1:]
+    design = DESIGN
+    if args[:1] == ["--design"] and len(args) == 3:
+        design, args = args[1], args[2:]
+    if len(args) != 1 or args[0].startswith("-"):
+        print("usage: flow_report.py [--design NAME] RUN_FOLDER", file=sys.stderr)
         return 2
     try:
-        result = figures(argv[1])
+        result = figures(args[0], design)
     except ReportError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1
