@@ -318,3 +318,20 @@ the fix (or that it is still open). Figures are from the runs named.
 - Fix: the two channels are XOFF (VDDL held off) and XLATE (VDDL late),
   names that no block uses inside. All four rows hold at the three corners
   (`signoff sim signoff/jasmine.toml powerup`, every block extracted).
+
+## Four-channel bench: pulses after a cut phase out of balance
+- Symptom: the first seq4 bench on the channel benches' build (20-cycle
+  short) read charge imbalances of 4.56 %, 3.29 % and 1.34 % on channels 2,
+  1 and 3 against the bench's 1 %, all in pulses taken soon after a reset
+  (real-number model, params_tt.txt, `bash tests/seq4/run.sh`). The product's
+  build (1000-cycle short) met it on every pulse.
+- Cause: a reset that cuts a phase leaves the phase's charge on the
+  electrode's Cdl, up to 1 V at 1 mA. The short after reset of that build
+  lasts 22 us against Rs*Cdl = 100 us, so the next pulse starts on the
+  charged electrode and its cathodic phase runs out of compliance. The
+  sequencer is not at fault: the product's 1 ms short removes the charge.
+- Fix: the bench judges every cycle's states of every pulse, but not the
+  current of a pulse taken within 1 ms (ten Rs*Cdl) of a reset that cut a
+  cathodic, gap, pre-anodic or anodic state of its channel. The product's
+  build judges all its pulses' currents (no pulse falls in that window), and
+  the other build prints how many it left out.

@@ -136,3 +136,46 @@ fill, and this block cannot meet them on its own, because the flow fills
 metal only (no Activ or GatPoly). Their 13 items (every one a density rule)
 are printed as drc_density_violations and not counted in violations. They
 belong to the check of the whole chip after its fill.
+
+## The four-channel sequencer
+
+rtl/jasmine_seq4.sv (four jasmine_seq instances on one clock and one reset)
+goes through the same flow with flow/seq4/config.mk, which includes
+flow/config.mk and changes only the design, its sources, its SDC
+(flow/seq4/jasmine_seq4.sdc) and the floorplan. `make flow4` runs
+`bash flow/run.sh --config flow/seq4/config.mk --work build/flow/seq4`, and
+the bench flow4 in signoff/jasmine.toml runs the same command for the rows
+flow4_setup, flow4_hold and flow4_violations. run.sh reads the design's name
+and SDC from the configuration it is given, and tools/flow_report.py reads
+that design's reports (`--design`).
+
+The SDC repeats jasmine_seq's constraints for every channel. Each start is a
+clock of its own (start0 to start3), asynchronous to clk and to the others,
+and both crossings of every channel keep their 10 ns bound: start_flag to
+start_sync[0], and the internal reset to start_flag's clear.
+
+All figures below come from `signoff sim signoff/jasmine.toml flow4` on the
+flow's files of commit ec382a4, bound to two cores, which printed the same figures as a run
+of `bash flow/run.sh --config flow/seq4/config.mk --work build/flow/seq4`
+beside it.
+
+| figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | row |
+|---|---|---|---|
+| worst setup slack | 8.843 ns | 9.514 ns | flow4_setup: 8.843 ns, met |
+| worst hold slack | 0.252 ns | 0.105 ns | flow4_hold: 0.105 ns, met |
+
+| count | value |
+|---|---|
+| routing DRC violations | 0 |
+| antenna violations | 0 |
+| KLayout DRC violations, density rules aside | 0 |
+| violations (row flow4_violations, met) | 0 |
+| KLayout density violations, counted apart | 11 |
+
+The worst setup path runs from the reset synchroniser to a channel's
+start_flag clear, under its 10 ns bound. The block holds 726 cells of
+12717 um2 on a core of 24772 um2 (51%), in a die of 200 x 200 um. Its 134
+flip-flops are four channels' 35 less 6: the four channels' reset
+synchronisers (rst_sync, two stages each) are equal, and Yosys merges them
+into one. The flow took 130 s on two cores, and the bench
+2 min 41 s under signoff, which ran the flow on one core (159 s).
