@@ -340,7 +340,7 @@ def main(argv):
             print(f"datasheet: the runs of commit {commit} and the recorded tables are in place")
             return 0
         figures = read_figures(args.channel_run)
-        for extra in args.extra:
+        for extra in args.block_runs + args.extra:
             figures.update(read_figures(extra))
         rate, period = pulse_rate(figures)
         crossing_run, crossings = recorded("doc/crossings_table.md")
