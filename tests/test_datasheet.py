@@ -24,6 +24,7 @@ def test_figures_from_logs_and_the_worst_at_a_corner(tmp_path):
         ("offset", "tt_sample_2", "run.log"): "vos_res_uv = 30.25\n",
         ("offset", "ss_cold_sample_1", "run.log"): "vos_res_uv = -40\n",
         ("channel_hi", "tt", "post.log"): "err_pct = 0.03\nnot a figure = 1\n",
+        ("headroom", "tt", "run.log"): "vsink_min           =   2.27543e-01\n",
     })
     figures = ds.read_figures(run)
     assert figures[("offset", "tt_sample_1")] == {"vos_res_uv": 12.5}
@@ -33,6 +34,7 @@ def test_figures_from_logs_and_the_worst_at_a_corner(tmp_path):
     assert ds.worst([-40.0, 30.25, 12.5], "absmax") == -40.0
     assert ds.worst([30.25, 12.5], "min") == 12.5
     assert ds.pick(figures, "channel_hi", "err_pct", "tt") == [0.03]
+    assert ds.pick(figures, "headroom", "vsink_min", "tt") == [0.227543]
     with pytest.raises(ds.DatasheetError, match="no figure offset.vos_res_uv at ff_hot"):
         ds.pick(figures, "offset", "vos_res_uv", "ff_hot", True)
 

@@ -12,7 +12,7 @@ import mismatch_stats
 import run_record
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) +=  *([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 MIXED = "every analog block extracted"
 LOADED = "core schematic with its extracted wire loads, other blocks extracted"
 BENCH_SOURCES = {
