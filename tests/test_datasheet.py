@@ -155,6 +155,8 @@ def test_row_sources_by_configuration(tmp_path):
     (tmp_path / "core.toml").write_text('[library]\ncells = ["core"]\n')
     assert ds.row_source(str(tmp_path / "bridge.toml"), "bridge_drop") == \
         "extracted hbridge, levelshift"
+    assert ds.row_source(str(tmp_path / "bridge.toml"), "bridge_drop", "hbridge") == \
+        "extracted hbridge"
     assert ds.row_source(str(tmp_path / "bridge.toml"), "rules") == \
         "hbridge, levelshift layout (GDS)"
     assert ds.row_source(str(tmp_path / "core.toml"), "offset") == \

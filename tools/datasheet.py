@@ -15,6 +15,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) +=  *([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 MIXED = "every analog block extracted"
 LOADED = "core schematic with its extracted wire loads, other blocks extracted"
+CORE_ALONE = "extracted core, other blocks schematic"
 BENCH_SOURCES = {
     "channel_hi": MIXED, "channel_lo": MIXED, "compliance": MIXED, "offset": MIXED,
     "offset_comp": MIXED, "powerup": MIXED, "loop_hi": LOADED, "loop_lo": LOADED,
@@ -87,18 +88,18 @@ def block_cells(config):
         raise DatasheetError(f"{config}: no [library] cells ({e})") from None
 
 
-def row_source(config, bench):
-    """Where a row's figure comes from: the channel's benches by name, a block's from its
-    configuration."""
+def row_source(config, bench, cell=None):
+    """Where a row's figure comes from: the channel's benches by name, a block's from the cell
+    that its row names, or else from its configuration's cells."""
     if os.path.basename(config) == "jasmine.toml":
         if bench not in BENCH_SOURCES:
             raise DatasheetError(f"no source known for bench {bench}")
         return BENCH_SOURCES[bench]
-    cells = ", ".join(block_cells(config))
+    cells = cell or ", ".join(block_cells(config))
     if bench == "rules":
         return f"{cells} layout (GDS)"
     if os.path.basename(config) == "core.toml":
-        return "extracted core, other blocks schematic"
+        return CORE_ALONE
     return f"extracted {cells}"
 
 
@@ -110,8 +111,8 @@ def rows_table(config, run_dir):
     table[0] += " source |"
     table[1] += "---|"
     for i, line in enumerate(table[2:], 2):
-        bench = rows[line.split("|")[1].strip()]["figure"].split(".")[0]
-        table[i] += f" {row_source(config, bench)} |"
+        row = rows[line.split("|")[1].strip()]
+        table[i] += f" {row_source(config, row['figure'].split('.')[0], row.get('cell'))} |"
     return "\n".join(table)
 
 
@@ -195,7 +196,8 @@ EXTRA = [
     ("Pre-phases' supply charge, not delivered", "channel_hi", "qpre_nc", "nC", "max"),
     ("Start-up charge, cathodic phase", "channel_hi", "qstart_cath_nc", "nC", "max"),
     ("Start-up charge, anodic phase", "channel_hi", "qstart_anod_nc", "nC", "max"),
-    ("Input error at the end of a phase, worse end", "offset", "vos_res_uv", "uV", "max"),
+    ("Input error at the end of a phase, worse end", "offset", "vos_res_uv", "uV", "max",
+     CORE_ALONE + " (signoff/core.toml)"),
     ("Input error at the compliance point, worse temperature", "offset_comp", "vos_res_uv", "uV",
      "max"),
     ("Input offset with auto-zero never run, worst of 10 samples", "offset_raw", "vos_raw_uv",
