@@ -98,34 +98,52 @@ tools/core_loads.py), and the other blocks extracted.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| main: high-range error at 1 mA | <= 2 % | 0.0347 | 0.0319 | 0.0424 |
-| hi_error: the same, worst of 10 mismatch samples | <= 2 % | 0.417 | 0.463 | 0.384 |
-| offset_residual: residual offset, worst of 10 samples | <= 300 uV | 13.0 | 18.2 | 13.1 |
-| core_offset: residual offset, signoff/core.toml | <= 300 uV | 10.5 | 16.3 | 12.1 |
-| lo_error: low-range error at 10 uA | <= 5 % | 0.426 | 0.325 | 0.731 |
-| charge_imbalance | <= 1 % | 0.0141 | 0.0119 | 0.0219 |
-| compliance: 2.2 V on the load at VDD 3.0 V | <= 1 % | 0.0334 | 0.0324 | 0.0342 |
-| pm_hi, pm_lo: current loop's phase margin | >= 50 deg | 79.0, 76.5 | 80.8, 78.8 | 76.4, 73.6 |
+| main: high-range error at 1 mA | <= 2 % | 0.0378 | 0.0344 | 0.0461 |
+| hi_error: the same, worst of 10 mismatch samples | <= 2 % | 0.264 | 0.288 | 0.254 |
+| offset_residual: residual offset, worst of 10 samples | <= 300 uV | 17.7 | 22.4 | 15.9 |
+| core_offset: residual offset, signoff/core.toml | <= 300 uV | 9.5 | 15.7 | 14.3 |
+| lo_error: low-range error at 10 uA | <= 5 % | 0.433 | 0.334 | 0.732 |
+| charge_imbalance | <= 1 % | 0.0135 | 0.0109 | 0.0217 |
+| compliance: 2.2 V on the load at VDD 3.0 V | <= 1 % | 0.0364 | 0.0348 | 0.0380 |
+| pm_hi, pm_lo: current loop's phase margin | >= 50 deg | 79.2, 76.7 | 80.9, 78.9 | 76.8, 74.0 |
 | pm_autozero: nulling loop's phase margin | >= 50 deg | 88.9 | 89.0 | 88.7 |
-| settle_hi, settle_lo: electrode current from the hand-over | <= 10 us | 0.016, 0.022 | 0.014, 0.021 | 0.017, 0.023 |
-| settle_loop_hi, settle_loop_lo: driver current from the pre-phase's start | <= 3 us | 0.47, 1.29 | 0.47, 1.08 | 0.46, 1.50 |
-| quiescent | <= 200 uA | 100.9 | - | - |
-| model_agreement, model_agreement_lo: model against transistors, worse phase | <= 0.5 % of FS | 0.003, 0.021 | 0.003, 0.013 | 0.010, 0.048 |
+| settle_hi, settle_lo: electrode current from the hand-over | <= 10 us | 0.017, 0.023 | 0.016, 0.022 | 0.019, 0.025 |
+| settle_loop_hi, settle_loop_lo: driver current from the pre-phase's start | <= 3 us | 0.50, 1.34 | 0.49, 1.11 | 0.49, 1.57 |
+| quiescent | <= 200 uA | 98.4 | - | - |
+| model_agreement, model_agreement_lo: model against transistors, worse phase | <= 0.5 % of FS | 0.004, 0.021 | 0.003, 0.013 | 0.010, 0.049 |
 | seq_bench, seq_reset | 0 | 0, 0 | - | - |
 | flow_setup, flow_hold (slow and fast Liberty corners, 5 % derate) | >= 0 ns | 9.07, 0.111 | - | - |
 | flow_violations | 0 | 0 | - | - |
-| lo_error_stretch (stretch) | <= 2 % | 0.426 | 0.325 | 0.731 |
-| offset_stretch (stretch) | <= 100 uV | 13.0 | 18.2 | 13.1 |
+| latchup_tie_distance, wide_metal_spacing: every drawn block | 0 | 0, 0 | - | - |
+| bias_branches: bias line's branch current, signoff/bias_gen.toml | <= 2 % | 0.030 | 0.012 | 0.060 |
+| driver_headroom: lowest sink voltage at 1 mA, signoff/out_driver.toml | <= 0.50 V | 0.228 | 0.242 | 0.211 |
+| bridge_drop: top and bottom switch with wiring at 1 mA, signoff/hbridge.toml | <= 0.25 V | 0.128 | 0.142 | 0.118 |
+| lo_error_stretch (stretch) | <= 2 % | 0.433 | 0.334 | 0.732 |
+| offset_stretch (stretch) | <= 100 uV | 17.7 | 22.4 | 15.9 |
 
-From the CI run of commit d24f7b5 (`bash .ci/run` on a fresh clone under a
-folder named Clone-CI, with an empty HOME, 2026-12-25): SIGNOFF PASS on
-signoff/core.toml (DRC, LVS, extraction, core_offset and the planted layout
-fault) and SIGNOFF PASS on signoff/jasmine.toml (42 rows at their corners
-and mismatch samples, and the three planted faults). Rows with `at` run at
--40 C and 85 C within each corner. The loop benches' figures (pm_hi, pm_lo,
-pm_autozero) come from the core's children as schematics with the extracted
-core's wire loads; the other channel figures from the extracted core with
-bias_gen, out_driver, the level shifters and the bridge as schematics.
+From the CI run of commit 8bd1d35 (`bash .ci/run` on a fresh clone under a
+folder named Final-CI, with an empty HOME, 2026-12-25): SIGNOFF PASS on
+signoff/jasmine.toml (42 rows at their corners and mismatch samples, and the
+three planted faults), on signoff/core.toml (DRC, LVS, extraction,
+core_offset and the planted layout fault), on signoff/out_driver.toml (with
+its planted layout fault), on signoff/hbridge.toml and on
+signoff/bias_gen.toml. Rows with `at` run at -40 C and 85 C within each
+corner. The loop benches' figures (pm_hi, pm_lo, pm_autozero) come from the
+core's children as schematics with the extracted core's wire loads and the
+other blocks extracted; the other channel figures from every block
+extracted; the three block rows from each block's extracted netlist alone.
+
+| drawn block | configuration | area (um2) | its own row |
+|---|---|---|---|
+| core (loop_amp, input_mirror, res_array) | signoff/core.toml | 29,757 | core_offset |
+| bias_gen | signoff/bias_gen.toml | 3,145 | bias_branches |
+| out_driver | signoff/out_driver.toml | 1,219 | driver_headroom |
+| hbridge | signoff/hbridge.toml | 3,686 | bridge_drop |
+| levelshift (eight in a channel) | signoff/hbridge.toml | 1,736 | |
+
+The areas are signoff's figures from the same CI run. The channel's blocks
+add up to 51,700 um2 before the wiring between them, of which the eight
+level shifters take 13,900 um2. Pictures of each layout are in the datasheet.
 
 Design notes and the rest of the figures are in doc/: the budgets
 (doc/budgets.md), the crossings of the corners (doc/crossings.md), the
@@ -152,10 +170,10 @@ which CI prints.
     bash .ci/run                               # installs what is missing, then `make test`
     make channel RANGE=hi ISET=10u CORNER=tt   # one pulse of the whole channel
 
-`make test` is the test command: the core's layout and extraction, the
+`make test` is the test command: the blocks' layouts and extraction, the
 project's pytest tests, then `signoff run` on every configuration in
-signoff/ (core.toml, then jasmine.toml). Its last line is signoff's verdict
-on jasmine.toml. The commit behind the runs is written quietly beside them
+signoff/ (bias_gen, core, hbridge, jasmine, out_driver), each ending with
+signoff's verdict. The commit behind the runs is written quietly beside them
 (build/signoff/record.json), and `make datasheet` refuses runs of another
 commit or of a tree with changes.
 
@@ -277,6 +295,11 @@ through the level shifters, and takes about 19 s, above its 15 s budget.
 hbridge_order now runs the core and out_driver as well and takes 27 s, and
 the model bench runs its two channel transients one after the other.
 
-CI wall time: 676 s for `bash .ci/run` on a fresh clone of commit d24f7b5
-with an empty HOME on this machine's 8 cores (both signoff runs, the pytest
-tests and the installs).
+These times were taken before the other blocks were drawn. With every block
+extracted a whole-channel transient takes about 70 s at tt (channel_hi in
+the CI run of 8bd1d35, beside the other benches).
+
+CI wall time: 1367 s for `bash .ci/run` on a fresh clone of commit 8bd1d35
+with an empty HOME (five signoff runs, the pytest tests and the installs),
+while another worker's simulations took two of the machine's 8 cores. The
+CI run of d24f7b5, with only the core drawn, took 676 s.
