@@ -192,6 +192,7 @@ commit or of a tree with changes.
 | `make model` | the model bench at tt (`signoff sim`): block runs, fit, one pulse of the real-number model and channel_hi beside it; prints the model's figures and agree_pct |
 | `make model-records` | the model bench at the three corners, then linearity, the offset with the auto-zero run once and the hold droop from the model, written to doc/model.md (outside CI) |
 | `make seq` | the sequencer's self-checking bench around the channel model, with its reset test (`signoff sim`) |
+| `make seq4`, `make flow4` | the four-channel sequencer's self-checking bench around four channel models (`signoff sim`), and its flow run (build/flow/seq4) |
 | `make datasheet` | doc/datasheet.md and its plots, from the signoff runs that `make test` left in build/signoff and the recorded tables in doc/; it checks both before it simulates and names the missing step |
 
 ## Files
@@ -200,8 +201,8 @@ commit or of a tree with changes.
 |---|---|---|
 | cells/ | one block a file (bias_gen, input_mirror, res_array, loop_amp, out_driver, levelshift, hbridge) and the parents core.sp, channel.sp | yes |
 | layout/ | one script a drawn block (core.py, bias_gen.py, out_driver.py, levelshift.py, hbridge.py), drawn with the kit's PCells; layout/README.md has the hand figures of the metal in each block's 1 mA path | yes |
-| rtl/jasmine_seq.sv | the sequencer; tests/seq holds its self-checking bench | yes |
-| flow/ | the sequencer's ORFS configuration, SDC, run script and timing script; doc/flow.md describes the routed block | yes |
+| rtl/jasmine_seq.sv, jasmine_seq4.sv | the sequencer and the four-channel sequencer (four instances on one clock); tests/seq and tests/seq4 hold their self-checking benches | yes |
+| flow/ | the sequencer's ORFS configuration, SDC, run script and timing script, and flow/seq4 for the four-channel sequencer; doc/flow.md describes the routed blocks | yes |
 | model/ | the real-number channel (jasmine_channel.sv), its pulse and record testbenches, and params_tt.txt, written by the fit (tools/model_fit.py) | params_tt.txt by the model bench |
 | benches/ | ngspice decks named as the benches below; *.inc hold what several share | yes |
 | tools/ | the waveform measurement, the layout rules, the table scripts | yes |
@@ -235,6 +236,8 @@ commit or of a tree with changes.
 | model | command (tools/model_bench.py): block runs model_blocks, model_offset and loop_hi at the corner, the fit, then on each range one pulse of the real-number model with the sequencer in Icarus beside channel_hi (ISET 10 uA) or channel_lo (1 uA) on the extracted core, one ngspice at a time | agree_pct, agree_lo_pct, err_pct, i_cath_ua, i_anod_ua, imbalance_pct, droop_uv_1ms (model), the transistors' currents | model_agreement, model_agreement_lo, model_error | core, bias_gen, out_driver, levelshift, hbridge |
 | rules | tools/layout_rules.py on every drawn block's GDS | lu_b_violations, wide_space_violations | latchup_tie_distance, wide_metal_spacing | every block's layout |
 | seq | the sequencer driving the real-number model in Icarus, typical corner's parameters, both builds of the short | checks, failures, unknown_outputs | seq_bench, seq_reset | sequencer, model |
+| seq4 | the four-channel sequencer driving four models at their own ISET in Icarus: all four together, staggered into each other's states, at random, and reset in every state, both builds of the short | checks, failures, unknown_outputs | seq4_bench, seq4_reset | four-channel sequencer, model |
+| flow4 | the four-channel sequencer through the same flow (flow/run.sh --config flow/seq4/config.mk) | setup_slack_ns, hold_slack_ns, violations | flow4_setup, flow4_hold, flow4_violations | four-channel sequencer |
 
 The drawn blocks' own benches run in their configurations, each on the
 block's extracted netlist alone:
@@ -250,6 +253,8 @@ Planted faults, each a patch applied to a copy by signoff:
 tests/faults/miller_cap_decimal.patch (row pm_hi must fail),
 tests/faults/r2hi_unit_dropped.patch (row model_error must fail),
 tests/faults/seq_gap_length.patch (row seq_bench must fail),
+tests/faults/seq4_start_crossed.patch (row seq4_bench must fail: two
+channels take each other's start),
 tests/faults/layout_gm1_row.patch (LVS of the core must fail) and
 tests/faults/layout_driver_sense_gate.patch (LVS of out_driver must fail:
 the high range's sense switch on the other range's control). The drawing's
