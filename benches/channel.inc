@@ -37,7 +37,7 @@ RNOM nom 0 {20000/(200*rhi + 2000*(1-rhi))}
 RSETV setv 0 {iset}
 * the supply's value, for the electrode's margins to the rails
 RVP vp 0 {vdd}
-.save v(e1) v(e2) v(n1) v(n2) v(p1) v(p2) i(vie) i(vdd) i(vddl) v(xch.r2hi) v(xch.r2lo)
+.save v(e1) v(e2) v(n1) v(n2) v(p1) v(p2) i(vie) i(vdd) i(vddl) v(xch.xs.r2hi) v(xch.xs.r2lo)
 .control
 set num_threads=1
 let inomv = @rnom[resistance]*@rsetv[resistance]
@@ -49,7 +49,7 @@ let idd = -i(vdd)
 let iddl = -i(vddl)
 let ie = i(vie)
 * the driver's current through R2, nominal values; the other range's R2 carries none
-let idrv = v(xch.r2hi)/200 + v(xch.r2lo)/2000
+let idrv = v(xch.xs.r2hi)/200 + v(xch.xs.r2lo)/2000
 let inom = $inom + 0*time
 set wr_singlescale
 set wr_vecnames

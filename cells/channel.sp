@@ -1,16 +1,12 @@
-* channel: one jasmine-stim stimulator channel
-.include cells/core.sp
+* channel: one jasmine-stim stimulator channel on its own bias_gen
+* Three bias_load instances stand for the array's other three channels, so
+* that the bias lines carry what they carry in array4.
+.include cells/stimulator.sp
+.include cells/bias_load.sp
 .subckt channel vdd vddl vss ibias iset e1 e2 azs azi drv p1 p2 n1 n2 rng
 Xb vdd vss ibias pb pbc nb nbc bias_gen
-Xc vdd vss iset sense amp r2hi r2lo azs_h azsb_h azi_h azib_h pb pbc nb nbc core
-Xd vdd vss amp sink r2hi r2lo sense drv_h drvb_h rng_h rngb_h out_driver
-XLp1 vdd vddl vss p1 p1_h p1b_h levelshift
-XLp2 vdd vddl vss p2 p2_h p2b_h levelshift
-XLn1 vdd vddl vss n1 n1_h n1b_h levelshift
-XLn2 vdd vddl vss n2 n2_h n2b_h levelshift
-Xbr vdd vss e1 e2 sink p1_h p2_h n1b_h n2b_h hbridge
-XLazs vdd vddl vss azs azs_h azsb_h levelshift
-XLazi vdd vddl vss azi azi_h azib_h levelshift
-XLdrv vdd vddl vss drv drv_h drvb_h levelshift
-XLrng vdd vddl vss rng rng_h rngb_h levelshift
+Xs vdd vddl vss iset e1 e2 azs azi drv p1 p2 n1 n2 rng pb pbc nb nbc stimulator
+Xl1 vdd vss pb pbc nb nbc bias_load
+Xl2 vdd vss pb pbc nb nbc bias_load
+Xl3 vdd vss pb pbc nb nbc bias_load
 .ends channel
