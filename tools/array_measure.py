@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""Figures of an array bench from its wrdata file: `array_measure.py together|crosstalk FILE`."""
+import sys
+
+import numpy as np
+
+from jasmine_measure import (IDLE_SPAN, MeasureError, channel, edges, integral,
+                             mean, phases, read_wrdata)
+
+CHANNELS = 4
+PER_CHANNEL = ("ie", "idrv", "e1", "e2", "n1", "n2", "p1", "p2")
+SHARED = ("idd", "iddl", "inom")
+VICTIM = 0
+TAIL_SPAN = 1e-6      # phase charge: up to 1 us after the phase's end
+
+
+def column(name, k):
+    return f"{name}_{k}" if name[-1].isdigit() else f"{name}{k}"
+
+
+COLUMNS = ("time",) + tuple(column(name, k) for k in range(CHANNELS)
+                            for name in PER_CHANNEL) + SHARED
+
+
+def one_channel(w, k):
+    """Channel k's columns under the names that jasmine_measure reads."""
+    picked = {name: w[column(name, k)] for name in PER_CHANNEL}
+    picked.update({name: w[name] for name in ("time",) + SHARED})
+    return picked
+
+
+def together(w):
+    """All four channels pulsing at once.
+
+        err_pct, imbalance_pct  the worst channel's (jasmine_measure.channel),
+                                each channel's as err_pct0 .. imbalance_pct3
+        iq_ua                   the larger of idd + iddl over the 5 us before
+                                the first pre-cathodic start and idd + iddl
+                                less every channel's |ie| over the second
+                                half of the span where all four are cathodic
+    """
+    t = w["time"]
+    figures, starts, middles, ends = {}, [], [], []
+    for k in range(CHANNELS):
+        try:
+            single = channel(one_channel(w, k))
+            edge = phases(one_channel(w, k))
+        except MeasureError as e:
+            raise MeasureError(f"channel {k}: {e}") from None
+        figures[f"err_pct{k}"] = single["err_pct"]
+        figures[f"imbalance_pct{k}"] = single["imbalance_pct"]
+        starts.append(edge["pc0"])
+        ends.append(edge["c1"])
+        middles.append(0.5 * (edge["c0"] + edge["c1"]))
+    t0, t1 = max(middles), min(ends)
+    if t0 >= t1:
+        raise MeasureError("the four cathodic phases do not overlap in their "
+                           "second halves")
+    supply = w["idd"] + w["iddl"]
+    delivered = sum(np.abs(w[column("ie", k)]) for k in range(CHANNELS))
+    iq_idle = mean(t, supply, min(starts) - IDLE_SPAN, min(starts))
+    iq_phase = mean(t, supply - delivered, t0, t1)
+    figures.update({
+        "err_pct": max(figures[f"err_pct{k}"] for k in range(CHANNELS)),
+        "imbalance_pct": max(figures[f"imbalance_pct{k}"]
+                             for k in range(CHANNELS)),
+        "iq_idle_ua": iq_idle * 1e6,
+        "iq_phase_ua": iq_phase * 1e6,
+        "iq_ua": max(iq_idle, iq_phase) * 1e6,
+    })
+    return figures
+
+
+def cathodic_phases(t, n1, p1, level):
+    """(pre-phase start, start, end) of each cathodic phase: an n1 rise, the
+    next p1 rise (the hand-over) and the n1 fall after it."""
+    n1_up, n1_down = edges(t, n1, level)
+    p1_up = edges(t, p1, level)[0]
+    spans = []
+    for rise in n1_up:
+        handover = p1_up[p1_up > rise]
+        if not handover.size:
+            raise MeasureError(f"n1 rises at {rise * 1e6:.3f} us and no "
+                               "cathodic hand-over (p1 rise) follows")
+        end = n1_down[n1_down > handover[0]]
+        if not end.size:
+            raise MeasureError(f"the cathodic phase from {handover[0] * 1e6:.3f}"
+                               " us has no end (n1 fall) in the file")
+        spans.append((rise, handover[0], end[0]))
+    return spans
+
+
+def bottom_edges(w, k, level):
+    """Rises and falls of channel k's bottom switches' controls n1 and n2."""
+    t = w["time"]
+    rises, falls = [], []
+    for name in ("n1", "n2"):
+        up, down = edges(t, w[column(name, k)], level)
+        rises.append(up)
+        falls.append(down)
+    return np.concatenate(rises), np.concatenate(falls)
+
+
+def crosstalk(w):
+    """Channel 0 pulses twice: its first cathodic phase with the other
+    channels idle is the reference, and in its second each other channel
+    ends a phase (a bottom switch opens) and starts one (a bottom switch
+    closes). The phase charge is the integral of -ie0 from the pre-cathodic
+    start (n1 rise) to 1 us after the phase's end (n1 fall), so it holds the
+    current's rise at the hand-over and its fall after the end wherever the
+    edges are read.
+
+        crosstalk_pct   |second charge - first charge| / first charge * 100
+        q_ref_nc, q_nc  the two charges
+
+    Another channel switching a bottom from the reference's pre-cathodic
+    start to its end, or one that neither ends nor starts a phase inside the
+    second, is an error: the bench did not make its case.
+    """
+    t = w["time"]
+    level = 0.5 * max(w[column(name, k)].max() for k in range(CHANNELS)
+                      for name in ("n1", "n2", "p1", "p2"))
+    if level <= 0:
+        raise MeasureError("the bridge controls never go high")
+    spans = cathodic_phases(t, w[column("n1", VICTIM)],
+                            w[column("p1", VICTIM)], level)
+    if len(spans) != 2:
+        raise MeasureError(f"channel {VICTIM} has {len(spans)} cathodic "
+                           "phases, not two")
+    (ref_from, r0, r1), (pre, d0, d1) = spans
+    for k in range(CHANNELS):
+        if k == VICTIM:
+            continue
+        rises, falls = bottom_edges(w, k, level)
+        moved = np.concatenate((rises, falls))
+        early = moved[(moved >= ref_from) & (moved <= r1 + TAIL_SPAN)]
+        if early.size:
+            raise MeasureError(f"channel {k} switches at {early[0] * 1e6:.3f}"
+                               f" us, inside channel {VICTIM}'s reference "
+                               "phase")
+        if not np.any((falls > d0) & (falls < d1)):
+            raise MeasureError(f"channel {k} ends no phase inside channel "
+                               f"{VICTIM}'s second cathodic phase")
+        if not np.any((rises > d0) & (rises < d1)):
+            raise MeasureError(f"channel {k} starts no phase inside channel "
+                               f"{VICTIM}'s second cathodic phase")
+    ie = w[column("ie", VICTIM)]
+    if mean(t, ie, r0, r1) >= 0 or mean(t, ie, d0, d1) >= 0:
+        raise MeasureError("a cathodic current has the wrong sign (ie is "
+                           "negative when cathodic)")
+    q_ref = -integral(t, ie, ref_from, r1 + TAIL_SPAN)[0]
+    q = -integral(t, ie, pre, d1 + TAIL_SPAN)[0]
+    return {
+        "crosstalk_pct": abs(q - q_ref) / q_ref * 100,
+        "q_ref_nc": q_ref * 1e9,
+        "q_nc": q * 1e9,
+    }
+
+
+BENCHES = {"together": together, "crosstalk": crosstalk}
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in BENCHES:
+        print("usage: array_measure.py together|crosstalk FILE",
+              file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](read_wrdata(argv[2], COLUMNS))
+        bad = [k for k, v in figures.items() if not np.isfinite(v)]
+        if bad:
+            raise MeasureError(f"no finite value for {', '.join(bad)}")
+    except MeasureError as e:
+        print(f"array_measure: {argv[2]}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -318,3 +318,17 @@ the fix (or that it is still open). Figures are from the runs named.
 - Fix: the two channels are XOFF (VDDL held off) and XLATE (VDDL late),
   names that no block uses inside. All four rows hold at the three corners
   (`signoff sim signoff/jasmine.toml powerup`, every block extracted).
+
+## Four sequencers in one ngspice run
+- Symptom: a deck with two seq_drive instances, each its own d_cosim on the
+  bench build, printed "This VVP simulation has already run and can not be
+  reused" twice and ran with both sequencers frozen. A second `tran` in one
+  deck with one instance failed the same way.
+- Cause: the Icarus shim loads libvvp once per process, and libvvp runs
+  one simulation.
+- Fix: benches/array_seq.sv places four jasmine_seq instances on one clock
+  in one VVP build (build/rtl/array_seq_bench.vvp, the bench build's short
+  of 20 cycles), each with its own start, range_in and outputs, and the
+  array benches run it as one d_cosim. array_crosstalk runs its reference
+  and its disturbed case in one transient: channel 0 pulses twice, the
+  other channels idle through the first pulse.
