@@ -23,6 +23,9 @@ BENCH_SOURCES = {
     "seq": "RTL and model", "flow": "routed sequencer",
     "model": "model and " + MIXED, "rules": "drawn blocks' layouts (GDS)", "offset_raw": LOADED,
     "budget_hi": LOADED, "seq_cosim": "RTL with the kit's buffers",
+    "array_together": "four channels on one bias_gen, " + MIXED,
+    "array_crosstalk": "four channels on one bias_gen, " + MIXED,
+    "seq4": "RTL and four models", "flow4": "routed four-channel sequencer",
 }
 SHORT_US = 1000     # the product's short after every pulse (SHORT_CYC, checked by the seq bench)
 
