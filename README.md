@@ -55,6 +55,9 @@ start.
                  E1 o---[ electrode: 1 kOhm + 100 nF, || 1 MOhm ]---o E2
  drawn, each its own layout and configuration: bias_gen, core (loop_amp +
  input_mirror + res_array), out_driver, levelshift, hbridge
+
+ channel (one-channel top) = bias_gen + stimulator + three bias_load sets
+ array4 = one bias_gen + four stimulators on one IBIAS, VDD shared
 ```
 
 ## Ports of the channel (cells/channel.sp)
@@ -74,6 +77,18 @@ start.
 
 The sequencer's ports (clk, rst_n, start, range_in and the outputs above plus
 busy) are described at the top of rtl/jasmine_seq.sv.
+
+cells/channel.sp is the one-channel top: a bias_gen, the channel proper
+(cells/stimulator.sp, whose ports add the bias lines pb, pbc, nb and nbc)
+and three bias_load sets, the gates that three more channels hang on those
+lines, so that every row of the channel sees the array's bias loading.
+cells/array4.sp places one bias_gen and four stimulators:
+
+| port | count | function |
+|---|---|---|
+| vdd, vss, vddl, ibias | 1 | shared supplies and the one 10 uA bias input |
+| iset0..3, e1_0..3, e2_0..3 | 4 | each channel's set current and electrode |
+| azs0..3, azi0..3, drv0..3, p1_0..3, p2_0..3, n1_0..3, n2_0..3, rng0..3 | 4 | each channel's controls, from rtl/jasmine_seq4.sv |
 
 At ISET = 4.7 uA on the high range we get vset = 94 mV across R1, and the loop
 forces 94 mV across R2hi's 200 Ohm: 470 uA at the electrode. On the low range
@@ -181,6 +196,7 @@ commit or of a tree with changes.
 |---|---|
 | `make channel RANGE=hi\|lo ISET=1u..10u CORNER=tt\|ss\|ff` | one pulse (`signoff sim`; ss and ff are ss_cold and ff_hot); prints the delivered current of each phase, error, settling, imbalance, interphase |
 | `make mismatch RANGE=hi\|lo SAMPLES=N [CORNER=..] [ISET=..]` | the fixed-seed mismatch set, three corners unless CORNER is given |
+| `make array-record` | the array benches at the three corners and under 10 fixed-seed mismatch samples at tt, written to doc/array_record.md (outside CI) |
 | `make mismatch-record` | 100 samples of the high-range error and the residual offset, written to doc/mismatch.md (outside CI) |
 | `make crossings` | the shortest benches at the crossings of the corners, written to doc/crossings_table.md (outside CI) |
 | `make layout`, `make layout-png` | draw every block that has a script in layout/ (build/gds/BLOCK.gds) and its picture (doc/BLOCK_layout.png) |
@@ -199,7 +215,7 @@ commit or of a tree with changes.
 
 | path | contents | edit |
 |---|---|---|
-| cells/ | one block a file (bias_gen, input_mirror, res_array, loop_amp, out_driver, levelshift, hbridge) and the parents core.sp, channel.sp | yes |
+| cells/ | one block a file (bias_gen, input_mirror, res_array, loop_amp, out_driver, levelshift, hbridge), the parents core.sp, stimulator.sp, channel.sp and array4.sp, and bias_load.sp (one channel's gates on the bias lines) | yes |
 | layout/ | one script a drawn block (core.py, bias_gen.py, out_driver.py, levelshift.py, hbridge.py), drawn with the kit's PCells; layout/README.md has the hand figures of the metal in each block's 1 mA path | yes |
 | rtl/jasmine_seq.sv, jasmine_seq4.sv | the sequencer and the four-channel sequencer (four instances on one clock); tests/seq and tests/seq4 hold their self-checking benches | yes |
 | flow/ | the sequencer's ORFS configuration, SDC, run script and timing script, and flow/seq4 for the four-channel sequencer; doc/flow.md describes the routed blocks | yes |
@@ -236,6 +252,8 @@ commit or of a tree with changes.
 | model | command (tools/model_bench.py): block runs model_blocks, model_offset and loop_hi at the corner, the fit, then on each range one pulse of the real-number model with the sequencer in Icarus beside channel_hi (ISET 10 uA) or channel_lo (1 uA) on the extracted core, one ngspice at a time | agree_pct, agree_lo_pct, err_pct, i_cath_ua, i_anod_ua, imbalance_pct, droop_uv_1ms (model), the transistors' currents | model_agreement, model_agreement_lo, model_error | core, bias_gen, out_driver, levelshift, hbridge |
 | rules | tools/layout_rules.py on every drawn block's GDS | lu_b_violations, wide_space_violations | latchup_tie_distance, wide_metal_spacing | every block's layout |
 | seq | the sequencer driving the real-number model in Icarus, typical corner's parameters, both builds of the short | checks, failures, unknown_outputs | seq_bench, seq_reset | sequencer, model |
+| array_together | array4, four channels pulsing together at 1 mA (ISET 10 uA), VDD through 1 Ohm, each electrode the bench model, four sequencers in one d_cosim (benches/array_seq.sv) | err_pct, imbalance_pct, iq_ua (worst channel) | array_error, array_imbalance, array_quiescent | array4 |
+| array_crosstalk | the same, channel 0 pulsing twice at 1 mA, first with the others idle, then while each other channel ends and starts a phase | crosstalk_pct | array_crosstalk | array4 |
 | seq4 | the four-channel sequencer driving four models at their own ISET in Icarus: all four together, staggered into each other's states, at random, and reset in every state, both builds of the short | checks, failures, unknown_outputs | seq4_bench, seq4_reset | four-channel sequencer, model |
 | flow4 | the four-channel sequencer through the same flow (flow/run.sh --config flow/seq4/config.mk) | setup_slack_ns, hold_slack_ns, violations | flow4_setup, flow4_hold, flow4_violations | four-channel sequencer |
 
@@ -255,6 +273,8 @@ tests/faults/r2hi_unit_dropped.patch (row model_error must fail),
 tests/faults/seq_gap_length.patch (row seq_bench must fail),
 tests/faults/seq4_start_crossed.patch (row seq4_bench must fail: two
 channels take each other's start),
+tests/faults/array_bias_tap_crossed.patch (row array_error must fail: one
+channel's sinks and cascodes on each other's bias lines),
 tests/faults/layout_gm1_row.patch (LVS of the core must fail) and
 tests/faults/layout_driver_sense_gate.patch (LVS of out_driver must fail:
 the high range's sense switch on the other range's control). The drawing's
