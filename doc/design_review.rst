@@ -6,7 +6,8 @@ time on its pulse sequence (R2-1 to R2-4), the first cut of the whole
 channel was reviewed on the schematic (FC-1 to FC-8), and the signed-off
 channel was reviewed with its drawn core (SC-1 to SC-16, a row for each
 failing case; the summary of that review groups SC-11 to SC-14 as its SC-4,
-SC-6 to SC-8 as its SC-5, and calls SC-5 its SC-6). Each finding is listed
+SC-6 to SC-8 as its SC-5, and calls SC-5 its SC-6), and the plan of the
+array was reviewed before it was built (BS-1 and BS-3 here). Each finding is listed
 with its failing case, its severity, the fix (or the reason for none) and the
 bench, row or test that covers it. The figures themselves live in the README's
 results table and in the runs that the last column names.
@@ -343,3 +344,22 @@ results table and in the runs that the last column names.
        devices: 29,757 um2.
      - signoff run signoff/core.toml (figure core.area_um2, DRC, LVS and
        the row core_offset)
+   * - BS-1
+     - A channel takes 71 uA without bias_gen (30 uA), so four channels need
+       314 uA, above the planned 4 x 60 + 30.
+     - medium
+     - The array is budgeted at 4 x 80 + 30 = 350 uA. No current was cut, so
+       pm_hi and pm_lo stand as signed off.
+     - row array_quiescent (array_together, tt), row quiescent on the
+       one-channel top
+   * - BS-3
+     - A four-channel transient costs at least four times channel_hi's 60 s,
+       and twelve corner runs about 2,600 CPU-seconds in CI.
+     - medium
+     - The array runs at tt in CI, once with the four channels together and
+       once staggered for the crosstalk. The corner rows stay on the
+       one-channel top, whose bias lines carry three more channels' gates
+       (cells/bias_load.sp). The array's corners and mismatch samples are a
+       make target.
+     - rows array_error, array_imbalance, array_quiescent, array_crosstalk
+       (tt); make array-record (doc/array_record.md)
