@@ -113,13 +113,13 @@ tools/core_loads.py), and the other blocks extracted.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| main: high-range error at 1 mA | <= 2 % | 0.0378 | 0.0344 | 0.0461 |
+| main: high-range error at 1 mA | <= 2 % | 0.0377 | 0.0344 | 0.0460 |
 | hi_error: the same, worst of 10 mismatch samples | <= 2 % | 0.264 | 0.288 | 0.254 |
 | offset_residual: residual offset, worst of 10 samples | <= 300 uV | 17.7 | 22.4 | 15.9 |
 | core_offset: residual offset, signoff/core.toml | <= 300 uV | 9.5 | 15.7 | 14.3 |
-| lo_error: low-range error at 10 uA | <= 5 % | 0.433 | 0.334 | 0.732 |
+| lo_error: low-range error at 10 uA | <= 5 % | 0.432 | 0.334 | 0.730 |
 | charge_imbalance | <= 1 % | 0.0135 | 0.0109 | 0.0217 |
-| compliance: 2.2 V on the load at VDD 3.0 V | <= 1 % | 0.0364 | 0.0348 | 0.0380 |
+| compliance: 2.2 V on the load at VDD 3.0 V | <= 1 % | 0.0363 | 0.0348 | 0.0379 |
 | pm_hi, pm_lo: current loop's phase margin | >= 50 deg | 79.2, 76.7 | 80.9, 78.9 | 76.8, 74.0 |
 | pm_autozero: nulling loop's phase margin | >= 50 deg | 88.9 | 89.0 | 88.7 |
 | settle_hi, settle_lo: electrode current from the hand-over | <= 10 us | 0.017, 0.023 | 0.016, 0.022 | 0.019, 0.025 |
@@ -129,20 +129,26 @@ tools/core_loads.py), and the other blocks extracted.
 | seq_bench, seq_reset | 0 | 0, 0 | - | - |
 | flow_setup, flow_hold (slow and fast Liberty corners, 5 % derate) | >= 0 ns | 9.07, 0.111 | - | - |
 | flow_violations | 0 | 0 | - | - |
+| seq4_bench, seq4_reset: four-channel sequencer around four models | 0 | 0, 0 | - | - |
+| flow4_setup, flow4_hold, flow4_violations: routed four-channel sequencer | >= 0 ns, 0 | 8.84, 0.105, 0 | - | - |
+| array_error, array_imbalance: four channels together at 1 mA, worst channel | <= 2 %, <= 1 % | 0.0378, 0.0135 | - | - |
+| array_quiescent: four channels and their bias_gen | <= 350 uA | 303.4 | - | - |
+| array_crosstalk: channel 0's phase charge while the others switch | <= 0.1 % | 0.0043 | - | - |
 | latchup_tie_distance, wide_metal_spacing: every drawn block | 0 | 0, 0 | - | - |
 | bias_branches: bias line's branch current, signoff/bias_gen.toml | <= 2 % | 0.030 | 0.012 | 0.060 |
 | driver_headroom: lowest sink voltage at 1 mA, signoff/out_driver.toml | <= 0.50 V | 0.228 | 0.242 | 0.211 |
 | bridge_drop: top and bottom switch with wiring at 1 mA, signoff/hbridge.toml | <= 0.25 V | 0.128 | 0.142 | 0.118 |
-| lo_error_stretch (stretch) | <= 2 % | 0.433 | 0.334 | 0.732 |
+| lo_error_stretch (stretch) | <= 2 % | 0.432 | 0.334 | 0.730 |
 | offset_stretch (stretch) | <= 100 uV | 17.7 | 22.4 | 15.9 |
 
-From the CI run of commit 8bd1d35 (`bash .ci/run` on a fresh clone under a
-folder named Final-CI, with an empty HOME, 2026-12-25): SIGNOFF PASS on
-signoff/jasmine.toml (42 rows at their corners and mismatch samples, and the
-three planted faults), on signoff/core.toml (DRC, LVS, extraction,
+From the CI run of commit c7d4ba9 (`bash .ci/run` on a fresh clone under a
+folder named Array-CI, with an empty HOME, 2026-12-25): SIGNOFF PASS on
+signoff/jasmine.toml (51 rows at their corners and mismatch samples, and the
+five planted faults), on signoff/core.toml (DRC, LVS, extraction,
 core_offset and the planted layout fault), on signoff/out_driver.toml (with
 its planted layout fault), on signoff/hbridge.toml and on
-signoff/bias_gen.toml. Rows with `at` run at -40 C and 85 C within each
+signoff/bias_gen.toml. The array's rows run at tt alone; `make
+array-record` holds its other corners. Rows with `at` run at -40 C and 85 C within each
 corner. The loop benches' figures (pm_hi, pm_lo, pm_autozero) come from the
 core's children as schematics with the extracted core's wire loads and the
 other blocks extracted; the other channel figures from every block
@@ -324,7 +330,10 @@ These times were taken before the other blocks were drawn. With every block
 extracted a whole-channel transient takes about 70 s at tt (channel_hi in
 the CI run of 8bd1d35, beside the other benches).
 
-CI wall time: 1367 s for `bash .ci/run` on a fresh clone of commit 8bd1d35
+CI wall time: 2470 s for `bash .ci/run` on a fresh clone of commit c7d4ba9
 with an empty HOME (five signoff runs, the pytest tests and the installs),
-while another worker's simulations took two of the machine's 8 cores. The
-CI run of d24f7b5, with only the core drawn, took 676 s.
+while another worker's simulations took two of the machine's 8 cores. Of
+that, jasmine.toml's rows took 1727 s and its faults 625 s: array_crosstalk
+(one run of about 580 s) started late in the rows and array_together runs
+again under its planted fault. The CI run of 8bd1d35, before the array,
+took 1367 s, and that of d24f7b5, with only the core drawn, 676 s.
