@@ -1,9 +1,14 @@
 #!/usr/bin/env python3
-"""The array's rows at each corner and under mismatch, as Markdown, from signoff's values.csv files.
+"""The array's rows at each corner and under mismatch, as Markdown, from signoff sim's runs.
 
-    array_record.py CONFIG CORNERS.csv SAMPLES.csv
+    array_record.py CONFIG CORNERS.csv SAMPLES_SPEC_FOLDER
+
+signoff writes values.csv for a row's own points only, so the samples'
+figures are read from each sample run's post.log (BENCH/CORNER_sample_N/).
 """
+import re
 import sys
+from pathlib import Path
 
 import crossing_table
 from mismatch_stats import StatsError, stats
@@ -28,21 +33,46 @@ def corner_values(path):
     return values
 
 
-def sample_values(path):
-    """{(row, corner): [values]} of the array rows in a mismatch run."""
+def figure_in(path, name):
+    """The one value printed as `name = number` in a post.log."""
+    try:
+        text = Path(path).read_text(encoding="ascii")
+    except OSError as e:
+        raise crossing_table.TableError(f"{path}: cannot read: {e.strerror}") \
+            from None
+    except UnicodeDecodeError:
+        raise crossing_table.TableError(f"{path}: not a text file") from None
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise crossing_table.TableError(f"{path}: {name} printed "
+                                        f"{len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise crossing_table.TableError(f"{path}: {name} = {found[0]!r} is "
+                                        "not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise crossing_table.TableError(f"{path}: {name} is not finite")
+    return value
+
+
+def sample_values(folder, rows):
+    """{(row, corner): [values]} of the array rows, one value a sample run."""
     samples = {}
-    for n, row, where, value, _, _ in crossing_table.read_csv(path):
-        if row not in ROWS:
-            continue
-        corner, _, sample = where.partition(" sample ")
-        if not sample.isdigit():
-            raise crossing_table.TableError(f"{path}: line {n}: {where!r} is "
-                                            "not a mismatch sample")
-        samples.setdefault((row, corner), []).append(value)
-    missing = [row for row in ROWS if row not in {k[0] for k in samples}]
-    if missing:
-        raise crossing_table.TableError(f"{path}: no sample of "
-                                        f"{', '.join(missing)}")
+    for row in ROWS:
+        bench, _, name = rows[row]["figure"].partition(".")
+        runs = sorted(Path(folder, bench).glob("*_sample_*"),
+                      key=lambda p: int(p.name.rpartition("_")[2])
+                      if p.name.rpartition("_")[2].isdigit() else -1)
+        for run in runs:
+            corner, _, number = run.name.rpartition("_sample_")
+            if not number.isdigit():
+                raise crossing_table.TableError(f"{run}: not a sample run")
+            samples.setdefault((row, corner), []).append(
+                figure_in(run / "post.log", name))
+        if not runs:
+            raise crossing_table.TableError(f"{folder}: no sample run of "
+                                            f"{bench}")
     return samples
 
 
@@ -63,7 +93,7 @@ def sample_table(rows, samples):
 
 def main(argv):
     if len(argv) != 4:
-        print("usage: array_record.py CONFIG CORNERS.csv SAMPLES.csv",
+        print("usage: array_record.py CONFIG CORNERS.csv SAMPLES_SPEC_FOLDER",
               file=sys.stderr)
         return 2
     try:
@@ -74,7 +104,7 @@ def main(argv):
                                             f"{', '.join(missing)}")
         array = {name: rows[name] for name in ROWS}
         corners = crossing_table.table(array, corner_values(argv[2]))
-        samples = sample_table(array, sample_values(argv[3]))
+        samples = sample_table(array, sample_values(argv[3], array))
     except (crossing_table.TableError, StatsError) as e:
         print(f"array_record: {e}", file=sys.stderr)
         return 1
