@@ -1,0 +1,79 @@
+# Four channels on one bias generator
+
+cells/array4.sp holds one bias_gen and four stimulator channels. The
+stimulator (cells/stimulator.sp) is the channel without its bias: core,
+out_driver, the eight level shifters and the bridge, with pb, pbc, nb and
+nbc as ports. The one-channel top cells/channel.sp keeps its name and ports
+for the specification's benches. It adds its own bias_gen and three
+bias_load sets (cells/bias_load.sp), the gates that the array's other three
+stimulators hang on the lines, each device as in the core with its other
+terminals at its rail. The corner rows on channel.sp therefore see the
+array's gate load on the bias lines.
+
+| port | count | function |
+|---|---|---|
+| vdd, vss, vddl, ibias | 1 | shared supplies and the one 10 uA bias input |
+| iset0, e1_0, e2_0 to iset3, e1_3, e2_3 | 4 | each channel's set current and electrode |
+| azs0, azi0, drv0, p1_0, p2_0, n1_0, n2_0, rng0 to the same with 3 | 4 | each channel's controls from its sequencer |
+
+bias_gen feeds only gates, so the lines carry no DC current from the
+channels, and the array's lines need no decoupling capacitors: with none,
+array_crosstalk reads 0.0043 % at tt against its 0.1 %, and 0.0042 % to
+0.0043 % at the three corners (doc/array_record.md, where the mismatch
+samples stand as well).
+
+## Benches
+
+Both benches feed VDD through 1 Ohm, load each channel with the bench
+electrode (1 kOhm + 100 nF, shunted by 1 MOhm) and drive each channel from
+its own jasmine_seq instance. The four instances run in one d_cosim model
+(benches/array_seq.sv, built with the bench build's short of 20 cycles),
+since Icarus's libvvp runs one simulation per ngspice process. Every analog
+block is its extracted layout. tools/array_measure.py measures the
+waveforms (tests in tests/test_array_measure.py).
+
+| bench | what it drives | figures | rows |
+|---|---|---|---|
+| array_together | all four channels pulse together at 1 mA (ISET 10 uA, high range), one pulse | err_pct and imbalance_pct, the worst channel's (jasmine_measure's channel figures, each channel's as err_pct0 to imbalance_pct3); iq_ua, supply current less the four delivered currents, the larger of the idle current before the pulse and the current over the second half of the cathodic phase | array_error, array_imbalance, array_quiescent |
+| array_crosstalk | channel 0 pulses twice; the others stay idle through its first pulse, then each ends its cathodic phase and starts its pre-anodic phase inside channel 0's second cathodic phase (20, 45 and 70 us into it) | crosstalk_pct, the change of channel 0's cathodic charge (from its pre-phase's start to 1 us after its end) from the first pulse to the second | array_crosstalk |
+
+A second transient in one deck cannot restart the sequencers, so the
+reference case and the disturbed case share one run. The figure therefore
+also holds channel 0's own change from its first pulse to its second: with
+the other channels never started the same deck read 0.00435 % at tt
+(ngspice on signoff's tt deck of array_crosstalk with their starts held
+low, every block extracted), against 0.00433 % with them pulsing. The bias lines and the
+1 Ohm supply move channel 0's charge by less than this run can resolve.
+
+| row | limit | tt |
+|---|---|---|
+| array_error | <= 2 % | 0.0378 % |
+| array_imbalance | <= 1 % | 0.0135 % |
+| array_quiescent | <= 350 uA | 303.4 uA |
+| array_crosstalk | <= 0.1 % | 0.0043 % |
+
+The rows run at tt in CI. The figures come from the tt runs of `make array-record` at commit daca222 (signoff sim, every analog block extracted, the kit's logic cells as schematics); the four channels read alike, as no mismatch was drawn.
+
+## Run times
+
+Wall time of one run at tt, two single-threaded runs side by side (`make array-record`, commit daca222, from each run's deck to its waveform file):
+
+| bench | transient | s |
+|---|---|---|
+| array_together | 268 us | 299 |
+| array_crosstalk | 420 us | 580 |
+
+`make array-record` runs both benches at the three corners, then 10
+fixed-seed mismatch samples at tt, and writes doc/array_record.md. Every
+row holds at every corner and in every sample there; the worst channel's
+error reads 0.51 % at most under mismatch, as the one-channel hi_error does
+(0.42 % at tt).
+
+## Planted fault
+
+tests/faults/array_bias_tap_crossed.patch crosses channel 2's nb and nbc
+taps in array4.sp, so its folding sinks sit on the cascodes' line and its
+cascodes on the sinks'. Row array_error refuses it: channel 2's error read
+13.5 % at tt (ngspice on signoff's tt deck of array_together with the patch
+applied to its array4, every block extracted), the other three channels
+0.038 %.
