@@ -66,8 +66,7 @@ Wall time of one run at tt, two single-threaded runs side by side (`make array-r
 `make array-record` runs both benches at the three corners, then 10
 fixed-seed mismatch samples at tt, and writes doc/array_record.md. Every
 row holds at every corner and in every sample there; the worst channel's
-error reads 0.51 % at most under mismatch, as the one-channel hi_error does
-(0.42 % at tt).
+error reads 0.51 % at most under mismatch.
 
 ## Planted fault
 
