@@ -148,11 +148,9 @@ five planted faults), on signoff/core.toml (DRC, LVS, extraction,
 core_offset and the planted layout fault), on signoff/out_driver.toml (with
 its planted layout fault), on signoff/hbridge.toml and on
 signoff/bias_gen.toml. The array's rows run at tt alone. `make
-array-record` ran the array at the three corners (array_error 0.0378,
-0.0343 and 0.0465 %, array_quiescent 303, 299 and 307 uA, array_crosstalk
-0.0043 % at each) and its 10 samples at tt, but its table step found no
-sample rows in that run's values.csv, so doc/array_record.md is not
-committed yet. Rows with `at` run at -40 C and 85 C within each
+array-record` runs them at the three corners and under 10 fixed-seed
+mismatch samples at tt, and doc/array_record.md holds its table (worst
+sample: array_error 0.511 %, array_quiescent 308 uA). Rows with `at` run at -40 C and 85 C within each
 corner. The loop benches' figures (pm_hi, pm_lo, pm_autozero) come from the
 core's children as schematics with the extracted core's wire loads and the
 other blocks extracted; the other channel figures from every block
