@@ -4,6 +4,8 @@
 .include benches/seq_drive.inc
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jasmine_seq_bench.vvp"]
 .option method=gear reltol=1e-4
+* KLU is faster than SPARSE on this matrix; nothing here runs .noise
+.option klu
 * supplies and bias currents ramp up over the first 1 us
 * The run starts from rest (uic): until the sequencer's first clock edge its outputs are
 * unknown (mid-rail), which gives no operating point. The bench build's 20 us short after

@@ -5,6 +5,8 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/core.sp
 .option method=gear reltol=1e-4
+* KLU is faster than SPARSE on this matrix; nothing here runs .noise
+.option klu
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vddl}
 IB vdd ibias 10u

@@ -6,6 +6,8 @@
 .include cells/levelshift.sp
 .include cells/hbridge.sp
 .option method=gear reltol=1e-4
+* KLU is faster than SPARSE on this matrix; nothing here runs .noise
+.option klu
 
 * The channel as in cells/channel.sp, with a probe VIS between the driver's
 * drain and the bridge. RUP pulls the sink to vdd, so the driver sees its

@@ -9,7 +9,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 TOOL = os.path.join(ROOT, "tools", "array_record.py")
-CONFIG = "signoff/jasmine.toml"
+CONFIG = "signoff/array.toml"
 
 
 def run(corners, samples, config=CONFIG):

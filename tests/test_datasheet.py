@@ -162,6 +162,8 @@ def test_row_sources_by_configuration(tmp_path):
     assert ds.row_source(str(tmp_path / "core.toml"), "offset") == \
         "extracted core, other blocks schematic"
     assert ds.row_source("signoff/jasmine.toml", "channel_hi") == ds.MIXED
+    assert ds.row_source("signoff/array.toml", "array_together") == \
+        "four channels on one bias_gen, " + ds.MIXED
     with pytest.raises(ds.DatasheetError, match="no source known for bench nobench"):
         ds.row_source("signoff/jasmine.toml", "nobench")
 

@@ -1,6 +1,7 @@
 """Tests of the deck assembly and the log checks in tools/model_bench.py."""
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -135,3 +136,10 @@ def test_channel_decks_set_range_and_iset():
 def test_deck_without_setting_fails():
     with pytest.raises(model_bench.BenchError, match="no .param rhi"):
         model_bench.deck_setting("model_offset")
+
+
+def test_unknown_argument_fails():
+    run = subprocess.run([sys.executable, "tools/model_bench.py", "--transistors-only"], cwd=ROOT,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 1
+    assert "unknown arguments --transistors-only" in run.stderr

@@ -85,6 +85,7 @@ def test_missing_garbled_or_incomplete_record_fails(checkout):
 
 def test_datasheet_names_the_missing_step(tmp_path):
     run = subprocess.run([sys.executable, "tools/datasheet.py", "--check",
+                          "--array", str(tmp_path / "signoff" / "array"),
                           str(tmp_path / "signoff" / "jasmine"), str(tmp_path / "signoff" / "core")],
                          cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 1

@@ -2,10 +2,12 @@
 """The model bench: block runs at the corner, the fit, the real-number model
 and the transistor channel beside it.
 
-    python3 tools/model_bench.py
+    python3 tools/model_bench.py [--model-only]
 
 runs as signoff's command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR
-and the corner's SIGNOFF_* set) and prints `name = number` lines. Any
+and the corner's SIGNOFF_* set) and prints `name = number` lines. With
+--model-only it stops after the model's pulses, before the transistor
+channels, and prints the model's figures alone. Any
 simulation or parse that fails ends it with a message and a non-zero exit.
 """
 import math
@@ -205,7 +207,10 @@ def agreement(model, transistor, scale):
     return max(difference) * 1e-6 / scale * 100
 
 
-def main():
+def main(argv):
+    if argv not in ([], ["--model-only"]):
+        raise BenchError(f"unknown arguments {' '.join(argv)}: use --model-only or none")
+    model_only = argv == ["--model-only"]
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     work = Path(environment("SIGNOFF_DIR"))
@@ -230,9 +235,11 @@ def main():
     for name, deck in CHANNEL_DECKS.items():
         range_hi, iset = deck_setting(deck)
         model = model_pulse(work, name, params, range_hi, iset, vdd)
-        transistor = channel_pulse(work, deck, header, netlist, vvp)
         prefix = "" if name == "hi" else f"{name}_"
         printed.update({f"{prefix}{k}": v for k, v in model.items()})
+        if model_only:
+            continue
+        transistor = channel_pulse(work, deck, header, netlist, vvp)
         printed.update({f"transistor_{prefix}{k}": v for k, v in transistor.items()})
         printed[f"agree_{prefix}pct"] = agreement(model, transistor, full_scale(range_hi))
 
@@ -271,7 +278,7 @@ def channel_pulse(work, deck, header, netlist, vvp):
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, model_fit.FitError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)
