@@ -17,7 +17,7 @@ CORNER_ff := ff_hot
 VVP := build/rtl/jasmine_seq.vvp build/rtl/jasmine_seq_bench.vvp build/rtl/array_seq_bench.vvp
 CONFIG_NAMES := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: channel mismatch mismatch-record array-record crossings test test-measure test-seq rtl venv \
+.PHONY: signoff-array signoff-main channel mismatch mismatch-record array-record crossings test test-measure test-seq rtl venv \
         layout layout-png rules extract loads post model model-records seq flow datasheet
 
 # --- argument checks
@@ -123,18 +123,32 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # --- the test command: own tests, then every sign-off configuration, each
-# ending with signoff's verdict. On 6 cores or more the configurations run
-# side by side, the array's first because its two runs are the longest, and
-# each prints its report when it ends; on fewer they run one at a time.
-SIGNOFF_ORDER := array jasmine $(filter-out array jasmine,$(CONFIG_NAMES))
-SIGNOFF_JOBS := $(shell [ "$$(nproc)" -ge 6 ] && echo $(words $(SIGNOFF_ORDER)) || echo 1)
+# ending with signoff's verdict. On 6 cores or more the array's
+# configuration, whose two runs are the longest, takes 2 cores beside the
+# others, which run one after another on the rest; on fewer cores every
+# configuration runs in turn on all of them. Each lane prints its reports
+# when it ends.
+CORES := $(shell nproc)
+WIDE := $(shell [ "$(CORES)" -ge 6 ] && echo yes)
+ARRAY_CORES := $(if $(WIDE),2,$(CORES))
+MAIN_CORES := $(if $(WIDE),$(shell echo $$(( $(CORES) - 2 ))),$(CORES))
+MAIN_CONFIGS := $(filter-out array jasmine,$(CONFIG_NAMES)) jasmine
 test: test-measure rtl layout
-	$(MAKE) --no-print-directory --output-sync=target -j $(SIGNOFF_JOBS) $(addprefix signoff-run-,$(SIGNOFF_ORDER))
+	$(MAKE) --no-print-directory --output-sync=target -j $(if $(WIDE),2,1) signoff-array signoff-main
 	python3 tools/run_record.py write build/signoff $(CONFIG_NAMES)
 
-signoff-run-%:
-	@echo "== signoff run signoff/$*.toml"
-	@signoff run signoff/$*.toml
+# signoff's tools (the flow's make among them) must not inherit this make's
+# job slots
+SIGNOFF_RUN = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run
+signoff-array:
+	@echo "== signoff run signoff/array.toml"
+	@$(SIGNOFF_RUN) -j $(ARRAY_CORES) signoff/array.toml
+
+signoff-main:
+	@for name in $(MAIN_CONFIGS); do \
+	  echo "== signoff run signoff/$$name.toml"; \
+	  $(SIGNOFF_RUN) -j $(MAIN_CORES) signoff/$$name.toml || exit 1; \
+	done
 
 test-measure: venv extract
 	$(PYTHON) -m pytest -q tests

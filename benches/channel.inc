@@ -45,8 +45,8 @@ set num_threads=1
 let inomv = @rnom[resistance]*@rsetv[resistance]
 set inom = "$&inomv"
 * largest step 50 ns: the current loop crosses at 0.3-1 MHz (loop_hi); the run ends
-* 10 us into the short
-tran 10n 278u 0 50n uic
+* 1.5 us into the short, where the imbalance's integral stops
+tran 10n 268u 0 50n uic
 let idd = -i(vdd)
 let iddl = -i(vddl)
 let ie = i(vie)

@@ -195,8 +195,13 @@ which CI prints.
 
 `make test` is the test command: the blocks' layouts and extraction, the
 project's pytest tests, then `signoff run` on every configuration in
-signoff/ (bias_gen, core, hbridge, jasmine, out_driver), each ending with
-signoff's verdict. The commit behind the runs is written quietly beside them
+signoff/ (array, jasmine, bias_gen, core, hbridge, out_driver), each ending
+with signoff's verdict. On a machine of 6 cores or more the array's
+configuration, whose two runs are the longest, takes 2 cores beside the
+others, which run one after another on the rest; each lane prints its
+reports when it ends. On fewer cores every configuration runs in turn on
+all of them. `bash .ci/run` prints its wall time and its CPU time (user plus
+system) at the end. The commit behind the runs is written quietly beside them
 (build/signoff/record.json), and `make datasheet` refuses runs of another
 commit or of a tree with changes.
 
@@ -231,8 +236,10 @@ commit or of a tree with changes.
 | benches/ | ngspice decks named as the benches below; *.inc hold what several share | yes |
 | tools/ | the waveform measurement, the layout rules, the table scripts | yes |
 | tests/ | pytest tests; their inputs in tests/cases/, planted faults in tests/faults/ | yes |
-| signoff/jasmine.toml | the channel's sign-off configuration: blocks, benches, own rows, faults | yes |
-| signoff/core.toml, bias_gen.toml, out_driver.toml, hbridge.toml | each drawn block's configuration: DRC, LVS, extraction and its own row; signoff/blocks/corners.toml holds the corners that the last three share | yes |
+| signoff/jasmine.toml | the channel's sign-off configuration: benches, own rows, faults | yes |
+| signoff/array.toml | the four-channel array's configuration: its two benches, rows at tt and planted fault | yes |
+| signoff/blocks/channel_cells.toml | the channel's drawn blocks and their layouts, included by jasmine.toml and array.toml | yes |
+| signoff/core.toml, bias_gen.toml, out_driver.toml, hbridge.toml | each drawn block's configuration: DRC, LVS, extraction and its own row; signoff/blocks/corners.toml holds the corners that the last three and array.toml share | yes |
 | signoff/*.limits.toml | copies of the locked limits | never by hand |
 | signoff/pending | what is not met or not built, a row each | yes |
 | runs/crossings.toml | the extra corners of `make crossings` | yes |
@@ -257,7 +264,8 @@ commit or of a tree with changes.
 | powerup | the channel with VDDL off and VDDL late | gate levels, driver current | powerup_* | levelshift, hbridge, out_driver |
 | seq_cosim | the sequencer in d_cosim at its buffered outputs (no row) | state lengths, range, start handling | | sequencer |
 | flow | the sequencer through ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations, per-corner slacks, cell count and area | flow_setup, flow_hold, flow_violations | sequencer |
-| model | command (tools/model_bench.py): block runs model_blocks, model_offset and loop_hi at the corner, the fit, then on each range one pulse of the real-number model with the sequencer in Icarus beside channel_hi (ISET 10 uA) or channel_lo (1 uA) on the extracted core, one ngspice at a time | agree_pct, agree_lo_pct, err_pct, i_cath_ua, i_anod_ua, imbalance_pct, droop_uv_1ms (model), the transistors' currents | model_agreement, model_agreement_lo, model_error | core, bias_gen, out_driver, levelshift, hbridge |
+| model | command (tools/model_bench.py): block runs model_blocks, model_offset and loop_hi at the corner, the fit, then on each range one pulse of the real-number model with the sequencer in Icarus beside channel_hi (ISET 10 uA) or channel_lo (1 uA) on the extracted core, one ngspice at a time | agree_pct, agree_lo_pct, err_pct, i_cath_ua, i_anod_ua, imbalance_pct, droop_uv_1ms (model), the transistors' currents | model_agreement, model_agreement_lo | core, bias_gen, out_driver, levelshift, hbridge |
+| model_fit | command (tools/model_bench.py --model-only): the model bench's block runs, fit and model pulses, without the transistor channels | err_pct, imbalance_pct, droop_uv_1ms and the low range's (model) | model_error | core, bias_gen, out_driver, levelshift, hbridge |
 | rules | tools/layout_rules.py on every drawn block's GDS | lu_b_violations, wide_space_violations | latchup_tie_distance, wide_metal_spacing | every block's layout |
 | seq | the sequencer driving the real-number model in Icarus, typical corner's parameters, both builds of the short | checks, failures, unknown_outputs | seq_bench, seq_reset | sequencer, model |
 | array_together | array4, four channels pulsing together at 1 mA (ISET 10 uA), VDD through 1 Ohm, each electrode the bench model, four sequencers in one d_cosim (benches/array_seq.sv) | err_pct, imbalance_pct, iq_ua (worst channel) | array_error, array_imbalance, array_quiescent | array4 |
@@ -277,11 +285,13 @@ block's extracted netlist alone:
 
 Planted faults, each a patch applied to a copy by signoff:
 tests/faults/miller_cap_decimal.patch (row pm_hi must fail),
-tests/faults/r2hi_unit_dropped.patch (row model_error must fail),
+tests/faults/r2hi_unit_dropped.patch (row model_error, on the short
+model_fit bench, must fail),
 tests/faults/seq_gap_length.patch (row seq_bench must fail),
 tests/faults/seq4_start_crossed.patch (row seq4_bench must fail: two
 channels take each other's start),
-tests/faults/array_bias_tap_crossed.patch (row array_error must fail: one
+tests/faults/array_bias_tap_crossed.patch (in signoff/array.toml, row
+array_error must fail: one
 channel's sinks and cascodes on each other's bias lines),
 tests/faults/layout_gm1_row.patch (LVS of the core must fail) and
 tests/faults/layout_driver_sense_gate.patch (LVS of out_driver must fail:
