@@ -17,8 +17,27 @@ CORNER_ff := ff_hot
 VVP := build/rtl/jasmine_seq.vvp build/rtl/jasmine_seq_bench.vvp build/rtl/array_seq_bench.vvp
 CONFIG_NAMES := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: signoff-array signoff-main channel mismatch mismatch-record array-record crossings test test-measure test-seq rtl venv \
+.PHONY: help clean check-tools array block FORCE signoff-array signoff-main channel mismatch mismatch-record array-record crossings test test-measure test-seq rtl venv \
         layout layout-png rules extract loads post model model-records seq flow datasheet
+
+.DEFAULT_GOAL := help
+
+help:
+	@echo "jasmine-stim: make TARGET (README.md lists them with their arguments)"
+	@echo "  channel RANGE=hi|lo ISET=1u..10u CORNER=tt|ss|ff   one pulse of the channel"
+	@echo "  mismatch RANGE=hi|lo SAMPLES=N [CORNER=..]         the fixed-seed mismatch set"
+	@echo "  array CORNER=tt|ss|ff                              four channels pulsing together"
+	@echo "  block BLOCK=bias_gen|core|hbridge|out_driver       a drawn block's own sign-off"
+	@echo "  test                                               every test and sign-off (CI's command)"
+	@echo "  layout, extract, post, model, seq, flow, datasheet and the records: see README.md"
+	@echo "  clean                                              remove build/"
+
+clean:
+	rm -rf build
+
+# --- the tools and the kit, named once when missing, before any run starts
+check-tools:
+	@bash tools/check_tools.sh
 
 # --- argument checks
 check_range = case "$(RANGE)" in hi|lo) ;; *) echo "error: RANGE=$(RANGE): use RANGE=hi or RANGE=lo" >&2; exit 2;; esac
@@ -26,16 +45,36 @@ check_corner = case "$(1)" in tt|ss|ff) ;; *) echo "error: CORNER=$(1): use tt, 
 check_samples = [[ "$(SAMPLES)" =~ ^[1-9][0-9]{0,2}$$ ]] || { echo "error: SAMPLES=$(SAMPLES): use a whole number from 1 to 999" >&2; exit 2; }
 iset_value = $$(python3 tools/iset_arg.py "$(or $(ISET),$(ISET_$(RANGE)))")
 
+# A run into build/runs/NAME.new that takes the place of build/runs/NAME only
+# when it ends well, so that a failed run leaves the last good figures
+kept_sim = rm -rf build/runs/$(1).new && \
+	signoff sim $(2) --out build/runs/$(1).new && \
+	rm -rf build/runs/$(1) && mv build/runs/$(1).new build/runs/$(1) && \
+	echo "runs in build/runs/$(1)"
+
 # --- one pulse of the whole channel
-channel:
+channel: check-tools
 	@$(check_range)
 	@$(call check_corner,$(or $(CORNER),tt))
 	@iset=$(iset_value) || exit 2; \
 	$(MAKE) -s rtl layout && \
-	signoff sim $(CONFIG) channel_$(RANGE) --corner $(CORNER_$(or $(CORNER),tt)) --samples 0 --at iset=$$iset
+	$(call kept_sim,channel_$(RANGE),$(CONFIG) channel_$(RANGE) --corner $(CORNER_$(or $(CORNER),tt)) --samples 0 --at iset=$$iset)
+
+# --- four channels pulsing together at 1 mA (array_together) at one corner
+array: check-tools
+	@$(call check_corner,$(or $(CORNER),tt))
+	@$(MAKE) -s rtl layout && \
+	$(call kept_sim,array_together,$(ARRAY_CONFIG) array_together --corner $(CORNER_$(or $(CORNER),tt)) --samples 0)
+
+# --- a drawn block's own configuration: DRC, LVS, extraction and its row
+BLOCK_NAMES = $(basename $(notdir $(BLOCK_CONFIGS)))
+block: check-tools
+	@case " $(BLOCK_NAMES) " in *" $(BLOCK) "*) ;; \
+	  *) echo "error: BLOCK=$(BLOCK): use one of $(BLOCK_NAMES)" >&2; exit 2;; esac
+	@$(MAKE) -s layout && signoff run signoff/$(BLOCK).toml
 
 # --- fixed-seed mismatch set; CORNER picks one corner, default all three
-mismatch:
+mismatch: check-tools
 	@$(check_range)
 	@$(check_samples)
 	@$(if $(CORNER),$(call check_corner,$(CORNER)),true)
@@ -48,7 +87,7 @@ mismatch:
 # --- recorded 100-sample runs (outside CI): high-range error and residual
 # offset at tt and at ss_cold, where both read worst in the sign-off's runs
 MISMATCH_RUNS := channel_hi:tt channel_hi:ss_cold offset:tt offset:ss_cold
-mismatch-record: rtl venv layout
+mismatch-record: check-tools rtl venv layout
 	@mkdir -p build/mismatch
 	set -o pipefail; for run in $(MISMATCH_RUNS); do \
 	  bench=$${run%%:*}; corner=$${run##*:}; \
@@ -64,7 +103,7 @@ mismatch-record: rtl venv layout
 # (outside CI), written to doc/array_record.md
 ARRAY_BENCHES := array_together array_crosstalk
 ARRAY_JOBS ?= 2
-array-record: rtl venv layout
+array-record: check-tools rtl venv layout
 	signoff sim $(ARRAY_CONFIG) $(ARRAY_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 \
 	  -j $(ARRAY_JOBS) --out build/array_record/corners
 	signoff sim $(ARRAY_CONFIG) $(ARRAY_BENCHES) --corner tt --samples 10 \
@@ -79,7 +118,7 @@ array-record: rtl venv layout
 CROSSING_BENCHES := offset loop_hi loop_lo loop_az az_noise hbridge_order powerup \
                     channel_hi channel_lo compliance
 CROSSING_CORNERS := ss_cold,ff_hot_3v0,ss_hot_3v0,ss_cold_bcs,ff_hot_wcs,sf_hot_3v0,fs_hot_3v0
-crossings: rtl venv layout
+crossings: check-tools rtl venv layout
 	signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 --out build/crossings
 	{ echo "Generated by \`make crossings\` (tools/crossing_table.py) from signoff sim runs/crossings.toml, commit $$(git rev-parse --short HEAD); every analog block extracted, the loop benches on the core's schematic with its extracted wire loads."; \
@@ -87,30 +126,40 @@ crossings: rtl venv layout
 
 rtl: $(VVP) build/rtl/jasmine_seq4.vvp
 
-build/rtl/jasmine_seq.vvp: rtl/jasmine_seq.sv
+# The compiled RTL depends on the compiler's version: another Icarus first on
+# PATH rebuilds it, rather than leaving files that the runtime refuses.
+ICARUS := build/rtl/icarus.version
+$(ICARUS): FORCE
+	@mkdir -p $(@D)
+	@iverilog -V 2>&1 | head -n 1 > $@.new; \
+	if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+FORCE:
+
+build/rtl/jasmine_seq.vvp: rtl/jasmine_seq.sv $(ICARUS)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
 # The channel benches start from a discharged electrode: their build of the
 # sequencer shortens the short after reset (the full length is tested in
 # the seq bench).
-build/rtl/jasmine_seq_bench.vvp: rtl/jasmine_seq.sv
+build/rtl/jasmine_seq_bench.vvp: rtl/jasmine_seq.sv $(ICARUS)
 	@mkdir -p $(@D)
 	iverilog -g2012 -P jasmine_seq.SHORT_CYC=20 -o $@ $<
 
 # The array benches' four sequencers, the same bench build of the short
-build/rtl/array_seq_bench.vvp: benches/array_seq.sv rtl/jasmine_seq.sv
+build/rtl/array_seq_bench.vvp: benches/array_seq.sv rtl/jasmine_seq.sv $(ICARUS)
 	@mkdir -p $(@D)
-	iverilog -g2012 -P array_seq.SHORT_CYC=20 -s array_seq -o $@ $^
+	iverilog -g2012 -P array_seq.SHORT_CYC=20 -s array_seq -o $@ $(filter %.sv,$^)
 
 # --- the real-number model against the transistors at the typical corner
-model: rtl layout
+model: check-tools rtl layout
 	signoff sim $(CONFIG) model --corner tt
 
 # --- the model's records (outside CI): linearity, the offset with the
 # auto-zero run once and the hold droop, from a model bench run at each
 # corner, written into doc/model.md
-model-records: rtl layout
+model-records: check-tools rtl layout
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out build/model_records
 	python3 tools/model_records.py build/model_records doc/model.md
 
@@ -133,7 +182,7 @@ WIDE := $(shell [ "$(CORES)" -ge 6 ] && echo yes)
 ARRAY_CORES := $(if $(WIDE),2,$(CORES))
 MAIN_CORES := $(if $(WIDE),$(shell echo $$(( $(CORES) - 2 ))),$(CORES))
 MAIN_CONFIGS := $(filter-out array jasmine,$(CONFIG_NAMES)) jasmine
-test: test-measure rtl layout
+test: check-tools test-measure rtl layout
 	$(MAKE) --no-print-directory --output-sync=target -j $(if $(WIDE),2,1) signoff-array signoff-main
 	python3 tools/run_record.py write build/signoff $(CONFIG_NAMES)
 
@@ -190,7 +239,7 @@ extract: layout
 loads: extract
 	python3 tools/core_loads.py build/extracted/core.spice benches/loop_loads.inc
 
-post: layout rtl venv
+post: check-tools layout rtl venv
 	signoff sim signoff/core.toml offset --corner tt,ss_cold,ff_hot --out build/post/core
 	signoff sim $(CONFIG) channel_hi channel_lo --corner tt,ss_cold,ff_hot --samples 0 --out build/post/channel
 	{ echo "Generated by \`make post\` (tools/crossing_table.py) from signoff sim, commit $$(git rev-parse --short HEAD): the core's own row on the extracted core, the channel's rows with every analog block extracted."; \
@@ -202,12 +251,12 @@ flow:
 	bash flow/run.sh
 
 # --- the sequencer's self-checking bench around the channel model
-seq: layout
+seq: check-tools layout
 	signoff sim $(CONFIG) seq
 
 # --- the datasheet, from the last `make test` (its signoff runs), runs of the
 # two benches with no row, and the recorded tables in doc/
-datasheet: venv
+datasheet: check-tools venv
 	$(PYTHON) tools/datasheet.py --check --array build/signoff/array build/signoff/jasmine $(BLOCK_RUNS)
 	$(MAKE) -s rtl layout
 	signoff sim $(CONFIG) offset_raw --corner tt,ss_cold,ff_hot --samples 10 --out build/datasheet/offset_raw
@@ -220,9 +269,9 @@ datasheet: venv
 # models (bench seq4) and its flow (bench flow4, in build/flow/seq4)
 .PHONY: seq4 flow4
 
-build/rtl/jasmine_seq4.vvp: rtl/jasmine_seq.sv rtl/jasmine_seq4.sv
+build/rtl/jasmine_seq4.vvp: rtl/jasmine_seq.sv rtl/jasmine_seq4.sv $(ICARUS)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -o $@ $(filter %.sv,$^)
 
 seq4:
 	signoff sim $(CONFIG) seq4

@@ -111,7 +111,9 @@ CLSOB lsob 0 10f
 set num_threads=1
 let inomv = @rnom[resistance]
 set inom = "$&inomv"
-tran 1n 250u 0 50n
+* largest step 200 ns: every edge is a control's breakpoint, and a 50 ns step
+* gave the same order, overlap and drop figures and took 1.7 times as long
+tran 1n 250u 0 200n
 
 * switch currents and controls for the order figures
 let isp1 = @n.xrsp1.nsg13_hv_pmos[ids]

@@ -55,7 +55,10 @@ XBN2 n2 n2s vddl 0 sg13g2_buf_1
 .save v(xc.vset) v(sense) v(xd.gate) v(sink)
 .control
 set num_threads=1
-tran 20n 234u 0 50n
+* largest step 200 ns: the loop's period is 1 us or more and the figures are
+* 1 us means; a 50 ns step gave the same offsets within 0.02 uV and took twice
+* as long
+tran 20n 234u 0 200n
 
 * input error over the last 1 us of each phase, and the larger
 let vdiff = v(xc.vset) - v(sense)

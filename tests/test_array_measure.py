@@ -101,6 +101,12 @@ def test_crosstalk_known_answers(name):
                                                  abs=1e-6)
 
 
+def test_crosstalk_takes_aggressors_within_their_tolerance():
+    near = figures("crosstalk", "array_near_aggressor.dat")
+    a = figures("crosstalk", "array_crosstalk_a.dat")
+    assert near["crosstalk_pct"] == pytest.approx(a["crosstalk_pct"], abs=1e-9)
+
+
 def test_crosstalk_is_a_magnitude_both_ways():
     a = figures("crosstalk", "array_crosstalk_a.dat")
     b = figures("crosstalk", "array_crosstalk_b.dat")
@@ -118,6 +124,12 @@ BAD = [
     ("crosstalk", "array_late.dat", "channel 3 starts no phase"),
     ("crosstalk", "array_together_a.dat", "1 cathodic phases, not two"),
     ("crosstalk", "empty.dat", "empty file"),
+    ("crosstalk", "array_dead_aggressor.dat",
+     "channel 2's cathodic current from 269.000 us is 0 mA, not within 2 %"),
+    ("crosstalk", "array_open_aggressor.dat",
+     "channel 2's cathodic current from 269.000 us is 0 mA, not within 2 %"),
+    ("crosstalk", "array_weak_aggressor.dat",
+     "channel 3's cathodic current from 294.000 us is 0.97 mA, not within 2 %"),
 ]
 
 

@@ -1,4 +1,5 @@
-"""Argument checks of `make channel` and `make mismatch`, with a stand-in signoff that echoes its call."""
+"""Argument checks of `make channel`, `mismatch`, `array` and `block`, with a stand-in signoff that
+echoes its call and makes the folder that --out names."""
 import os
 import subprocess
 
@@ -10,7 +11,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 @pytest.fixture
 def echo_path(tmp_path):
     stand_in = tmp_path / "signoff"
-    stand_in.write_text('#!/bin/sh\necho "signoff $*"\n')
+    stand_in.write_text('#!/bin/bash\necho "signoff $*"\n'
+                        'for ((i = 1; i < $#; i++)); do\n'
+                        '  [[ ${!i} == --out ]] && j=$((i + 1)) && mkdir -p "${!j}"\n'
+                        'done\nexit 0\n')
     stand_in.chmod(0o755)
     return f"{tmp_path}:{os.environ['PATH']}"
 
@@ -34,12 +38,15 @@ def make(echo_path, *args):
     (["mismatch", "SAMPLES=1000"], "SAMPLES=1000"),
     (["mismatch", "CORNER=hot"], "CORNER=hot"),
     (["mismatch", "ISET=0.5u"], "outside 1u to 10u"),
+    (["array", "CORNER=fs"], "CORNER=fs"),
+    (["block", "BLOCK=levelshift"], "BLOCK=levelshift: use one of bias_gen core hbridge out_driver"),
+    (["block"], "BLOCK=: use one of"),
 ])
 def test_bad_argument_stops_before_signoff(echo_path, args, message):
     run = make(echo_path, *args)
     assert run.returncode != 0
     assert message in run.stderr
-    assert "signoff sim" not in run.stdout
+    assert "signoff" not in run.stdout
 
 
 def test_channel_passes_its_arguments(echo_path):
@@ -47,6 +54,37 @@ def test_channel_passes_its_arguments(echo_path):
     assert run.returncode == 0, run.stderr
     assert ("signoff sim signoff/jasmine.toml channel_lo --corner ff_hot "
             "--samples 0 --at iset=4.7e-06") in run.stdout
+
+
+def test_channel_keeps_the_last_good_run(echo_path):
+    run = make(echo_path, "channel", "RANGE=lo")
+    assert run.returncode == 0, run.stderr
+    assert "--out build/runs/channel_lo.new" in run.stdout
+    assert os.path.isdir(os.path.join(ROOT, "build", "runs", "channel_lo"))
+    assert not os.path.exists(os.path.join(ROOT, "build", "runs", "channel_lo.new"))
+
+
+def test_failed_channel_run_leaves_the_last_good_one(tmp_path):
+    failing = tmp_path / "signoff"
+    failing.write_text('#!/bin/sh\necho "signoff: ngspice failed" >&2\nexit 1\n')
+    failing.chmod(0o755)
+    kept = os.path.join(ROOT, "build", "runs", "channel_lo")
+    os.makedirs(kept, exist_ok=True)
+    with open(os.path.join(kept, "marker"), "w") as f:
+        f.write("last good run\n")
+    run = make(f"{tmp_path}:{os.environ['PATH']}", "channel", "RANGE=lo")
+    assert run.returncode != 0
+    with open(os.path.join(kept, "marker")) as f:
+        assert f.read() == "last good run\n"
+
+
+def test_array_and_block_pass_their_arguments(echo_path):
+    run = make(echo_path, "array", "CORNER=ss")
+    assert run.returncode == 0, run.stderr
+    assert "signoff sim signoff/array.toml array_together --corner ss_cold --samples 0" in run.stdout
+    run = make(echo_path, "block", "BLOCK=hbridge")
+    assert run.returncode == 0, run.stderr
+    assert "signoff run signoff/hbridge.toml" in run.stdout
 
 
 def test_channel_defaults(echo_path):

@@ -55,3 +55,18 @@ def test_make_flow_names_its_script():
                          text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     assert "bash flow/run.sh" in run.stdout
+
+
+def test_help_is_the_default_target():
+    run = subprocess.run(["make", "-s", "--no-print-directory"], cwd=ROOT, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.startswith("jasmine-stim: make TARGET")
+    assert "clean" in run.stdout
+
+
+def test_clean_removes_build():
+    run = subprocess.run(["make", "-n", "clean"], cwd=ROOT, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "rm -rf build"

@@ -4,14 +4,15 @@ import sys
 
 import numpy as np
 
-from jasmine_measure import (IDLE_SPAN, MeasureError, channel, edges, integral,
-                             mean, phases, read_wrdata)
+from jasmine_measure import (IDLE_SPAN, SETTLED_FROM, MeasureError, channel,
+                             edges, integral, mean, phases, read_wrdata)
 
 CHANNELS = 4
 PER_CHANNEL = ("ie", "idrv", "e1", "e2", "n1", "n2", "p1", "p2")
 SHARED = ("idd", "iddl", "inom")
 VICTIM = 0
 TAIL_SPAN = 1e-6      # phase charge: up to 1 us after the phase's end
+AGGRESSOR_PCT = 2     # an aggressor's phase current: within 2 % of nominal
 
 
 def column(name, k):
@@ -90,6 +91,47 @@ def cathodic_phases(t, n1, p1, level):
     return spans
 
 
+def phase_spans(w, k, level):
+    """Channel k's phases as (name, start, end): a cathodic phase from the
+    hand-over (p1 rise after an n1 rise) to the n1 fall, an anodic one from
+    p2's rise after an n2 rise to the n2 fall. A phase still running at the
+    file's end ends there."""
+    t = w["time"]
+    spans = []
+    for name, bottom, top in (("cathodic", "n1", "p1"), ("anodic", "n2", "p2")):
+        up, down = edges(t, w[column(bottom, k)], level)
+        handovers = edges(t, w[column(top, k)], level)[0]
+        for rise in up:
+            later = handovers[handovers > rise]
+            if not later.size:
+                continue
+            end = down[down > later[0]]
+            spans.append((name, later[0], end[0] if end.size else t[-1]))
+    return spans
+
+
+def check_aggressor(w, k, level, t0, t1):
+    """Each phase of channel k that overlaps t0..t1 carries its nominal
+    current: the mean |ie| from 10 us after its start to its end within
+    AGGRESSOR_PCT of inom. A dead channel or an open electrode is an error."""
+    t, inom = w["time"], w["inom"][0]
+    overlapping = [(name, a, b) for name, a, b in phase_spans(w, k, level)
+                   if a < t1 and b > t0]
+    if not overlapping:
+        raise MeasureError(f"channel {k} has no phase during channel "
+                           f"{VICTIM}'s second cathodic phase")
+    for name, a, b in overlapping:
+        if b - a <= SETTLED_FROM:
+            continue
+        i = mean(t, np.abs(w[column("ie", k)]), a + SETTLED_FROM, b)
+        if abs(i - inom) > AGGRESSOR_PCT / 100 * inom:
+            raise MeasureError(
+                f"channel {k}'s {name} current from {a * 1e6:.3f} us is "
+                f"{i * 1e3:.4g} mA, not within {AGGRESSOR_PCT} % of "
+                f"{inom * 1e3:.4g} mA: it disturbs channel {VICTIM} as no "
+                "working channel would")
+
+
 def bottom_edges(w, k, level):
     """Rises and falls of channel k's bottom switches' controls n1 and n2."""
     t = w["time"]
@@ -114,8 +156,9 @@ def crosstalk(w):
         q_ref_nc, q_nc  the two charges
 
     Another channel switching a bottom from the reference's pre-cathodic
-    start to its end, or one that neither ends nor starts a phase inside the
-    second, is an error: the bench did not make its case.
+    start to its end, one that neither ends nor starts a phase inside the
+    second, or one whose phases there do not carry their nominal current
+    (check_aggressor) is an error: the bench did not make its case.
     """
     t = w["time"]
     level = 0.5 * max(w[column(name, k)].max() for k in range(CHANNELS)
@@ -144,6 +187,7 @@ def crosstalk(w):
         if not np.any((rises > d0) & (rises < d1)):
             raise MeasureError(f"channel {k} starts no phase inside channel "
                                f"{VICTIM}'s second cathodic phase")
+        check_aggressor(w, k, level, pre, d1 + TAIL_SPAN)
     ie = w[column("ie", VICTIM)]
     if mean(t, ie, r0, r1) >= 0 or mean(t, ie, d0, d1) >= 0:
         raise MeasureError("a cathodic current has the wrong sign (ie is "

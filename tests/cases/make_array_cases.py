@@ -53,9 +53,10 @@ def level(highs):
     return pts
 
 
-def channel(pulses):
+def channel(pulses, open_electrode=False):
     """Corners of one channel's columns for pulses [(start_us, i_cath,
-    i_anod)], currents in A; a pulse with i_anod None has no anodic phase."""
+    i_anod)], currents in A; a pulse with i_anod None has no anodic phase.
+    With an open electrode the driver's current flows and ie stays zero."""
     ie, idrv = [(-1.0, 0.0)], [(-1.0, 0.0)]
     n1, n2, p1, p2 = [], [], [], []
     for start, i_c, i_a in pulses:
@@ -73,15 +74,19 @@ def channel(pulses):
         n2.append((pa0, a1))
         p1.append((c0, a0))
         p2.append((a0, a1))
+    if open_electrode:
+        ie = [(-1.0, 0.0)]
     return {"ie": ie, "idrv": idrv, "n1": level(n1), "n2": level(n2),
             "p1": level(p1), "p2": level(p2)}
 
 
-def waves(channels, end_us, idle, excess):
+def waves(channels, end_us, idle, excess, open_electrodes=()):
     """Every column on one grid: channels[k] is channel k's pulse list;
     idd + iddl is idle before the first pre-cathodic start and the channels'
-    summed |ie| plus excess from it on."""
-    corners = [channel(pulses) for pulses in channels]
+    summed |ie| plus excess from it on. The channels in open_electrodes
+    deliver nothing."""
+    corners = [channel(pulses, k in open_electrodes)
+               for k, pulses in enumerate(channels)]
     first = min(start for pulses in channels for start, _, _ in pulses)
     step = (first + 20) * US
     grid = [np.arange(0, end_us * US + US / 2, 2 * US), [step, step + EDGE]]
@@ -157,6 +162,22 @@ def main():
                 + [[(296, 1e-3, 1e-3)]])
     write("array_late.dat", COLUMNS, numbers(waves(**late), COLUMNS),
           ": channel 3 starts no phase inside channel 0's second")
+    dead = dict(CROSSTALK_A, channels=CROSSTALK_A["channels"][:2]
+                + [[(245, 0.0, 0.0)]] + AGGRESSORS[2:])
+    write("array_dead_aggressor.dat", COLUMNS, numbers(waves(**dead), COLUMNS),
+          ": channel 2 switches and delivers no current")
+    opened = dict(CROSSTALK_A, open_electrodes=(2,))
+    write("array_open_aggressor.dat", COLUMNS,
+          numbers(waves(**opened), COLUMNS),
+          ": channel 2's electrode open, its driver's current flowing")
+    weak = dict(CROSSTALK_A, channels=CROSSTALK_A["channels"][:3]
+                + [[(270, 0.97e-3, 0.97e-3)]])
+    write("array_weak_aggressor.dat", COLUMNS, numbers(waves(**weak), COLUMNS),
+          ": channel 3 delivers 0.97 mA")
+    near = dict(CROSSTALK_A, channels=CROSSTALK_A["channels"][:3]
+                + [[(270, 1.015e-3, 0.985e-3)]])
+    write("array_near_aggressor.dat", COLUMNS, numbers(waves(**near), COLUMNS),
+          ": channel 3 delivers 1.015 mA cathodic and 0.985 mA anodic")
     short = [c for c in COLUMNS if c != "idd"]
     write("array_no_idd.dat", short, numbers(waves(**TOGETHER_A), short),
           ": idd missing")

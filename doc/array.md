@@ -52,7 +52,11 @@ low, every block extracted), against 0.00433 % with them pulsing. The bias lines
 | array_quiescent | <= 350 uA | 303.4 uA |
 | array_crosstalk | <= 0.1 % | 0.0043 % |
 
-The rows run at tt in CI. The figures come from the tt runs of `make array-record` at commit daca222 (signoff sim, every analog block extracted, the kit's logic cells as schematics); the four channels read alike, as no mismatch was drawn.
+The rows and the planted fault below sit in their own configuration,
+signoff/array.toml, which includes the channel's blocks
+(signoff/blocks/channel_cells.toml) and the three corners. Its two runs are
+the longest of the sign-off, so `make test` starts it at once on 2 cores
+beside the other configurations. The rows run at tt in CI. The figures come from the tt runs of `make array-record` at commit daca222 (signoff sim, every analog block extracted, the kit's logic cells as schematics); the four channels read alike, as no mismatch was drawn.
 
 ## Run times
 

@@ -1,0 +1,111 @@
+# Benches
+
+Each bench is a plain ngspice deck in benches/ (or a command, where a model
+or a flow runs), named as in the configurations. signoff supplies the
+models, corner, temperature, seed and the blocks' netlists.
+
+| bench | what it drives | figures | rows | blocks exercised |
+|---|---|---|---|---|
+| channel_hi | whole channel, range hi, ISET 10 uA, electrode model, sequencer through d_cosim | err_pct, i_cath_ua, i_anod_ua, settle_us, settle_loop_us, imbalance_pct, iq_ua, interphase_us, gap_i_max_ua, e margins, qstart | main_tt, main, hi_error, charge_imbalance, settle_hi, settle_loop_hi, quiescent, interphase, gap_current, electrode_high, electrode_low | all |
+| channel_lo | the same, range lo, ISET 1 uA | err_pct, settle_us, settle_loop_us | lo_error, settle_lo, settle_loop_lo, lo_error_stretch | all |
+| compliance | the same into 2.2 kOhm at VDD 3.0 V | err_pct | compliance | all |
+| offset | core, driver and bridge into the electrode, controls through kit buffers and level shifters, one auto-zero then the pulse | vos_cath_uv, vos_anod_uv, vos_res_uv | offset_residual, offset_stretch, core_offset | core, out_driver, hbridge |
+| offset_comp | the same with 2.2 V across a 1.2 kOhm + 100 nF electrode at 3.0 V | vos_res_uv | offset_compliance_stretch | core, out_driver, hbridge |
+| loop_hi, loop_lo | current loop's gain at the driver gate, held state, loaded through the bridge with its shifted controls at their cathodic levels | pm_deg, ugf_hz, held_shift_mv | pm_hi, pm_lo, held_hi, held_lo | loop_amp, bias_gen, out_driver, hbridge |
+| loop_az | nulling loop's gain in auto-zero | pm_deg | pm_autozero | loop_amp |
+| az_noise | noise sampled onto Ch (estimate from .noise) | vn_in_uv, k_g2, held_shift_mv | sampled_noise, held_noise | loop_amp |
+| offset_raw | input offset with auto-zero never run (no row) | vos_raw_uv | | loop_amp |
+| budget_hi | the high range's error split into its budget terms (no row) | mirror, ratio, offset and gain terms | | input_mirror, res_array, loop_amp |
+| hbridge_order | the bridge through one pulse, driven by the core and out_driver with its controls through kit buffers and level shifters; a switch conducts above 1 % of the phase current | overlaps, order, drops, leakage | bridge_* | hbridge, levelshift, out_driver, core |
+| powerup | the channel with VDDL off and VDDL late | gate levels, driver current | powerup_* | levelshift, hbridge, out_driver |
+| seq_cosim | the sequencer in d_cosim at its buffered outputs (no row) | state lengths, range, start handling | | sequencer |
+| flow | the sequencer through ORFS on sg13g2_stdcell, then OpenSTA at the slow and fast Liberty corners | setup_slack_ns, hold_slack_ns, violations, per-corner slacks, cell count and area | flow_setup, flow_hold, flow_violations | sequencer |
+| model | command (tools/model_bench.py): block runs model_blocks, model_offset and loop_hi at the corner, the fit, then on each range one pulse of the real-number model with the sequencer in Icarus beside channel_hi (ISET 10 uA) or channel_lo (1 uA) on the extracted core, one ngspice at a time | agree_pct, agree_lo_pct, err_pct, i_cath_ua, i_anod_ua, imbalance_pct, droop_uv_1ms (model), the transistors' currents | model_agreement, model_agreement_lo | core, bias_gen, out_driver, levelshift, hbridge |
+| model_fit | command (tools/model_bench.py --model-only): the model bench's block runs, fit and model pulses, without the transistor channels | err_pct, imbalance_pct, droop_uv_1ms and the low range's (model) | model_error | core, bias_gen, out_driver, levelshift, hbridge |
+| rules | tools/layout_rules.py on every drawn block's GDS | lu_b_violations, wide_space_violations | latchup_tie_distance, wide_metal_spacing | every block's layout |
+| seq | the sequencer driving the real-number model in Icarus, typical corner's parameters, both builds of the short | checks, failures, unknown_outputs | seq_bench, seq_reset | sequencer, model |
+| array_together | array4, four channels pulsing together at 1 mA (ISET 10 uA), VDD through 1 Ohm, each electrode the bench model, four sequencers in one d_cosim (benches/array_seq.sv) | err_pct, imbalance_pct, iq_ua (worst channel) | array_error, array_imbalance, array_quiescent | array4 |
+| array_crosstalk | the same, channel 0 pulsing twice at 1 mA, first with the others idle, then while each other channel ends and starts a phase | crosstalk_pct | array_crosstalk | array4 |
+| seq4 | the four-channel sequencer driving four models at their own ISET in Icarus: all four together, staggered into each other's states, at random, and reset in every state, both builds of the short | checks, failures, unknown_outputs | seq4_bench, seq4_reset | four-channel sequencer, model |
+| flow4 | the four-channel sequencer through the same flow (flow/run.sh --config flow/seq4/config.mk) | setup_slack_ns, hold_slack_ns, violations | flow4_setup, flow4_hold, flow4_violations | four-channel sequencer |
+
+## The drawn blocks' benches
+
+The drawn blocks' own benches run in their configurations, each on the
+block's extracted netlist alone:
+
+| configuration | bench | what it drives | figure | row |
+|---|---|---|---|---|
+| core.toml | offset | the extracted core with the other blocks as schematics, one auto-zero then the pulse | vos_res_uv | core_offset |
+| bias_gen.toml | bias_branches | IBIAS 10 uA, the core's devices and extracted wiring on the lines; each branch read from a replica of the diode that sets its line | branch_err_pct | bias_branches |
+| out_driver.toml | driver_headroom | gate at VDD - 0.3 V through the series switch, high range into R2hi's rppd units, sink swept down | vsink_min | driver_headroom |
+| hbridge.toml | bridge_drop | 1 mA through one top and one bottom switch, sink at 0.5 V, both polarities, resistance extracted | drop_v | bridge_drop |
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy of the project:
+tests/faults/miller_cap_decimal.patch (row pm_hi must fail),
+tests/faults/r2hi_unit_dropped.patch (row model_error, on the short
+model_fit bench, must fail),
+tests/faults/seq_gap_length.patch (row seq_bench must fail),
+tests/faults/seq4_start_crossed.patch (row seq4_bench must fail: two
+channels take each other's start),
+tests/faults/array_bias_tap_crossed.patch (in signoff/array.toml, row
+array_error must fail: one
+channel's sinks and cascodes on each other's bias lines),
+tests/faults/layout_gm1_row.patch (LVS of the core must fail) and
+tests/faults/layout_driver_sense_gate.patch (LVS of out_driver must fail:
+the high range's sense switch on the other range's control). The drawing's
+tests apply the others to copies of the scripts, and each must fail its
+check: layout_centroid_swap.patch swaps two units of the resistor array,
+layout_driver_kelvin_join.patch joins a force and a sense piece of r2hi,
+layout_ring_open.patch opens the tops' guard rings, and
+layout_bias_swap.patch and layout_bias_no_dummy.patch break bias_gen's
+interleaving and its end dummies.
+
+## Run times
+
+Wall time of `signoff sim signoff/jasmine.toml BENCH --corner tt --samples 0
+-j 1` for each bench (one ngspice run at a time, four such commands side by
+side on this machine's 8 cores), 2026-12-25 at commit eb02462. It includes
+signoff's own set-up and the core's extraction. The budgets are a
+whole-channel transient of at most 60 s on one core, offset at most 15 s and
+loop runs at most 5 s.
+
+| bench | runs | s |
+|---|---|---|
+| channel_hi | 1 | 50.8 |
+| channel_lo | 1 | 50.0 |
+| compliance | 2 (-40 C, 85 C) | 96.3 |
+| offset | 1 | 18.8 |
+| offset_comp | 2 (-40 C, 85 C) | 38.8 |
+| loop_hi | 2 (four cases each) | 7.7 |
+| loop_lo | 2 (four cases each) | 7.8 |
+| loop_az | 2 | 1.7 |
+| az_noise | 1 | 1.6 |
+| offset_raw | 1 | 1.3 |
+| budget_hi | 1 | 1.6 |
+| hbridge_order | 1 | 27.4 |
+| powerup | 1 | 10.2 |
+| seq_cosim | 1 | 8.4 |
+| seq (Icarus, both builds) | 1 | 17.8 |
+| model (block runs, fit, model and channel on both ranges) | 1 | 101.6 |
+| flow (ORFS, its own cores) | 1 | 64.8 |
+| rules | 1 | 1.0 |
+
+The offset bench drives the electrode through the bridge and its controls
+through the level shifters, and takes about 19 s, above its 15 s budget.
+hbridge_order now runs the core and out_driver as well and takes 27 s, and
+the model bench runs its two channel transients one after the other.
+
+These times were taken before the other blocks were drawn. With every block
+extracted a whole-channel transient takes about 70 s at tt (channel_hi in
+the CI run of 8bd1d35, beside the other benches).
+
+CI wall time: 2470 s for `bash .ci/run` on a fresh clone of commit c7d4ba9
+with an empty HOME (five signoff runs, the pytest tests and the installs),
+while another worker's simulations took two of the machine's 8 cores. Of
+that, jasmine.toml's rows took 1727 s and its faults 625 s: array_crosstalk
+(one run of about 580 s) started late in the rows and array_together runs
+again under its planted fault. The CI run of 8bd1d35, before the array,
+took 1367 s, and that of d24f7b5, with only the core drawn, 676 s.
