@@ -261,9 +261,11 @@ datasheet: check-tools venv
 	$(MAKE) -s rtl layout
 	signoff sim $(CONFIG) offset_raw --corner tt,ss_cold,ff_hot --samples 10 --out build/datasheet/offset_raw
 	signoff sim $(CONFIG) seq_cosim --corner tt --out build/datasheet/seq_cosim
+	signoff sim $(CONFIG) channel_hi channel_lo --corner tt --samples 0 \
+	  --at iset=1u,2u,5u,10u --out build/datasheet/linearity
 	$(PYTHON) tools/datasheet.py --out doc/datasheet.md --array build/signoff/array \
 	  --plots doc --extra build/datasheet/offset_raw --extra build/datasheet/seq_cosim \
-	  build/signoff/jasmine $(BLOCK_RUNS)
+	  --linearity build/datasheet/linearity build/signoff/jasmine $(BLOCK_RUNS)
 
 # --- the four-channel sequencer: its build, its bench around four channel
 # models (bench seq4) and its flow (bench flow4, in build/flow/seq4)

@@ -1,15 +1,17 @@
-* array_crosstalk: channel 0's cathodic charge with the others idle, then with each of
-* them ending and starting a phase inside it
+* array_crosstalk: channel 0's cathodic charge with the others idle, then with them
+* entering pre-phases at its hold and at its hand-over and ending and starting a phase inside it
 .param rhi=1 iset=10u
 .include benches/array.inc
 
 * --- starts
 * Channel 0 pulses twice (cathodic 56.5-156.5 us and 318.5-418.5 us); the others stay idle
-* through the first pulse. Their starts put each one's cathodic end 20, 45 and 70 us into
-* channel 0's second cathodic phase and its anodic start 10 us later.
+* through the first pulse. In the second, azs falls at 313.5 us (the hold) and the hand-over
+* is at 318.5 us. Channel 1 starts 1 us before channel 0, so its pre-cathodic entry falls on
+* the hold; channel 2 starts 4 us after, so its entry falls on the hand-over; channel 3 ends
+* its cathodic phase 70 us into channel 0's and enters its pre-anodic phase 6 us later.
 VSTA0 start_s0 0 PWL(0 0 30u 0 30.001u {vddl} 33u {vddl} 33.001u 0 292u 0 292.001u {vddl} 295u {vddl} 295.001u 0)
-VSTA1 start_s1 0 PWL(0 0 212u 0 212.001u {vddl} 215u {vddl} 215.001u 0)
-VSTA2 start_s2 0 PWL(0 0 237u 0 237.001u {vddl} 240u {vddl} 240.001u 0)
+VSTA1 start_s1 0 PWL(0 0 291u 0 291.001u {vddl} 294u {vddl} 294.001u 0)
+VSTA2 start_s2 0 PWL(0 0 296u 0 296.001u {vddl} 299u {vddl} 299.001u 0)
 VSTA3 start_s3 0 PWL(0 0 262u 0 262.001u {vddl} 265u {vddl} 265.001u 0)
 
 * --- nominal current, for the measurement

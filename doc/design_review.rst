@@ -7,7 +7,9 @@ channel was reviewed on the schematic (FC-1 to FC-8), and the signed-off
 channel was reviewed with its drawn core (SC-1 to SC-16, a row for each
 failing case; the summary of that review groups SC-11 to SC-14 as its SC-4,
 SC-6 to SC-8 as its SC-5, and calls SC-5 its SC-6), and the plan of the
-array was reviewed before it was built (BS-1 and BS-3 here). Each finding is listed
+array was reviewed before it was built (BS-1 and BS-3 here), and the drawn
+path with the array was reviewed once signed off (AR-1 to AR-9; the rows
+below cover the findings worked on so far). Each finding is listed
 with its failing case, its severity, the fix (or the reason for none) and the
 bench, row or test that covers it. The figures themselves live in the README's
 results table and in the runs that the last column names.
@@ -363,3 +365,65 @@ results table and in the runs that the last column names.
        make target.
      - rows array_error, array_imbalance, array_quiescent, array_crosstalk
        (tt); make array-record (doc/array_record.md)
+   * - AR-1
+     - array_crosstalk printed a figure when the other channels delivered
+       nothing, since only their 1.2 V control edges were checked, and no
+       aggressor edge fell at channel 0's hold or hand-over, where a kick is
+       stored for the whole phase.
+     - high
+     - tools/array_measure.py refuses a crosstalk run whose aggressors'
+       phases do not carry their nominal current within 2 %, one with no
+       pre-phase entry at channel 0's hold or at its hand-over, and one with
+       no phase ended and started inside. The bench puts channel 1's
+       pre-cathodic entry at the hold and channel 2's at the hand-over,
+       with channel 3's end and start 70 us into the phase. The three
+       cases share one disturbed phase, so the figure holds their sum; a
+       run for each case would add about 600 s of CPU a case, and none is
+       made.
+     - tests/test_array_measure.py (a dead aggressor, an open electrode, an
+       aggressor at 0.97 mA, none at the hold, none at the hand-over); row
+       array_crosstalk (signoff/array.toml, tt)
+   * - AR-2
+     - The wiring between the blocks is not simulated, and a comment in
+       signoff/jasmine.toml said that the extraction had replaced the
+       estimated wire loads.
+     - high
+     - The comment now says that each drawn block's extraction carries its
+       own wiring and that the wiring between the blocks is not simulated
+       until the channel is drawn as one macro. The macro, the pads and the
+       array's bias lines with their pitch are not built yet.
+     - none yet for the wiring; the comment above row gap_current
+   * - AR-8
+     - The README's results and set-up came late, there was no make clean,
+       no single array or block run, a missing tool was named many times and
+       wiped the last run, an older Icarus first on PATH left files that the
+       runtime refused, and the linearity plot showed the model alone with
+       the low range hidden under the high range.
+     - medium
+     - The README opens with the channel, its diagram, the main results and
+       the two set-up commands; the pulse and the benches moved to
+       doc/pulse.md and doc/benches.md. make help is the default and make
+       clean removes build/. tools/check_tools.sh runs before any
+       simulation and names each missing or mismatched tool once (Icarus
+       against the runtime that d_cosim loads). The compiled RTL follows the
+       compiler's version, make channel and make array keep the last good
+       run when a run fails, and make array and make block run one
+       configuration. The linearity plot draws each range on its own axes
+       with the transistors' points at tt beside the model's lines.
+     - tests/test_check_tools.py, tests/test_make_args.py,
+       tests/test_make_targets.py, tests/test_datasheet.py (the linearity
+       points); make datasheet
+   * - AR-9
+     - CI took 2121-2470 s on 8 cores with 137.5 min of CPU time: its spec
+       phase ended on array_crosstalk alone, and three planted faults reran
+       long benches one at a time.
+     - medium
+     - The array's benches, rows and fault moved to signoff/array.toml,
+       which make test runs on 2 cores beside the other configurations.
+       model_error moved to model_fit, the model bench without its
+       transistor channels, where its fault runs. The channel decks end
+       1.5 us into the short, the offset and bridge-order decks take a
+       largest step of 200 ns (the same figures within 0.02 uV and to the
+       ns), and the transient decks solve with KLU. .ci/run prints its wall
+       and CPU time.
+     - bash .ci/run on a fresh clone: CI_FIGURES

@@ -181,3 +181,32 @@ def test_block_areas_from_the_report(tmp_path, monkeypatch):
         '{"verdict": "PASS", "figures": {"alpha.area_um2": 1.0}}')
     with pytest.raises(KeyError):
         ds.blocks_text([run])
+
+
+def test_linearity_points_by_range_and_iset(tmp_path):
+    run = run_folder(tmp_path, {
+        ("channel_hi", "tt_iset_10u", "post.log"): "err_pct = 0.04\n",
+        ("channel_hi", "tt_iset_1u", "post.log"): "err_pct = 0.3\n",
+        ("channel_lo", "tt_iset_2u", "post.log"): "err_pct = 0.5\n",
+        ("channel_lo", "tt_iset_5e-06", "post.log"): "err_pct = 0.2\n",
+        ("channel_hi", "tt", "post.log"): "err_pct = 0.01\n",
+        ("offset", "tt_iset_1u", "run.log"): "err_pct = 9\n",
+    })
+    points = ds.linearity_points(run)
+    assert points == {"hi": [(pytest.approx(1.0), 0.3), (pytest.approx(10.0), 0.04)],
+                      "lo": [(pytest.approx(2.0), 0.5), (pytest.approx(5.0), 0.2)]}
+
+
+def test_linearity_points_missing_or_garbled(tmp_path):
+    run = run_folder(tmp_path / "one", {
+        ("channel_hi", "tt_iset_1u", "post.log"): "err_pct = 0.3\n",
+        ("channel_hi", "tt_iset_2u", "post.log"): "err_pct = 0.2\n",
+        ("channel_lo", "tt_iset_2u", "post.log"): "err_pct = 0.5\n",
+    })
+    with pytest.raises(ds.DatasheetError, match="1 channel_lo runs at tt"):
+        ds.linearity_points(run)
+    run = run_folder(tmp_path / "two", {
+        ("channel_hi", "tt_iset_ten", "post.log"): "err_pct = 0.3\n",
+    })
+    with pytest.raises(ds.DatasheetError, match="tt_iset_ten: ISET='ten' is not a current"):
+        ds.linearity_points(run)

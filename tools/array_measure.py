@@ -13,6 +13,8 @@ SHARED = ("idd", "iddl", "inom")
 VICTIM = 0
 TAIL_SPAN = 1e-6      # phase charge: up to 1 us after the phase's end
 AGGRESSOR_PCT = 2     # an aggressor's phase current: within 2 % of nominal
+HOLD_LEAD = 1e-6      # the hold (azs fall) comes 1 us before the pre-cathodic start
+COINCIDE = 0.5e-6     # an edge at an instant: within half a clock period of it
 
 
 def column(name, k):
@@ -145,20 +147,24 @@ def bottom_edges(w, k, level):
 
 def crosstalk(w):
     """Channel 0 pulses twice: its first cathodic phase with the other
-    channels idle is the reference, and in its second each other channel
-    ends a phase (a bottom switch opens) and starts one (a bottom switch
-    closes). The phase charge is the integral of -ie0 from the pre-cathodic
-    start (n1 rise) to 1 us after the phase's end (n1 fall), so it holds the
-    current's rise at the hand-over and its fall after the end wherever the
-    edges are read.
+    channels idle is the reference. In its second, one other channel enters
+    a pre-phase at channel 0's hold (the fall of azs, 1 us before its
+    pre-cathodic start), where a kick would be stored for the whole phase,
+    one at its hand-over, and one ends a phase and starts another inside it.
+    The phase charge is the integral of -ie0 from the pre-cathodic start (n1
+    rise) to 1 us after the phase's end (n1 fall), so it holds the current's
+    rise at the hand-over and its fall after the end wherever the edges are
+    read.
 
         crosstalk_pct   |second charge - first charge| / first charge * 100
         q_ref_nc, q_nc  the two charges
 
-    Another channel switching a bottom from the reference's pre-cathodic
-    start to its end, one that neither ends nor starts a phase inside the
-    second, or one whose phases there do not carry their nominal current
-    (check_aggressor) is an error: the bench did not make its case.
+    The bench must make its case, or the file is refused: another channel
+    switching a bottom from the reference's hold to its end, one that does
+    not switch from the second hold to the second phase's end, one whose
+    phases there do not carry their nominal current (check_aggressor), or
+    no pre-phase entry at the hold, none at the hand-over, or no phase ended
+    and started inside the second phase.
     """
     t = w["time"]
     level = 0.5 * max(w[column(name, k)].max() for k in range(CHANNELS)
@@ -171,23 +177,37 @@ def crosstalk(w):
         raise MeasureError(f"channel {VICTIM} has {len(spans)} cathodic "
                            "phases, not two")
     (ref_from, r0, r1), (pre, d0, d1) = spans
+    hold_ref, hold = ref_from - HOLD_LEAD, pre - HOLD_LEAD
+    entries, mid = [], []
     for k in range(CHANNELS):
         if k == VICTIM:
             continue
         rises, falls = bottom_edges(w, k, level)
         moved = np.concatenate((rises, falls))
-        early = moved[(moved >= ref_from) & (moved <= r1 + TAIL_SPAN)]
+        early = np.sort(moved[(moved >= hold_ref) & (moved <= r1 + TAIL_SPAN)])
         if early.size:
             raise MeasureError(f"channel {k} switches at {early[0] * 1e6:.3f}"
                                f" us, inside channel {VICTIM}'s reference "
                                "phase")
-        if not np.any((falls > d0) & (falls < d1)):
-            raise MeasureError(f"channel {k} ends no phase inside channel "
-                               f"{VICTIM}'s second cathodic phase")
-        if not np.any((rises > d0) & (rises < d1)):
-            raise MeasureError(f"channel {k} starts no phase inside channel "
-                               f"{VICTIM}'s second cathodic phase")
+        if not np.any((moved >= hold - COINCIDE) & (moved <= d1)):
+            raise MeasureError(f"channel {k} does not switch from channel "
+                               f"{VICTIM}'s hold at {hold * 1e6:.3f} us to "
+                               "its second cathodic end")
         check_aggressor(w, k, level, pre, d1 + TAIL_SPAN)
+        entries.append(rises)
+        inside = (d0 + COINCIDE, d1)
+        if (np.any((falls > inside[0]) & (falls < inside[1]))
+                and np.any((rises > inside[0]) & (rises < inside[1]))):
+            mid.append(k)
+    entries = np.concatenate(entries)
+    for name, instant in (("hold", hold), ("hand-over", d0)):
+        if not np.any(np.abs(entries - instant) <= COINCIDE):
+            raise MeasureError(f"no other channel enters a pre-phase at "
+                               f"channel {VICTIM}'s {name} ({instant * 1e6:.3f}"
+                               " us)")
+    if not mid:
+        raise MeasureError(f"no other channel ends and starts a phase inside "
+                           f"channel {VICTIM}'s second cathodic phase")
     ie = w[column("ie", VICTIM)]
     if mean(t, ie, r0, r1) >= 0 or mean(t, ie, d0, d1) >= 0:
         raise MeasureError("a cathodic current has the wrong sign (ie is "

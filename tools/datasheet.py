@@ -8,6 +8,7 @@ import sys
 import tomllib
 
 import crossing_table
+import iset_arg
 import mismatch_stats
 import run_record
 
@@ -217,7 +218,27 @@ EXTRA = [
 ]
 
 
-def plots(channel_run, values_csv, model_doc, folder):
+def linearity_points(run_dir):
+    """{range: [(ISET in uA, err_pct)]} of the channel runs at several ISETs
+    (channel_hi for hi, channel_lo for lo), sorted by ISET."""
+    points = {"hi": [], "lo": []}
+    for (bench, where), found in read_figures(run_dir).items():
+        m = re.fullmatch(r"tt_iset_(\S+)", where)
+        if bench not in ("channel_hi", "channel_lo") or not m or "err_pct" not in found:
+            continue
+        try:
+            iset = iset_arg.parse(m.group(1))
+        except ValueError as e:
+            raise DatasheetError(f"{run_dir}: run {bench}/{where}: {e}") from None
+        points[bench[-2:]].append((iset * 1e6, found["err_pct"]))
+    for name, found in points.items():
+        if len(found) < 2:
+            raise DatasheetError(f"{run_dir}: {len(found)} channel_{name} runs at tt "
+                                 "with an ISET of their own, not two or more")
+    return {name: sorted(found) for name, found in points.items()}
+
+
+def plots(channel_run, values_csv, model_doc, folder, linearity_run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -264,15 +285,26 @@ def plots(channel_run, values_csv, model_doc, folder):
     # linearity and droop from the model's records
     with open(model_doc) as f:
         text = f.read()
-    fig, ax = plt.subplots(figsize=(6, 3), dpi=80)
-    for heading, style in (("### Linearity, high range (R2hi, 1 mA at 10 uA)", "-"),
-                           ("### Linearity, low range (R2lo, 100 uA at 10 uA)", "--")):
+    # each range on its own axes: the model's lines at the three corners and
+    # the transistors' points at tt, every block extracted
+    measured = linearity_points(linearity_run)
+    fig, axes = plt.subplots(1, 2, sharey=True, figsize=(7, 3), dpi=80)
+    for ax, (name, heading) in zip(axes, (
+            ("hi", "### Linearity, high range (R2hi, 1 mA at 10 uA)"),
+            ("lo", "### Linearity, low range (R2lo, 100 uA at 10 uA)"))):
         header, rows = md_table(text, heading)
         for corner, color in zip(CORNERS, ("k", "b", "r")):
             k = header.index(f"{corner} err (%)")
-            ax.plot([float(r[0]) for r in rows], [float(r[k]) for r in rows], color + style,
-                    lw=1, label=f"{corner} {'hi' if style == '-' else 'lo'}")
-    save(fig, ax, "ISET (uA)", "error (%), model", "linearity.png", legend=7, columns=2)
+            ax.plot([float(r[0]) for r in rows], [float(r[k]) for r in rows], color,
+                    lw=1, label=f"model {corner}")
+        ax.plot(*zip(*measured[name]), "ko", ms=4, label="transistors tt")
+        ax.set_title(f"{name} range", fontsize=9)
+        ax.set_xlabel("ISET (uA)")
+        ax.legend(fontsize=7)
+    axes[0].set_ylabel("error (%), worse phase")
+    fig.tight_layout()
+    fig.savefig(os.path.join(folder, "linearity.png"))
+    plt.close(fig)
 
     header, rows = md_table(text, "### Offset with the auto-zero run once")
     fig, ax = plt.subplots(figsize=(6, 3), dpi=80)
@@ -336,9 +368,11 @@ def main(argv):
                         help="signoff run folders of the drawn blocks' configurations")
     parser.add_argument("--extra", action="append", default=[],
                         help="signoff sim folders of the benches that have no row")
+    parser.add_argument("--linearity",
+                        help="signoff sim folder of channel_hi and channel_lo at tt and several ISETs")
     args = parser.parse_args(argv[1:])
-    if not args.check and not (args.out and args.plots):
-        parser.error("--out and --plots are needed unless --check is given")
+    if not args.check and not (args.out and args.plots and args.linearity):
+        parser.error("--out, --plots and --linearity are needed unless --check is given")
     try:
         commit = check_inputs([args.channel_run, args.array] + args.block_runs)
         layouts = pictures(args.block_runs)
@@ -363,7 +397,7 @@ def main(argv):
             mismatch_run=mismatch_run, mismatch=mismatch,
             layouts="\n\n".join(f"![{cell} layout]({name})" for cell, name in layouts))
         plots(args.channel_run, os.path.join(args.channel_run, "spec", "values.csv"),
-              "doc/model.md", args.plots)
+              "doc/model.md", args.plots, args.linearity)
     except (DatasheetError, run_record.RecordError, crossing_table.TableError, OSError, KeyError,
             ValueError) as e:
         print(f"datasheet: {e}", file=sys.stderr)
@@ -424,7 +458,11 @@ with no row, come from `signoff sim` runs that `make datasheet` makes itself.
 
 ![residual offset under mismatch](offset_mismatch.png)
 
-## Linearity and hold, from the model
+## Linearity and hold
+
+The lines are the model's records at the three corners; the points are
+channel_hi and channel_lo at tt with every block extracted, at ISET 1, 2, 5
+and 10 uA (`signoff sim` runs that `make datasheet` makes itself).
 
 ![linearity](linearity.png)
 

@@ -123,10 +123,12 @@ TOGETHER_B = dict(channels=[[(3, 1.006e-3, 0.996e-3)],
                             [(1, 0.999e-3, 1.000e-3)],
                             [(0, 1.000e-3, 0.991e-3)]],
                   end_us=240, idle=280e-6, excess=330e-6)
-# Channel 0 pulses at 0 and 300 us; the others start at 220, 245 and 270 us,
-# so each one's cathodic end and pre-anodic start fall inside channel 0's
-# second cathodic phase (324-424 us).
-AGGRESSORS = [[(220, 1e-3, 1e-3)], [(245, 1e-3, 1e-3)], [(270, 1e-3, 1e-3)]]
+# Channel 0 pulses at 0 and 300 us: its second hold falls at 319 us, its
+# hand-over at 324 us and its phase ends at 424 us. Channel 1 enters its
+# pre-cathodic phase at the hold (start 299), channel 2 at the hand-over
+# (start 304), and channel 3 ends its cathodic phase and starts its
+# pre-anodic one inside (start 270: 394 and 400 us).
+AGGRESSORS = [[(299, 1e-3, 1e-3)], [(304, 1e-3, 1e-3)], [(270, 1e-3, 1e-3)]]
 CROSSTALK_A = dict(channels=[[(0, 1.0000e-3, 1e-3), (300, 1.0008e-3, None)]]
                    + AGGRESSORS, end_us=430, idle=300e-6, excess=300e-6)
 CROSSTALK_B = dict(channels=[[(0, 1.0010e-3, 1e-3), (300, 0.9995e-3, None)]]
@@ -141,8 +143,9 @@ def main():
         write(name, COLUMNS, numbers(waves(**case), COLUMNS))
 
     # failures: the phases apart, an anodic phase missing, one pulse of
-    # channel 0, a channel switching in the reference, one starting no phase
-    # inside channel 0's second, and a column missing
+    # channel 0, a channel switching in the reference, none ending a phase
+    # inside channel 0's second, one idle through it, none at the hold or at
+    # the hand-over, aggressors that deliver too little, and a column missing
     apart = dict(TOGETHER_A, channels=TOGETHER_A["channels"][:3]
                  + [[(60, 1e-3, 1e-3)]], end_us=300)
     write("array_apart.dat", COLUMNS, numbers(waves(**apart), COLUMNS),
@@ -159,11 +162,24 @@ def main():
     write("array_early.dat", COLUMNS, numbers(waves(**early), COLUMNS),
           ": channel 2 pulses inside the reference")
     late = dict(CROSSTALK_A, channels=CROSSTALK_A["channels"][:3]
-                + [[(296, 1e-3, 1e-3)]])
+                + [[(340, 1e-3, 1e-3)]])
     write("array_late.dat", COLUMNS, numbers(waves(**late), COLUMNS),
-          ": channel 3 starts no phase inside channel 0's second")
+          ": channel 3 ends no phase inside channel 0's second")
+    idle = dict(CROSSTALK_A, channels=CROSSTALK_A["channels"][:3]
+                + [[(440, 1e-3, 1e-3)]], end_us=470)
+    write("array_idle_aggressor.dat", COLUMNS, numbers(waves(**idle), COLUMNS),
+          ": channel 3 starts after channel 0's second phase")
+    no_hold = dict(CROSSTALK_A, channels=CROSSTALK_A["channels"][:1]
+                   + [[(297, 1e-3, 1e-3)]] + AGGRESSORS[1:])
+    write("array_no_hold.dat", COLUMNS, numbers(waves(**no_hold), COLUMNS),
+          ": channel 1 enters its pre-phase 2 us before channel 0's hold")
+    no_handover = dict(CROSSTALK_A, channels=CROSSTALK_A["channels"][:2]
+                       + [[(306, 1e-3, 1e-3)]] + AGGRESSORS[2:])
+    write("array_no_handover.dat", COLUMNS,
+          numbers(waves(**no_handover), COLUMNS),
+          ": channel 2 enters its pre-phase 2 us after channel 0's hand-over")
     dead = dict(CROSSTALK_A, channels=CROSSTALK_A["channels"][:2]
-                + [[(245, 0.0, 0.0)]] + AGGRESSORS[2:])
+                + [[(304, 0.0, 0.0)]] + AGGRESSORS[2:])
     write("array_dead_aggressor.dat", COLUMNS, numbers(waves(**dead), COLUMNS),
           ": channel 2 switches and delivers no current")
     opened = dict(CROSSTALK_A, open_electrodes=(2,))

@@ -35,15 +35,31 @@ waveforms (tests in tests/test_array_measure.py).
 | bench | what it drives | figures | rows |
 |---|---|---|---|
 | array_together | all four channels pulse together at 1 mA (ISET 10 uA, high range), one pulse | err_pct and imbalance_pct, the worst channel's (jasmine_measure's channel figures, each channel's as err_pct0 to imbalance_pct3); iq_ua, supply current less the four delivered currents, the larger of the idle current before the pulse and the current over the second half of the cathodic phase | array_error, array_imbalance, array_quiescent |
-| array_crosstalk | channel 0 pulses twice; the others stay idle through its first pulse, then each ends its cathodic phase and starts its pre-anodic phase inside channel 0's second cathodic phase (20, 45 and 70 us into it) | crosstalk_pct, the change of channel 0's cathodic charge (from its pre-phase's start to 1 us after its end) from the first pulse to the second | array_crosstalk |
+| array_crosstalk | channel 0 pulses twice; the others stay idle through its first pulse. In its second, channel 1 enters its pre-cathodic phase at channel 0's hold (the fall of azs), channel 2 at its hand-over, and channel 3 ends its cathodic phase and starts its pre-anodic phase 70 and 76 us into it | crosstalk_pct, the change of channel 0's cathodic charge (from its pre-phase's start to 1 us after its end) from the first pulse to the second | array_crosstalk |
+
+An edge at the hold is sampled onto Gm2's reference and stays for the
+whole phase, and one at the hand-over meets the loop as it takes over the
+electrode, so those two instants carry aggressor edges as well as the
+middle of the phase. The three aggressors' edges fall in the one disturbed
+phase, and the figure holds their sum: a run for each case would add about
+600 s of CPU a case to CI. tools/array_measure.py refuses a run that does
+not make its case: a channel that switches during the reference, one that
+stays idle through the disturbed phase, no pre-phase entry at the hold or
+at the hand-over, no phase ended and started inside, and an aggressor whose
+phases there do not carry their nominal current within 2 % (a dead channel
+or an open electrode would disturb nothing).
 
 A second transient in one deck cannot restart the sequencers, so the
 reference case and the disturbed case share one run. The figure therefore
 also holds channel 0's own change from its first pulse to its second: with
 the other channels never started the same deck read 0.00435 % at tt
 (ngspice on signoff's tt deck of array_crosstalk with their starts held
-low, every block extracted), against 0.00433 % with them pulsing. The bias lines and the
-1 Ohm supply move channel 0's charge by less than this run can resolve.
+low, every block extracted), against 0.00433 % with them ending and starting
+phases in the middle of channel 0's. With the entries at the hold and at the
+hand-over added, the bench reads 0.0057 % at tt (signoff sim
+signoff/array.toml array_crosstalk, every block extracted), so those two
+instants move channel 0's charge by about 0.001 % of it, a hundredth of the
+row's limit.
 
 | row | limit | tt |
 |---|---|---|
