@@ -34,7 +34,7 @@ shorted (doc/pulse.md).
  drawn, each its own layout and configuration: bias_gen, core (loop_amp +
  input_mirror + res_array), out_driver, levelshift, hbridge
 
- channel (one-channel top) = bias_gen + stimulator + three bias_load sets
+ channel (one-channel top) = bias_gen + stimulator + bias_load (three channels' gates)
  array4 = one bias_gen + four stimulators on one IBIAS, VDD shared
 ```
 
@@ -152,8 +152,9 @@ busy) are described at the top of rtl/jasmine_seq.sv.
 
 cells/channel.sp is the one-channel top: a bias_gen, the channel proper
 (cells/stimulator.sp, whose ports add the bias lines pb, pbc, nb and nbc)
-and three bias_load sets, the gates that three more channels hang on those
-lines, so that every row of the channel sees the array's bias loading.
+and one bias_load of three channels' gates, the gates that three more
+channels hang on those lines, so that every row of the channel sees the
+array's bias loading.
 cells/array4.sp places one bias_gen and four stimulators:
 
 | port | count | function |
@@ -170,7 +171,7 @@ the same ISET gives 47 uA, and `make channel RANGE=lo ISET=4.7u` shows it.
 
 | path | contents | edit |
 |---|---|---|
-| cells/ | one block a file (bias_gen, input_mirror, res_array, loop_amp, out_driver, levelshift, hbridge), the parents core.sp, stimulator.sp, channel.sp and array4.sp, and bias_load.sp (one channel's gates on the bias lines) | yes |
+| cells/ | one block a file (bias_gen, input_mirror, res_array, loop_amp, out_driver, levelshift, hbridge), the parents core.sp, stimulator.sp, channel.sp and array4.sp, and bias_load.sp (n channels' gates on the bias lines) | yes |
 | layout/ | one script a drawn block (core.py, bias_gen.py, out_driver.py, levelshift.py, hbridge.py), drawn with the kit's PCells; layout/README.md has the hand figures of the metal in each block's 1 mA path | yes |
 | rtl/jasmine_seq.sv, jasmine_seq4.sv | the sequencer and the four-channel sequencer (four instances on one clock); tests/seq and tests/seq4 hold their self-checking benches | yes |
 | flow/ | the sequencer's ORFS configuration, SDC, run script and timing script, and flow/seq4 for the four-channel sequencer; doc/flow.md describes the routed blocks | yes |

@@ -4,11 +4,14 @@ cells/array4.sp holds one bias_gen and four stimulator channels. The
 stimulator (cells/stimulator.sp) is the channel without its bias: core,
 out_driver, the eight level shifters and the bridge, with pb, pbc, nb and
 nbc as ports. The one-channel top cells/channel.sp keeps its name and ports
-for the specification's benches. It adds its own bias_gen and three
-bias_load sets (cells/bias_load.sp), the gates that the array's other three
-stimulators hang on the lines, each device as in the core with its other
+for the specification's benches. It adds its own bias_gen and one
+bias_load (cells/bias_load.sp) of three channels' gates, the gates that the
+array's other three stimulators hang on the lines: each device as in the
+core, three times as wide in three times the fingers, with its other
 terminals at its rail. The corner rows on channel.sp therefore see the
-array's gate load on the bias lines.
+array's gate load on the bias lines. One such instance gave channel_hi's
+figures at tt to the fifth digit of three single ones (signoff sim, every
+block extracted) and runs 8 % faster.
 
 | port | count | function |
 |---|---|---|
