@@ -393,6 +393,19 @@ results table and in the runs that the last column names.
        until the channel is drawn as one macro. The macro, the pads and the
        array's bias lines with their pitch are not built yet.
      - none yet for the wiring; the comment above row gap_current
+   * - AR-6
+     - The core's end dummies were claimed but untested: the mirror's rows
+       changed to drop them passed every core layout test, and LVS drops
+       dummies.
+     - medium
+     - An end-dummy check reads the GDS: in each row of a matched group
+       (R1/R2 units, mirror, Gm1, sinks, loads), the first and last device
+       of the units' size must be a dummy. bias_gen's test now uses the
+       same reader (tools/layout_match.py).
+     - tests/test_layout_core.py with the planted
+       tests/faults/layout_core_no_dummy.patch (the mirror's dummies
+       dropped: four unguarded ends), tests/test_layout_bias_gen.py,
+       tests/test_layout_match.py
    * - AR-8
      - The README's results and set-up came late, there was no make clean,
        no single array or block run, a missing tool was named many times and

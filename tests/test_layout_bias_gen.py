@@ -25,37 +25,11 @@ def draw(folder, patch=None):
     return d, path
 
 
-def devices(path):
-    """Activ boxes of the top cell's MOS instances (a tie's Activ is 1 um wide)."""
+def unguarded_ends(d, path, group):
+    """Units of group that end their row in the GDS (layout_match.unguarded_ends)."""
     layout = db.Layout()
     layout.read(path)
-    top = layout.cell("bias_gen")
-    index = layout.find_layer(1, 0)
-    boxes = []
-    for inst in top.each_inst():
-        region = db.Region(layout.cell(inst.cell_index).begin_shapes_rec(index))
-        for polygon in region.each_merged():
-            box = polygon.bbox().transformed(inst.trans).to_dtype(layout.dbu)
-            if abs(box.width() - 1.0) > 1e-3:
-                boxes.append(box)
-    return boxes
-
-
-def unguarded_ends(d, path, group):
-    """Units of group that end their row: no device of their size beside them on the outer side."""
-    units = [(x, y) for g, _, x, y in d.units if g == group]
-    found = []
-    boxes = devices(path)
-    for y in sorted({round(y, 3) for _, y in units}):
-        mine = [b for b in boxes if abs(b.center().y - y) < 1e-3]
-        unit_boxes = [b for b in mine if any(abs(b.center().x - ux) < 1e-3 for ux, uy in units if abs(uy - y) < 1e-3)]
-        size = (round(unit_boxes[0].width(), 3), round(unit_boxes[0].height(), 3))
-        row = sorted((b for b in mine if (round(b.width(), 3), round(b.height(), 3)) == size),
-                     key=lambda b: b.center().x)
-        for end in (row[0], row[-1]):
-            if end in unit_boxes:
-                found.append((round(end.center().x, 3), y))
-    return found
+    return lm.unguarded_ends(d.units, lm.device_boxes(layout, layout.cell("bias_gen")), group)
 
 
 @pytest.fixture(scope="module")

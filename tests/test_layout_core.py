@@ -1,5 +1,6 @@
-"""The drawn core's matching: centroids from layout/core.py's own placement, Kelvin straps from the
-GDS it writes, and the rppd units of the extracted netlist (build/extracted/core.spice)."""
+"""The drawn core's matching: centroids from layout/core.py's own placement, end dummies and Kelvin
+straps from the GDS it writes, and the rppd units of the extracted netlist
+(build/extracted/core.spice)."""
 import os
 import sys
 
@@ -58,6 +59,27 @@ def test_units_are_drawn_where_recorded(drawing):
     for group, member, x, y in d.units:
         if group in GROUPS:
             assert any(abs(x - cx) < 1e-3 and abs(y - cy) < 1e-3 for cx, cy in centres), (group, member, x, y)
+
+
+@pytest.mark.parametrize("group", GROUPS)
+def test_rows_end_in_dummies(drawing, group):
+    d, path = drawing
+    layout = db.Layout()
+    layout.read(path)
+    assert lm.unguarded_ends(d.units, lm.device_boxes(layout, layout.cell("core")), group) == []
+
+
+def test_dropped_mirror_dummies_fail(tmp_path):
+    d = layout_scripts.block("core", tmp_path, "layout_core_no_dummy.patch").draw_core()
+    path = str(tmp_path / "core.gds")
+    d.layout.write(path)
+    layout = db.Layout()
+    layout.read(path)
+    boxes = lm.device_boxes(layout, layout.cell("core"))
+    assert len(lm.unguarded_ends(d.units, boxes, "mirror")) == 4
+    for group in GROUPS:
+        if group != "mirror":
+            assert lm.unguarded_ends(d.units, boxes, group) == []
 
 
 def test_swapped_units_fail(tmp_path):

@@ -169,3 +169,15 @@ def test_kelvin_refuses_a_garbled_layout(tmp_path):
     path.write_bytes(b"not a layout\n" * 10)
     with pytest.raises(lm.MatchError):
         lm.Wiring(str(path), "top")
+
+
+def test_end_dummies_on_boxes():
+    boxes = [db.DBox(x, 0, x + 2, 4) for x in (0, 3, 6, 9)] + [db.DBox(12, 0, 13, 4)]
+    units = [("g", "A", 4, 2), ("g", "B", 7, 2)]
+    assert lm.unguarded_ends(units, boxes, "g") == []
+    assert lm.unguarded_ends([("g", "A", 1, 2), ("g", "B", 4, 2)], boxes, "g") == [(1.0, 2)]
+    assert lm.unguarded_ends([("g", "A", 7, 2), ("g", "B", 10, 2)], boxes, "g") == [(10.0, 2)]
+    with pytest.raises(lm.MatchError, match="group h has no units"):
+        lm.unguarded_ends(units, boxes, "h")
+    with pytest.raises(lm.MatchError, match="2 units recorded at y = 2 um, 1 drawn there"):
+        lm.unguarded_ends([("g", "A", 4, 2), ("g", "B", 5, 2)], boxes, "g")

@@ -58,6 +58,45 @@ def drawn_centres(layout, cell):
     return centres
 
 
+# --- end dummies
+
+def device_boxes(layout, cell):
+    """Boxes of the device areas of cell's instances: Activ for a MOS, PolyRes for a resistor."""
+    boxes = []
+    for number in (1, 128):
+        index = layout.find_layer(number, 0)
+        if index is None:
+            continue
+        for inst in cell.each_inst():
+            region = db.Region(layout.cell(inst.cell_index).begin_shapes_rec(index))
+            for polygon in region.each_merged():
+                boxes.append(polygon.bbox().transformed(inst.trans).to_dtype(layout.dbu))
+    return boxes
+
+
+def unguarded_ends(units, boxes, group):
+    """Units of group that end their row in the drawing: in each row of the group's units, the
+    devices of the units' size sorted along x, whose first and last must be dummies."""
+    mine = [(x, y) for g, _, x, y in units if g == group]
+    if not mine:
+        raise MatchError(f"group {group} has no units")
+    found = []
+    for y in sorted({round(y, 3) for _, y in mine}):
+        xs = [x for x, uy in mine if abs(uy - y) < 1e-3]
+        row = [b for b in boxes if abs(b.center().y - y) < 1e-3]
+        units_drawn = [b for b in row if any(abs(b.center().x - x) < 1e-3 for x in xs)]
+        if len(units_drawn) != len(xs):
+            raise MatchError(f"group {group}: {len(xs)} units recorded at y = {y} um, "
+                             f"{len(units_drawn)} drawn there")
+        size = (round(units_drawn[0].width(), 3), round(units_drawn[0].height(), 3))
+        alike = sorted((b for b in row if (round(b.width(), 3), round(b.height(), 3)) == size),
+                       key=lambda b: b.center().x)
+        for end in (alike[0], alike[-1]):
+            if end in units_drawn:
+                found.append((round(end.center().x, 3), y))
+    return found
+
+
 # --- rppd sizes
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}

@@ -61,7 +61,8 @@ check: layout_centroid_swap.patch swaps two units of the resistor array,
 layout_driver_kelvin_join.patch joins a force and a sense piece of r2hi,
 layout_ring_open.patch opens the tops' guard rings, and
 layout_bias_swap.patch and layout_bias_no_dummy.patch break bias_gen's
-interleaving and its end dummies.
+interleaving and its end dummies, and layout_core_no_dummy.patch drops the
+core's mirror's end dummies.
 
 ## Run times
 

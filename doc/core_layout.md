@@ -42,7 +42,10 @@ other side, and its drains by a Metal2 bar across the middle.
 Every matched row ends in a dummy at each side: the unit's size with its
 gate, source and drain tied to its bulk (vdd, vss, tail1 or tail2) and joined
 to the tie beside it. LVS drops such shorted dummies, so the schematics carry
-none. Ties stand at each end of a block and in its middle, so that LU.a and
+none, and a test reads them from the GDS instead: in each row of a matched
+group, the first and last device of the units' size must be a dummy
+(tests/test_layout_core.py, which fails the planted
+tests/faults/layout_core_no_dummy.patch). Ties stand at each end of a block and in its middle, so that LU.a and
 LU.b hold, and join the neighbouring units' source bars where the source is
 the bulk. PMOS whose bulk is their own source (the cascodes) sit in wells of
 their own, 2.2 um apart.
