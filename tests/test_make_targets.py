@@ -66,7 +66,8 @@ def test_help_is_the_default_target():
 
 
 def test_clean_removes_build():
-    run = subprocess.run(["make", "-n", "clean"], cwd=ROOT, capture_output=True, text=True,
+    run = subprocess.run(["make", "-n", "--no-print-directory", "clean"], cwd=ROOT,
+                         capture_output=True, text=True,
                          timeout=60)
     assert run.returncode == 0, run.stderr
     assert run.stdout.strip() == "rm -rf build"
