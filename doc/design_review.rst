@@ -393,6 +393,22 @@ results table and in the runs that the last column names.
        until the channel is drawn as one macro. The macro, the pads and the
        array's bias lines with their pitch are not built yet.
      - none yet for the wiring; the comment above row gap_current
+   * - AR-5
+     - The switches at the electrode had one guard ring each: each NMOS
+       switch's active area stood 7.7 um from the drivers' PMOS well with no
+       N-well ring around it, and no substrate ring surrounded the PMOS
+       switches' well, while the electrode goes past the rails at a phase
+       change.
+     - medium
+     - Every device whose drain is e1 or e2 (SP1, SP2, SN1, SN2) has a
+       second ring of the other type 1.6 um outside its own: an N+ ring in
+       an N-well tied to vdd around each NMOS switch's P+ ring, a P+ ring
+       tied to vss around each PMOS switch's well. hbridge grew from 3,686
+       to 5,660 um2 and stays signed off; bridge_drop reads 127.9 mV at tt.
+     - tests/test_layout_hbridge.py (both rings closed around each switch
+       alone, each on its rail), with the planted
+       tests/faults/layout_outer_ring_missing.patch; signoff run
+       signoff/hbridge.toml
    * - AR-6
      - The core's end dummies were claimed but untested: the mirror's rows
        changed to drop them passed every core layout test, and LVS drops

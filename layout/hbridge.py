@@ -1,4 +1,5 @@
-"""The electrode's H-bridge (cells/hbridge.sp): four hv switches in guard rings and their drivers."""
+"""The electrode's H-bridge (cells/hbridge.sp): four hv switches in double guard rings and their
+drivers."""
 import os
 import sys
 
@@ -14,6 +15,10 @@ CUT, CUT_PITCH, CUT_MARGIN = 0.19, 0.48, 0.12
 RING_W = 1.0
 RING_GAP = 2.6
 WELL_MARGIN = 0.7
+# the outer ring of the other type: an N-well ring outside an NMOS's substrate ring, a
+# substrate ring outside a PMOS's well, this far from the inner ring's well or tie
+OUTER_GAP = 1.6
+OUTER = RING_W + WELL_MARGIN + OUTER_GAP
 WIRE_W = 0.3
 
 # SP1, SP2 and SN1, SN2 of the schematic
@@ -96,7 +101,9 @@ class Switch:
         self.source_bar = (left, -BAR_GAP - BAR_H, far, -BAR_GAP)
         self.vias["source"] = plates(d, c, 1, 3, *self.source_bar)
         self.ring_box = (-RING_GAP, -BAR_GAP - BAR_H - 1.0, right + 1.0, wf + BAR_GAP + BAR_H + 1.0)
-        bottom = self.ring_box[1] - RING_W - WELL_MARGIN
+        x1, y1, x2, y2 = self.ring_box
+        self.outer_box = (x1 - OUTER, y1 - OUTER, x2 + OUTER, y2 + OUTER)
+        bottom = self.outer_box[1] - RING_W - WELL_MARGIN
         self.vias["source_strap"] = plates(d, c, 2, 3, left, bottom, far, -BAR_GAP - BAR_H)
 
         # gate bar above the fingers, out on Metal2 to the left
@@ -104,16 +111,24 @@ class Switch:
         self.gate_y = wf + 0.35
         d.box("Metal1", -1.6, wf + 0.20, xs[-1] + 0.13, wf + 0.50, c)
         d.stack(-1.3, self.gate_y, 1, 2, c)
-        self.gate_x = self.ring_box[0] - RING_W - 0.9
+        self.gate_x = self.outer_box[0] - RING_W - WELL_MARGIN - 0.9
         d.wire("Metal2", self.gate_x, self.gate_y, -1.3, self.gate_y, WIRE_W, c)
 
         # drain bar and strap
         self.drain_bar = (left, wf + BAR_GAP, far, wf + BAR_GAP + BAR_H)
         self.vias["drain"] = plates(d, c, 2, 3, *self.drain_bar)
-        self.top = self.ring_box[3] + RING_W + WELL_MARGIN
+        self.top = self.outer_box[3] + RING_W + WELL_MARGIN
         self.vias["drain_strap"] = plates(d, c, 2, 3, left, wf + BAR_GAP + BAR_H, far, self.top)
         self.bottom = bottom
         self.left, self.right = left, far
+
+
+def well_ring(d, cell, x1, y1, x2, y2):
+    """N-well under an ntap ring around the box, WELL_MARGIN beyond the ring on both sides."""
+    m, w = WELL_MARGIN, RING_W
+    for a, b, c, e in ((x1 - w - m, y1 - w - m, x2 + w + m, y1 + m), (x1 - w - m, y2 - m, x2 + w + m, y2 + w + m),
+                       (x1 - w - m, y1 - w - m, x1 + m, y2 + w + m), (x2 - m, y1 - w - m, x2 + w + m, y2 + w + m)):
+        d.box("NWell", a, b, c, e, cell)
 
 
 def draw_switch(d, kind, w, l, ng, name):
@@ -126,8 +141,11 @@ def draw_switch(d, kind, w, l, ng, name):
         d.box("NWell", x1 - RING_W - m, y1 - RING_W - m, x2 + RING_W + m, y2 + RING_W + m, c)
         # the ring's side under the source strap joins vdd
         cuts(d, c, 1, sw.left, y1 - RING_W + 0.1, sw.right, y1 - 0.1)
+        ring(d, c, "ptap1", *sw.outer_box)
     else:
         ring(d, c, "ptap1", x1, y1, x2, y2)
+        ring(d, c, "ntap1", *sw.outer_box)
+        well_ring(d, c, *sw.outer_box)
     return sw
 
 
@@ -189,12 +207,13 @@ DRIVER_GAP = 6.5
 
 def draw_half(d, top_sw, bottom_sw):
     cell = d.layout.create_cell("half")
-    x_dev = -(top_sw.active.right + 1.0 + RING_W + WELL_MARGIN + AXIS_GAP)
+    x_dev = -(top_sw.outer_box[2] + RING_W + AXIS_GAP)
 
     # bottom switch on the vss rail, top switch mirrored above it
-    y_n = Y_VSS + RAIL_H + 0.5 - bottom_sw.ring_box[1] + RING_W
+    extent = RING_W + WELL_MARGIN
+    y_n = Y_VSS + RAIL_H + 0.5 - bottom_sw.outer_box[1] + extent
     cell.insert(db.DCellInstArray(bottom_sw.cell.cell_index(), db.DTrans(db.DVector(x_dev, y_n))))
-    y_p = y_n + bottom_sw.ring_box[3] + RING_W + RING_SPACE + top_sw.ring_box[3] + RING_W
+    y_p = y_n + bottom_sw.outer_box[3] + extent + RING_SPACE + top_sw.outer_box[3] + RING_W
     cell.insert(db.DCellInstArray(top_sw.cell.cell_index(), db.DCplxTrans(1, 0, True, db.DVector(x_dev, y_p))))
     y_vdd = y_p - top_sw.bottom
     gates = {"gn": y_n + bottom_sw.gate_y, "gp": y_p - top_sw.gate_y}
@@ -227,10 +246,23 @@ def draw_half(d, top_sw, bottom_sw):
     pmos_bottom = min(c.pmos_bottom for c in columns.values())
     d.box("NWell", x_left - 0.5, pmos_bottom - 1.2, x + 0.3, y_local + RAIL_H + 0.5, cell)
 
-    # the bottom switch's ring on the vss rail
-    rx1 = x_dev + bottom_sw.ring_box[0] - RING_W + 0.08
-    rx2 = x_dev + bottom_sw.ring_box[2] + RING_W - 0.08
-    d.box("Metal1", rx1, Y_VSS, rx2, y_n + bottom_sw.ring_box[1] - 0.08, cell)
+    # Metal2 across the outer rings: the bottom switch's inner ring down to the vss rail and up
+    # to the top switch's outer ring, on the rings' left sides; the top switch's inner ring down
+    # to the bottom switch's outer ring, right of the top's drain strap
+    xl = x_dev + bottom_sw.ring_box[0] - RING_W / 2
+    inner_low = y_n + bottom_sw.ring_box[1] - RING_W / 2
+    inner_high = y_n + bottom_sw.ring_box[3] + RING_W / 2
+    top_outer = y_p - top_sw.outer_box[3] - RING_W / 2
+    for y1, y2 in ((Y_VSS + RAIL_H / 2, inner_low), (inner_high, top_outer)):
+        d.wire("Metal2", xl, y1, xl, y2, 0.8, cell)
+        for y in (y1, y2):
+            cuts(d, cell, 1, xl - 0.4, y - 0.4, xl + 0.4, y + 0.4)
+    xr = x_dev + top_sw.ring_box[2] + RING_W / 2
+    top_inner = y_p - top_sw.ring_box[3] - RING_W / 2
+    outer_high = y_n + bottom_sw.outer_box[3] + RING_W / 2
+    d.wire("Metal2", xr, outer_high, xr, top_inner, 0.8, cell)
+    for y in (outer_high, top_inner):
+        cuts(d, cell, 1, xr - 0.4, y - 0.4, xr + 0.4, y + 0.4)
 
     # sink bus over the vss rail, vdd bus over the vdd rail, both to the axis
     sink_box = (x_dev + bottom_sw.left, Y_VSS, 0.0, Y_VSS + RAIL_H)

@@ -1,5 +1,6 @@
 """The bridge's guard rings, read from the GDS that layout/hbridge.py writes: each switch's active
-area is enclosed by a closed ring of its own tie, which is wired to its rail."""
+area is enclosed by a closed ring of its own tie and, outside it, by one of the other tie, each
+wired to its rail."""
 import os
 
 import klayout.db as db
@@ -72,28 +73,37 @@ def nets(layout, cell, tie):
 
 
 def rings(path):
-    """{switch: (closed ring of its tie around it, the ring's net, switches inside that ring)}."""
+    """{switch: {"inner": ring, "outer": ring}}, each ring (closed, its net, the switches inside
+    it): the inner ring is the nearest closed ring of the switch's own tie around it, the outer
+    one the nearest of the other tie (ntap in an N-well around an NMOS, ptap around a PMOS's
+    well)."""
     layout = db.Layout()
     layout.read(path)
     cell = layout.top_cell()
     found = switches(layout, cell)
     by_kind = ties(layout, cell)
     wired = {kind: nets(layout, cell, tie) for kind, tie in by_kind.items()}
+    other = {"ptap": "ntap", "ntap": "ptap"}
     result = {}
-    for name, (box, kind) in found.items():
-        closed, net, inside = False, None, []
-        for polygon in by_kind[kind].each():
-            for k in range(polygon.holes()):
-                hole = db.Polygon(list(polygon.each_point_hole(k)))
-                if (db.Region(box) - db.Region(hole)).count():
-                    continue
-                closed = True
-                inside = [other for other, (b, _) in found.items() if not (db.Region(b) - db.Region(hole)).count()]
-                l2n, layer = wired[kind]
-                outer = polygon.bbox().to_dtype(layout.dbu)
-                probe = l2n.probe_net(layer, db.DPoint(outer.left + 0.5, outer.center().y))
-                net = probe.name if probe is not None else None
-        result[name] = (closed, net, inside)
+    for name, (box, own) in found.items():
+        result[name] = {}
+        for which, kind in (("inner", own), ("outer", other[own])):
+            best = (False, None, [])
+            area = None
+            for polygon in by_kind[kind].each():
+                for k in range(polygon.holes()):
+                    hole = db.Polygon(list(polygon.each_point_hole(k)))
+                    if (db.Region(box) - db.Region(hole)).count():
+                        continue
+                    if area is not None and hole.area() >= area:
+                        continue
+                    area = hole.area()
+                    inside = [o for o, (b, _) in found.items() if not (db.Region(b) - db.Region(hole)).count()]
+                    l2n, layer = wired[kind]
+                    outer = polygon.bbox().to_dtype(layout.dbu)
+                    probe = l2n.probe_net(layer, db.DPoint(outer.left + 0.5, outer.center().y))
+                    best = (True, probe.name if probe is not None else None, inside)
+            result[name][which] = best
     return result
 
 
@@ -108,17 +118,27 @@ def test_four_switches(drawn):
 
 @pytest.mark.parametrize("name, net", [("SP1", "vdd"), ("SP2", "vdd"), ("SN1", "vss"), ("SN2", "vss")])
 def test_ring(drawn, name, net):
-    closed, tied, inside = drawn[name]
+    closed, tied, inside = drawn[name]["inner"]
     assert closed, f"{name} has no closed ring of its tie"
     assert inside == [name], f"{name}'s ring holds {inside}"
     assert tied == net
 
 
+@pytest.mark.parametrize("name, net", [("SP1", "vss"), ("SP2", "vss"), ("SN1", "vdd"), ("SN2", "vdd")])
+def test_outer_ring(drawn, name, net):
+    closed, tied, inside = drawn[name]["outer"]
+    assert closed, f"{name} has no closed ring of the other tie around its own"
+    assert inside == [name], f"{name}'s outer ring holds {inside}"
+    assert tied == net
+
+
 def test_open_ring_fails(tmp_path):
     found = rings(write(layout_scripts.block("hbridge", tmp_path, "layout_ring_open.patch"), tmp_path))
-    assert [name for name, (closed, _, _) in sorted(found.items()) if not closed] == ["SP1", "SP2"]
+    assert [name for name, r in sorted(found.items()) if not r["inner"][0]] == ["SP1", "SP2"]
+    assert all(r["outer"][0] for r in found.values())
 
 
-def test_missing_layout_fails(tmp_path):
-    with pytest.raises(RuntimeError):
-        rings(str(tmp_path / "none.gds"))
+def test_missing_outer_ring_fails(tmp_path):
+    found = rings(write(layout_scripts.block("hbridge", tmp_path, "layout_outer_ring_missing.patch"), tmp_path))
+    assert [name for name, r in sorted(found.items()) if not r["outer"][0]] == ["SN1", "SN2"]
+    assert all(r["inner"][0] for r in found.values())

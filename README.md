@@ -69,10 +69,10 @@ RUN_SENTENCE
 | core (loop_amp, input_mirror, res_array) | signoff/core.toml | 29,757 | core_offset |
 | bias_gen | signoff/bias_gen.toml | 3,145 | bias_branches |
 | out_driver | signoff/out_driver.toml | 1,219 | driver_headroom |
-| hbridge | signoff/hbridge.toml | 3,686 | bridge_drop |
+| hbridge | signoff/hbridge.toml | 5,660 | bridge_drop |
 | levelshift (eight in a channel) | signoff/hbridge.toml | 1,736 | |
 
-The channel's blocks add up to 51,700 um2 before the wiring between them,
+The channel's blocks add up to 53,700 um2 before the wiring between them,
 of which the eight level shifters take 13,900 um2.
 
 ## Set up a fresh machine and run

@@ -59,7 +59,8 @@ the high range's sense switch on the other range's control). The drawing's
 tests apply the others to copies of the scripts, and each must fail its
 check: layout_centroid_swap.patch swaps two units of the resistor array,
 layout_driver_kelvin_join.patch joins a force and a sense piece of r2hi,
-layout_ring_open.patch opens the tops' guard rings, and
+layout_ring_open.patch opens the tops' inner guard rings,
+layout_outer_ring_missing.patch leaves out the bottoms' outer rings, and
 layout_bias_swap.patch and layout_bias_no_dummy.patch break bias_gen's
 interleaving and its end dummies, and layout_core_no_dummy.patch drops the
 core's mirror's end dummies.

@@ -121,8 +121,14 @@ Each switch is one PCell with its source and drain strips widened to 0.5 um
 and doubled on Metal2 and Metal3, a Via1 and a Via2 every 0.48 um along
 them. The sources reach a source bar of Metal1 to Metal3 below the fingers,
 the drains a bar of Metal2 and Metal3 above the gate bar, and both bars leave
-the switch's guard ring as straps of Metal2 and Metal3 as wide as the
-device. SPx's source strap joins the vdd bus, SNx's source strap the sink
+the switch's guard rings as straps of Metal2 and Metal3 as wide as the
+device. Each switch has two rings: its own tie (P+ around an NMOS, N+ in the
+well around a PMOS) and, 1.6 um outside that ring's tie or well, a ring of
+the other type (an N+ ring in an N-well tied to vdd around an NMOS, a P+
+ring tied to vss around a PMOS's well), because the electrode's terminals
+go past the rails at a phase change. The rings reach their rails on Metal2
+over the other rings: the NMOS's inner ring down to the vss rail and up to
+the PMOS's outer ring, the PMOS's inner ring down to the NMOS's outer ring. SPx's source strap joins the vdd bus, SNx's source strap the sink
 bus, and the drain straps of SPx and SNx meet in the electrode strap that
 carries the ex label. The two halves are mirror images about the block's
 axis, where the vdd and sink labels sit. Each half's drivers stand in three
@@ -146,21 +152,25 @@ along the active counts a third of that length.
 
 | part | layer and size | resistance |
 |---|---|---|
-| vdd bus, label to SP2's strap | Metal1 to Metal3, 2 um wide, 4.6 um | 0.07 Ohm |
-| SP2's source strap and bar | Metal2 and Metal3, 6.74 um wide, 2.7 um; bar Metal1 to Metal3, 2 um | 0.03 Ohm |
+| vdd bus, label to SP2's strap | Metal1 to Metal3, 2 um wide, 7.9 um | 0.12 Ohm |
+| SP2's source strap and bar | Metal2 and Metal3, 6.74 um wide, 6.0 um; bar Metal1 to Metal3, 2 um | 0.05 Ohm |
 | SP2's five source strips and their 90 Via1 | Metal1 to Metal3, 0.5 um wide, 1 um plus 8 um along the active | 0.16 Ohm |
 | SP2's four drain strips and their 64 Via1 | Metal1 to Metal3, 0.5 um wide, 8 um along the active, then Metal2 and Metal3 1 um | 0.20 Ohm |
-| SP2's drain bar and strap, half the electrode strap | Metal2 and Metal3, 6.74 um and 3.82 um wide | 0.04 Ohm |
-| SN1's drain strap and bar, half the electrode strap | Metal2 and Metal3, 3.82 um wide | 0.07 Ohm |
+| SP2's drain bar and strap, half the electrode strap | Metal2 and Metal3, 6.74 um and 3.82 um wide | 0.06 Ohm |
+| SN1's drain strap and bar, half the electrode strap | Metal2 and Metal3, 3.82 um wide | 0.11 Ohm |
 | SN1's two drain strips and their 32 Via1 | as SP2's | 0.41 Ohm |
 | SN1's three source strips and their 54 Via1 | as SP2's | 0.28 Ohm |
-| SN1's source bar and strap | Metal1 to Metal3, then Metal2 and Metal3, 3.82 um wide | 0.05 Ohm |
-| sink bus, SN1's strap to the label | Metal2 and Metal3, 2 um wide, 6.5 um | 0.14 Ohm |
+| SN1's source bar and strap | Metal1 to Metal3, then Metal2 and Metal3, 3.82 um wide | 0.09 Ohm |
+| sink bus, SN1's strap to the label | Metal2 and Metal3, 2 um wide, 9.8 um | 0.21 Ohm |
 | contacts to the active | SP2 115 and 92, SN1 69 and 46 | 0.95 Ohm |
-| total | | 2.4 Ohm, 2.4 mV at 1 mA |
+| total | | 2.6 Ohm, 2.6 mV at 1 mA |
 
 The other polarity (SP1, SN2) crosses the same lengths of bus in the other
-proportion and gives the same figure. Magic's resistance extraction
+proportion and gives the same figure. The outer rings lengthened each
+switch's straps by 3.3 um and each bus by as much, which added 0.2 Ohm to
+the 2.4 Ohm of the single rings: bridge_drop with the resistance extracted
+reads 127.9 mV at tt (signoff run signoff/hbridge.toml on the double rings)
+against 127.65 mV before. Magic's resistance extraction
 (`parasitics = "rc"`, which both configurations use for hbridge) adds
 2.6 mV to bridge_drop at tt, against the capacitance-only extraction
 (signoff sim signoff/hbridge.toml bridge_drop, 127.65 mV and 125.02 mV).
