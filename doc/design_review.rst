@@ -393,6 +393,19 @@ results table and in the runs that the last column names.
        until the channel is drawn as one macro. The macro, the pads and the
        array's bias lines with their pitch are not built yet.
      - none yet for the wiring; the comment above row gap_current
+   * - AR-3
+     - bias_gen's 10 kOhm line filters have no capacitor, so the line that
+       four channels share has about 22 kOhm where the diode alone gives
+       12.5 kOhm, and a kick at the hold is sampled onto Gm2's reference.
+     - medium
+     - Judged on array_crosstalk with the aggressors at the hold and the
+       hand-over: the filters removed read 0.0060 % against 0.0057 %, and a
+       20 x 20 um cap_cmim on each line (pb and pbc to vdd, nb and nbc to
+       vss) 0.0029 % against 0.0059 % on bias_gen's schematic. The
+       capacitors are the chosen fix; they are not drawn yet, and bias_gen
+       stays as signed off without them.
+     - four runs of array_crosstalk at tt (doc/array.md); none yet on a
+       drawing with the capacitors
    * - AR-5
      - The switches at the electrode had one guard ring each: each NMOS
        switch's active area stood 7.7 um from the drivers' PMOS well with no

@@ -20,10 +20,25 @@ block extracted) and runs 8 % faster.
 | azs0, azi0, drv0, p1_0, p2_0, n1_0, n2_0, rng0 to the same with 3 | 4 | each channel's controls from its sequencer |
 
 bias_gen feeds only gates, so the lines carry no DC current from the
-channels, and the array's lines need no decoupling capacitors: with none,
-array_crosstalk reads 0.0043 % at tt against its 0.1 %, and 0.0042 % to
-0.0043 % at the three corners (doc/array_record.md, where the mismatch
-samples stand as well).
+channels. Its 10 kOhm filters on pb and nb keep the lines' coupling off the
+diodes, but they raise the impedance that four channels share, so a kick on
+a line is larger and slower. Three runs of array_crosstalk at tt (signoff
+sim signoff/array.toml, in copies of the project) judge the choice:
+
+| bias_gen | crosstalk_pct |
+|---|---|
+| drawn, filters without capacitors (extracted) | 0.0057 % |
+| filters removed, drawn again (extracted, 2,293 um2, DRC and LVS clean) | 0.0060 % |
+| filters without capacitors (schematic, the other blocks extracted) | 0.0059 % |
+| filters with a 20 x 20 um cap_cmim on each line, pb and pbc to vdd, nb and nbc to vss (schematic, the other blocks extracted) | 0.0029 % |
+
+Removing the filters changes nothing that this bench can resolve, and the
+capacitors halve the figure, most of which is channel 0's own change from
+its first pulse to its second. The capacitors are therefore the fix, but
+they are not drawn yet: bias_gen stays as signed off, without them, and its
+row and the array's rows stand on that drawing. The array's rows at the
+three corners read 0.0042 % to 0.0043 % of crosstalk with the earlier
+starts (doc/array_record.md, where the mismatch samples stand as well).
 
 ## Benches
 
