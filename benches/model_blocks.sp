@@ -1,8 +1,8 @@
 * model_blocks: the channel model's block figures at the corner's operating point
 * Each figure is taken on its own block, the core's children placed one by one
 * as in the loop benches, so that Ch's nodes can be reached:
-*  mirror_1u mirror_10u        input_mirror alone, copy into 20 mV and 200 mV (R1's
-*                              top at ISET 1 and 10 uA) against ISET
+*  mirror_1u mirror_10u        input_mirror alone, copy into R1's nominal 20 kOhm
+*                              (20 mV and 200 mV at ISET 1 and 10 uA) against ISET
 *  r1_ohm r2hi_ohm r2lo_ohm    res_array alone, each at its full-scale current
 *  vos_dc_v                    sense - vset in the held state after an auto-zero
 *                              operating point (range hi, ISET 10 uA, 1 kOhm)
@@ -21,11 +21,12 @@ VWH outh amp 0
 ICA 0 g2a DC 0 AC 0
 ICB 0 g2b DC 0 AC 0
 
-* --- mirror alone, its copy into a bench source at R1's top
+* --- mirror alone, its copy into R1's nominal value, VIM reading it
 ISM isetm 0 10u
 RSSM isetm 0 1G
 XmirM vdd isetm imirm pbc input_mirror
-VIM imirm 0 0.2
+RIM imirm imv 20k
+VIM imv 0 0
 
 * --- resistor array alone, each resistor at its full-scale current
 XresR r1r r2hir r2lor 0 res_array
@@ -53,13 +54,13 @@ set m10 = "$&mirror_10u"
 set r1 = "$&r1_ohm"
 set r2h = "$&r2hi_ohm"
 set r2l = "$&r2lo_ohm"
-alter ism dc = 1u
-alter vim dc = 20m
-op
-let mirror_1u = i(vim)/1u
+* At 1 uA the mirror is read at the end of a sweep down from 10 uA, each point
+* solved from the last: an operating point solved afresh there fell back to a
+* transient at ss_cold and read the copy 6 % low.
+dc ism 10u 1u -1u
+meas dc mirror_1u_a find i(vim) at=1u
+let mirror_1u = mirror_1u_a/1u
 set m1 = "$&mirror_1u"
-alter ism dc = 10u
-alter vim dc = 0.2
 
 * held state, loop closed through the driver
 alter vta dc = $ga

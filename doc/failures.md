@@ -349,3 +349,19 @@ the fix (or that it is still open). Figures are from the runs named.
   array benches run it as one d_cosim. array_crosstalk runs its reference
   and its disturbed case in one transient: channel 0 pulses twice, the
   other channels idle through the first pulse.
+
+## The model's low range off by 6 % at ss_cold
+- Symptom: with the bridge's switches in double rings, model_agreement_lo
+  read 0.643 % at ss_cold against its 0.5 %, where it had read 0.013 %. The
+  fit took mirror_1u = 0.939 from model_blocks (1.002 before), and the
+  model's low range read 6 % low.
+- Cause: model_blocks read the mirror at 1 uA from an operating point
+  solved afresh after its sources were altered. With the new bridge
+  netlist, gmin and source stepping failed there, and ngspice's transient
+  fallback returned an unsettled mirror. signoff notes such a fallback but
+  takes the figure.
+- Fix: the mirror's copy goes into R1's nominal 20 kOhm, and the 1 uA
+  point is read at the end of a DC sweep down from 10 uA, each point solved
+  from the last. mirror_1u reads 1.00211 at ss_cold and 1.00252 at tt
+  again (signoff sim signoff/jasmine.toml model_fit at each corner), the
+  values of the runs before the change.
