@@ -210,3 +210,12 @@ def test_linearity_points_missing_or_garbled(tmp_path):
     })
     with pytest.raises(ds.DatasheetError, match="tt_iset_ten: ISET='ten' is not a current"):
         ds.linearity_points(run)
+
+
+def test_every_bench_of_the_channel_and_the_array_has_a_source():
+    import tomllib
+    for config in ("signoff/jasmine.toml", "signoff/array.toml"):
+        with open(os.path.join(ROOT, config), "rb") as f:
+            benches = [b["name"] for b in tomllib.load(f).get("bench", [])]
+        for bench in benches:
+            assert ds.row_source(config, bench)

@@ -49,20 +49,26 @@ their pictures, is the datasheet ([doc/datasheet.md](doc/datasheet.md)).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| main: high-range error at 1 mA | <= 2 % | 0.0377 | 0.0344 | 0.0460 |
+| main: high-range error at 1 mA | <= 2 % | 0.0377 | 0.0344 | 0.0459 |
 | hi_error: the same, worst of 10 mismatch samples | <= 2 % | 0.264 | 0.288 | 0.254 |
-| offset_residual: residual offset, worst of 10 samples | <= 300 uV | 17.7 | 22.4 | 15.9 |
+| offset_residual: residual offset, worst of 10 samples | <= 300 uV | 17.7 | 22.5 | 15.9 |
 | lo_error: low-range error at 10 uA | <= 5 % | 0.432 | 0.334 | 0.730 |
-| charge_imbalance | <= 1 % | 0.0135 | 0.0109 | 0.0217 |
+| charge_imbalance | <= 1 % | 0.0136 | 0.0110 | 0.0218 |
 | compliance: 2.2 V on the load at VDD 3.0 V | <= 1 % | 0.0363 | 0.0348 | 0.0379 |
 | pm_hi, pm_lo: current loop's phase margin | >= 50 deg | 79.2, 76.7 | 80.9, 78.9 | 76.8, 74.0 |
-| settle_hi, settle_lo: electrode current from the hand-over | <= 10 us | 0.017, 0.023 | 0.016, 0.022 | 0.019, 0.025 |
+| settle_hi, settle_lo: electrode current from the hand-over | <= 10 us | 0.017, 0.023 | 0.016, 0.023 | 0.019, 0.025 |
 | quiescent | <= 200 uA | 98.4 | - | - |
 | model_agreement: model against transistors | <= 0.5 % of FS | 0.004 | 0.003 | 0.010 |
-| array_error, array_imbalance: four channels together at 1 mA | <= 2 %, <= 1 % | 0.0378, 0.0135 | - | - |
-| array_quiescent, array_crosstalk | <= 350 uA, <= 0.1 % | 303.4, 0.0043 | - | - |
+| array_error, array_imbalance: four channels together at 1 mA | <= 2 %, <= 1 % | 0.0378, 0.0136 | - | - |
+| array_quiescent, array_crosstalk | <= 350 uA, <= 0.1 % | 303.4, 0.0057 | - | - |
 
-RUN_SENTENCE
+From the CI run of commit 80d8186 (`bash .ci/run` on a fresh clone under a
+folder named Final-CI, with an empty HOME, 2026-12-25): SIGNOFF PASS on all
+six configurations: signoff/jasmine.toml (47 rows at their corners and
+mismatch samples, and four planted faults), signoff/array.toml (the array's
+four rows at tt and its planted fault), and the drawn blocks' own
+(bias_gen, core, hbridge, out_driver). The run took 1098 s of wall time and
+6059 s of CPU time on this machine's 8 cores.
 
 | drawn block | configuration | area (um2) | its own row |
 |---|---|---|---|

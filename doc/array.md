@@ -82,15 +82,19 @@ row's limit.
 | row | limit | tt |
 |---|---|---|
 | array_error | <= 2 % | 0.0378 % |
-| array_imbalance | <= 1 % | 0.0135 % |
+| array_imbalance | <= 1 % | 0.0136 % |
 | array_quiescent | <= 350 uA | 303.4 uA |
-| array_crosstalk | <= 0.1 % | 0.0043 % |
+| array_crosstalk | <= 0.1 % | 0.0057 % |
 
 The rows and the planted fault below sit in their own configuration,
 signoff/array.toml, which includes the channel's blocks
 (signoff/blocks/channel_cells.toml) and the three corners. Its two runs are
 the longest of the sign-off, so `make test` starts it at once on 2 cores
-beside the other configurations. The rows run at tt in CI. The figures come from the tt runs of `make array-record` at commit daca222 (signoff sim, every analog block extracted, the kit's logic cells as schematics); the four channels read alike, as no mismatch was drawn.
+beside the other configurations. The rows run at tt in CI. The figures come from signoff/array.toml in the
+CI run of commit 80d8186 (every analog block extracted, the kit's logic
+cells as schematics); the four channels read alike, as no mismatch was
+drawn. doc/array_record.md, from `make array-record` at commit daca222,
+has the earlier crosstalk starts.
 
 ## Run times
 

@@ -109,4 +109,10 @@ three fifths of the time: the offsets within 0.02 uV at tt and in the first
 mismatch sample of ss_cold and of ff_hot, and the bridge's order, overlaps
 and drops within 0.01 ps and 0.1 uV at tt.
 
-CI_TIME_PARAGRAPH
+CI's time: `bash .ci/run` on a fresh clone of commit 80d8186 with an empty
+HOME took 1098 s of wall time and 6059 s of CPU time (user plus system, as
+.ci/run prints them) on 8 cores. The array's configuration ran on 2 cores
+(its rows 545 s, its planted fault 300 s) beside the others on 6
+(jasmine.toml's rows 866 s, its faults 106 s). Before the array had a
+configuration of its own, the CI run of c7d4ba9 took 2470 s of wall time,
+and a fresh clone measured here took 2381 s with 137.5 min of user time.

@@ -114,19 +114,20 @@ is worked out in [layout/README.md](../layout/README.md).
 ## Sign-off of the core
 
 signoff/core.toml lists the core alone and includes the locked
-signoff/core.limits.toml. The figures below come from
-`signoff run signoff/core.toml` on commit e4b0bc0 (verdict SIGNOFF PASS), and
-`python3 tools/layout_rules.py build/gds/core.gds core` gives no LU.b and no
-wide-metal violation on the same GDS.
+signoff/core.limits.toml. The figures below come from one run of the
+current drawing: `signoff run signoff/core.toml` in the CI run of commit
+80d8186 (`bash .ci/run` on a fresh clone, verdict SIGNOFF PASS). The rules
+bench of signoff/jasmine.toml in the same run (tools/layout_rules.py on
+every drawn block's GDS) gives no LU.b and no wide-metal violation.
 
 | check | result | time |
 |---|---|---|
-| DRC (kit's KLayout deck) | no violation | 6 s |
-| LVS | 57 devices and 15 ports match | 1.6 s |
-| extraction | 1721 fF of wiring (core.wiring_fF) | 1.3 s |
+| DRC (kit's KLayout deck) | no violation | 6.8 s |
+| LVS | 57 devices and 15 ports match | 1.9 s |
+| extraction | 1721 fF of wiring (core.wiring_fF) | 1.4 s |
 | area | 29,757 um2 (core.area_um2) | |
-| core_offset, extracted core | 10.5 uV at tt, 16.3 uV at ss_cold, 12.1 uV at ff_hot | 26 s |
-| planted fault layout_gm1_row | caught by LVS | 2.7 s |
+| core_offset, extracted core | 9.5 uV at tt, 15.7 uV at ss_cold, 14.3 uV at ff_hot | 15 s |
+| planted fault layout_gm1_row | caught by LVS | 4.9 s |
 
 The planted fault (tests/faults/layout_gm1_row.patch) types one unit of the
 Gm1 block as M1A where M1B belongs. LVS reports M1A at 100u and M1B at 60u
@@ -142,11 +143,12 @@ blocks on their schematics, so that its row judges the extracted core alone.
 signoff/core.toml) and one pulse of each range at the three corners with
 every block extracted, and writes [post_layout_table.md](post_layout_table.md).
 
-`signoff run signoff/core.toml` gives the extracted core -6.4 uV at the
-cathodic end and +10.5 uV at the anodic end at tt (vos_cath_v and vos_anod_v
-in its offset bench's run.log), against -19.1 uV and -2.3 uV for the
-schematic (`signoff sim signoff/jasmine.toml offset --corner tt --schematic
---samples 0`), both runs from before the other blocks were drawn. The
+`signoff run signoff/core.toml` in that CI run gives the extracted core
+-8.0 uV at the cathodic end and +9.5 uV at the anodic end at tt (vos_cath_v
+and vos_anod_v in its offset bench's run.log). Before the other blocks were
+drawn the extracted core read -6.4 uV and +10.5 uV, against -19.1 uV and
+-2.3 uV for the schematic (`signoff sim signoff/jasmine.toml offset --corner
+tt --schematic --samples 0`). The
 channel's figures with every block extracted are in
 [post_layout_table.md](post_layout_table.md).
 
