@@ -86,7 +86,8 @@ of which the eight level shifters take 13,900 um2.
     bash .ci/run                               # installs what is missing, then `make test`
     make channel RANGE=hi ISET=10u CORNER=tt   # one pulse of the whole channel
 
-`make test` is the test command: the blocks' layouts and extraction, the
+`make test` is the test command (about 20 minutes and 100 minutes of CPU
+time on 8 cores): the blocks' layouts and extraction, the
 project's pytest tests, then `signoff run` on every configuration in
 signoff/ (array, jasmine, bias_gen, core, hbridge, out_driver), each ending
 with signoff's verdict. On a machine of 6 cores or more the array's
@@ -136,7 +137,7 @@ run leaves the last good one in place.
 | `make model-records` | the model bench at the three corners, then linearity, the offset with the auto-zero run once and the hold droop from the model, written to doc/model.md (outside CI) |
 | `make seq` | the sequencer's self-checking bench around the channel model, with its reset test (`signoff sim`) |
 | `make seq4`, `make flow4` | the four-channel sequencer's self-checking bench around four channel models (`signoff sim`), and its flow run (build/flow/seq4) |
-| `make datasheet` | doc/datasheet.md and its plots, from the signoff runs that `make test` left in build/signoff and the recorded tables in doc/; it checks both before it simulates and names the missing step |
+| `make datasheet` | doc/datasheet.md and its plots, from the signoff runs that `make test` left in build/signoff (about 20 minutes on 8 cores) and the recorded tables in doc/; it checks both before it simulates and names the missing step |
 
 ## Ports of the channel (cells/channel.sp)
 
