@@ -1,5 +1,4 @@
-* array_crosstalk: channel 0's cathodic charge with the others idle, then with them
-* entering pre-phases at its hold and at its hand-over and ending and starting a phase inside it
+* array_crosstalk: channel 0's cathodic charge with the others idle, then while they switch
 .param rhi=1 iset=10u
 .include benches/array.inc
 

@@ -1,5 +1,4 @@
-"""The electrode's H-bridge (cells/hbridge.sp): four hv switches in double guard rings and their
-drivers."""
+"""The electrode's H-bridge (cells/hbridge.sp): four hv switches in double rings and their drivers."""
 import os
 import sys
 

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# The tools and the kit that the runs need: each missing or mismatched one is named once
-#   bash tools/check_tools.sh
-# Exits 2 when anything is missing, before a simulation starts or a run folder is emptied.
+# The tools and the kit that the runs need, each missing or mismatched one named once (exit 2)
 failed=0
 complain() {
   echo "error: $*" >&2
