@@ -45,17 +45,7 @@ def centroid_offset(units, group):
 
 def drawn_centres(layout, cell):
     """Centres of the device areas of cell's instances: Activ for a MOS, PolyRes for a resistor."""
-    layers = [layout.find_layer(1, 0), layout.find_layer(128, 0)]
-    centres = []
-    for inst in cell.each_inst():
-        for index in layers:
-            if index is None:
-                continue
-            region = db.Region(layout.cell(inst.cell_index).begin_shapes_rec(index))
-            for polygon in region.each_merged():
-                box = polygon.bbox().transformed(inst.trans).to_dtype(layout.dbu)
-                centres.append((box.center().x, box.center().y))
-    return centres
+    return [(box.center().x, box.center().y) for box in device_boxes(layout, cell)]
 
 
 # --- end dummies
